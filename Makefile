@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+BUILD := build
+NETLIST := $(BUILD)/netlist
+SCHEMATICS := pa_seg_a pa_seg_b pa_gate_feed pa_bias pa_core
+NETLISTS := $(SCHEMATICS:%=$(NETLIST)/%.spice) $(NETLIST)/pa_ctrl.spice
+CONFIGS := $(wildcard signoff/*.toml)
+
+# xschem writes its settings under HOME, which may be empty in ci
+XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath circuits)'
+
+export TMPDIR := /tmp
+
+.DELETE_ON_ERROR:
+.PHONY: all netlists setup tt check pytest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+$(NETLIST)/%.spice: circuits/%.sch circuits/%.sym
+	@mkdir -p $(NETLIST) $(BUILD)/home/.xschem
+	$(XSCHEM) -o $(abspath $(NETLIST)) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; false; }
+
+# the leaves come from their own netlists, so only the pa_core block is kept
+$(NETLIST)/pa_core.spice: $(SCHEMATICS:%=circuits/%.sch) $(SCHEMATICS:%=circuits/%.sym)
+	@mkdir -p $(BUILD)/hier $(BUILD)/home/.xschem
+	$(XSCHEM) -o $(abspath $(BUILD))/hier circuits/pa_core.sch
+	awk '/^\.subckt /{keep = ($$2 == "pa_core")} keep {print} /^\.ends/{keep = 0}' $(BUILD)/hier/pa_core.spice > $@
+	@grep -q '^\.subckt pa_core' $@ || { echo "no subcircuit pa_core in $@"; rm -f $@; false; }
+
+$(BUILD)/syn/pa_ctrl.json: rtl/pa_ctrl.sv syn/synth.tcl
+	@mkdir -p $(BUILD)/syn
+	LIBERTY=$(LIBERTY) RTL=rtl/pa_ctrl.sv OUT=$(BUILD)/syn/pa_ctrl \
+		yosys -q -e . -l $(BUILD)/syn/yosys.log -c syn/synth.tcl
+
+$(NETLIST)/pa_ctrl.spice: $(BUILD)/syn/pa_ctrl.json syn/json2spice.py
+	@mkdir -p $(NETLIST)
+	$(PYTHON) syn/json2spice.py --top pa_ctrl --power VDDB --ground VSS $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+tt: netlists
+	signoff sim signoff/pa.toml function --corner tt
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+check: pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,74 @@
+"""IMD3 at 6 dB below P1dB: the stepped-drive deck finds P1dB, then two tones 20 MHz apart."""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from common import ROOT, pameas, report, run_dir
+from stepped import REQUIRED, levels
+
+F1, F2 = 2.43e9, 2.45e9
+SETTLE = 20e-9
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def inline(path):
+    """The deck's text with $ROOT filled in and the project's own includes written out."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1).startswith(str(ROOT)):
+            lines.append(inline(type(path)(match.group(1))))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {name}.log")
+
+
+def main():
+    span = sys.argv[1]
+    folder = run_dir()
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    (folder / ".spiceinit").write_text("".join(f"osdi {osdi}/{name}\n" for name in OSDI))
+
+    title, body = inline(ROOT / "benches" / f"p1db_{span}.sp").split("\n", 1)
+    head = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            ".options method=gear reltol=1e-4\n")
+    simulate("p1db", head + body, folder)
+    table = levels(pameas.read_wrdata(folder / "p1db.txt", REQUIRED))
+    pin_1db, pout_1db = pameas.p1db(table["pin"], table["pout"])
+    pin_backoff = pameas.pin_at_pout(table["pin"], table["pout"], pout_1db - 6.0)
+
+    # two tones sharing the backed-off input power
+    amplitude = pameas.source_peak_for(pin_backoff - 10 * np.log10(2))
+    tones = f"{amplitude:.6g}*(sin(6.283185307*{F1:g}*time)+sin(6.283185307*{F2:g}*time))"
+    stop = SETTLE + pameas.common_period([F1, F2])
+    two_tone = re.sub(r"^vamp .*\n(\+.*\n)*", "", body, flags=re.MULTILINE)
+    two_tone = re.sub(r"^(bsp sp 0 v=).*$", rf"\g<1>0.5*{tones}", two_tone, flags=re.MULTILINE)
+    two_tone = re.sub(r"^(bsn sn 0 v=).*$", rf"\g<1>-0.5*{tones}", two_tone, flags=re.MULTILINE)
+    two_tone = re.sub(r"^tran .*$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", two_tone, flags=re.MULTILINE)
+    two_tone = re.sub(r"^wrdata .*\n(\+.*\n)*", "wrdata two_tone.txt v(out)\n", two_tone, flags=re.MULTILINE)
+    if "v(amp)" in two_tone or "two_tone.txt" not in two_tone:
+        raise SystemExit("the two-tone deck could not be made from the stepped-drive deck")
+    simulate("two_tone", head + two_tone, folder)
+
+    data = pameas.read_wrdata(folder / "two_tone.txt", ["v(out)"])
+    result = pameas.two_tone(data["time"], data["v(out)"], F1, F2, 50.0, cycles=1)
+    report("p1db_dbm", pout_1db)
+    report("pin_dbm", pin_backoff)
+    tones_mw = [10 ** (result[key] / 10) for key in ("tone_low_dbm", "tone_high_dbm")]
+    report("pout_total_dbm", 10 * np.log10(sum(tones_mw)))
+    report("imd3_dbc", result["imd3_dbc"])
+
+
+main()

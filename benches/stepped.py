@@ -1,0 +1,48 @@
+"""Per-level figures of the stepped-drive transient: nine levels of 40 cycles, the last 30 measured."""
+import numpy as np
+
+from common import F0, pameas
+
+LEVELS = 9
+CYCLES = 40
+MEASURED = 30
+CORE = "xh.xdut.xcore."
+GATES = [CORE + "ga0p", CORE + "ga0n", CORE + "gb0p", CORE + "gb0n"]
+DRAINS = [CORE + "xa0.dp", CORE + "xa0.dn", CORE + "xb0.dp", CORE + "xb0.dn"]
+REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "v(xh.rfoutp)",
+            "v(xh.rfoutn)", "v(xh.vss)", f"v({CORE}vcas0)"] + [f"v({n})" for n in GATES + DRAINS]
+
+
+def levels(data):
+    time = data["time"]
+    period = 1 / F0
+    table = {name: [] for name in ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg")}
+    for level in range(LEVELS):
+        window = pameas.cycle_window(time, F0, MEASURED, stop=(level + 1) * CYCLES * period)
+        inside = (time >= window.start) & (time <= window.stop)
+
+        def mean(name):
+            return pameas.window_mean(time, data[name], window)
+
+        def part(name):
+            return data[f"v({name})"][inside]
+
+        source = abs(pameas.tone_phasor(time, data["vsource"], window, F0))
+        output = abs(pameas.tone_phasor(time, data["v(out)"], window, F0))
+        pin = pameas.available_power_dbm(source)
+        pout = pameas.tone_power_dbm(output, 50.0)
+        supplies = [(mean("v(vboard)"), mean("iboard")), (mean("v(vbias)"), mean("ibias"))]
+        table["pin"].append(pin)
+        table["pout"].append(pout)
+        table["pae"].append(pameas.pae_pct(pout, pin, supplies))
+
+        # swings and device voltages, both sides
+        for side in "pn":
+            drain = f"xh.rfout{side}"
+            table[f"swing_{side}"].append(np.abs(part(drain) - mean(f"v({drain})")).max())
+        vss = part("xh.vss")
+        table["vgs"].append(max((part(gate) - vss).max() for gate in GATES))
+        table["vgd"].append(max((part(gate) - part(drain)).max() for gate, drain in zip(GATES, DRAINS)))
+        cascode_gate = part(CORE + "vcas0")
+        table["vdg"].append(max((part(f"xh.rfout{side}") - cascode_gate).max() for side in "pn"))
+    return {name: np.array(values) for name, values in table.items()}

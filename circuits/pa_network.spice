@@ -1,0 +1,43 @@
+* gwalior-duo off-chip network: input inductors, chokes, drain tank, lattice balun, bond wires
+
+.param f_design=2.44e9 two_pi=6.283185307
+
+* inductor at q = 10 at the design frequency
+.subckt pa_ind a b l=1n
+l1 a m {l}
+r1 m b {two_pi*f_design*l/10}
+.ends pa_ind
+
+* one bond wire, 1 nh and 0.2 ohm
+.subckt pa_bond a b
+l1 a m 1n
+r1 m b 0.2
+.ends pa_bond
+
+* ground return through four down bonds in parallel
+.subckt pa_bond_vss a b
+l1 a m 0.25n
+r1 m b 0.05
+.ends pa_bond_vss
+
+.subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
+
+* series resonance with the gate capacitance
+xlinp INP RFINP pa_ind l=8.2n
+xlinn INN RFINN pa_ind l=8.2n
+
+* chokes, resonating the drain capacitance
+xchokep VBOARD RFOUTP pa_ind l=1.35n
+xchoken VBOARD RFOUTN pa_ind l=1.35n
+
+* lattice balun for 54 ohm differential into 50 ohm, dc blocks in the inductor arms
+xbalp RFOUTP BALP pa_ind l=3.995n
+xblockp BALP OUT cap_cmim w=81.6e-6 l=81.6e-6
+xbaln RFOUTN BALN pa_ind l=3.995n
+xblockn BALN GND cap_cmim w=81.6e-6 l=81.6e-6
+xbalcn RFOUTN OUT cap_cmim w=28.1e-6 l=28.1e-6
+
+* lower on this side to offset the inductor loss, so both drains swing alike
+xbalcp RFOUTP GND cap_cmim w=25.1e-6 l=25.1e-6
+
+.ends pa_network

@@ -1,0 +1,94 @@
+"""The stepped-drive bench's per-level figures on a waveform with a known compression curve."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import stepped  # noqa: E402
+from common import F0, pameas  # noqa: E402
+
+LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8]
+GAIN = 10 ** (10 / 20)
+SATURATION = 3.6
+SMOOTHNESS = 2.0
+
+
+def limiter(amplitude):
+    return amplitude / (1 + amplitude ** (2 * SMOOTHNESS)) ** (1 / (2 * SMOOTHNESS))
+
+
+def exact_p1db_dbm():
+    # 1 dB below the small-signal gain: x^(2p) = 10^(p/10) - 1, with x = G vin / vsat
+    ratio = (10 ** (SMOOTHNESS / 10) - 1) ** (1 / (2 * SMOOTHNESS))
+    return pameas.tone_power_dbm(0.5 * SATURATION * limiter(ratio), 50.0)
+
+
+def write_waves(path, board_ma=40.0, swap=False):
+    period = 1 / F0
+    stop = 9 * 40 * period
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, 9 * 40 * 72) * period / 70
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < stop], stop)
+    level = np.minimum((time / (40 * period)).astype(int), 8)
+    source = np.array([pameas.source_peak_for(p) for p in LEVELS_DBM])[level]
+    output = 0.5 * SATURATION * limiter(GAIN * source / SATURATION)
+    phase = 2 * np.pi * F0 * time
+    columns = {
+        "vsource": source * np.sin(phase),
+        "v(out)": output * np.sin(phase),
+        "iboard": np.full_like(time, board_ma * 1e-3),
+        "ibias": np.full_like(time, 1e-3),
+        "v(vboard)": np.full_like(time, 1.5),
+        "v(vbias)": np.full_like(time, 1.2),
+        "v(xh.rfoutp)": 1.5 + (0.8 if swap else 0.6) * np.sin(phase),
+        "v(xh.rfoutn)": 1.5 - (0.6 if swap else 0.8) * np.sin(phase),
+        "v(xh.vss)": np.zeros_like(time),
+        f"v({stepped.CORE}vcas0)": np.full_like(time, 1.4),
+    }
+    for name in stepped.GATES:
+        columns[f"v({name})"] = 0.8 + 0.5 * np.sin(phase)
+    for name in stepped.DRAINS:
+        columns[f"v({name})"] = 0.4 - 0.1 * np.sin(phase)
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    return pameas.read_wrdata(path, stepped.REQUIRED)
+
+
+def test_levels_give_the_drive_and_the_compression(tmp_path):
+    table = stepped.levels(write_waves(tmp_path / "p1db.txt"))
+    assert table["pin"] == pytest.approx(LEVELS_DBM, abs=0.01)
+    assert table["pout"][0] - table["pin"][0] == pytest.approx(20 * np.log10(GAIN) + 10 * np.log10(2), abs=0.05)
+    pin_1db, pout_1db = pameas.p1db(table["pin"], table["pout"])
+    assert pout_1db == pytest.approx(exact_p1db_dbm(), abs=0.2)
+
+
+def test_pae_uses_both_supplies(tmp_path):
+    table = stepped.levels(write_waves(tmp_path / "p1db.txt", board_ma=40.0))
+    pout_w = pameas.dbm_to_watts(table["pout"][-1])
+    pin_w = pameas.dbm_to_watts(table["pin"][-1])
+    expected = 100 * (pout_w - pin_w) / (1.5 * 40e-3 + 1.2 * 1e-3)
+    assert table["pae"][-1] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_swings_and_device_voltages(tmp_path, swap):
+    table = stepped.levels(write_waves(tmp_path / "p1db.txt", swap=swap))
+    larger, smaller = ("swing_p", "swing_n") if swap else ("swing_n", "swing_p")
+    assert table[larger] == pytest.approx(0.8, rel=0.01)
+    assert table[smaller] == pytest.approx(0.6, rel=0.01)
+    assert table["vgs"] == pytest.approx(1.3, abs=0.01)
+    assert table["vgd"] == pytest.approx(1.0, abs=0.01)
+    assert table["vdg"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_missing_probe_fails(tmp_path):
+    path = tmp_path / "p1db.txt"
+    write_waves(path)
+    text = path.read_text().replace("v(xh.vss)", "v(xh.vdd)")
+    path.write_text(text)
+    with pytest.raises(Exception):
+        pameas.read_wrdata(path, stepped.REQUIRED)
