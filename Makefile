@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff clean
+.PHONY: all netlists setup tt check pytest signoff plots clean
 
 all: netlists
 
@@ -60,6 +60,10 @@ signoff: netlists
 	done
 
 check: pytest signoff
+
+# needs a finished run of the p1db benches at tt
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-gwalior-duo whole circuit: enable, range steps and disable under a -15 dbm tone
+gwalior-duo whole circuit: enable, then range steps and disable under a -15 dbm tone
 
 .include $ROOT/benches/harness.spice
 .param f0=2.44e9
@@ -14,9 +14,10 @@ ren en_drive en 1k
 vrange range_drive 0 pwl(0 {vdd_bias} 910n {vdd_bias} 911n 0 1010n 0 1011n {vdd_bias})
 rrange range_drive range 1k
 
-* -15 dbm available from 100 ohm differential
-bsp sp 0 v=0.5*0.15906*sin(6.283185307*f0*time)
-bsn sn 0 v=-0.5*0.15906*sin(6.283185307*f0*time)
+* -15 dbm available from 100 ohm differential, on once the bias has settled
+vtone tone 0 pwl(0 0 840n 0 842n 1)
+bsp sp 0 v=0.5*0.15906*v(tone)*sin(6.283185307*f0*time)
+bsn sn 0 v=-0.5*0.15906*v(tone)*sin(6.283185307*f0*time)
 rsp sp inp 50
 rsn sn inn 50
 xh inp inn out vboard vbias irefsrc en range 0 pa_harness

@@ -12,10 +12,10 @@ ren en_drive en 1k
 vrange range_drive 0 0
 rrange range_drive range 1k
 
-* open-circuit peak volts for -20, then -12 to 2 dBm available in 2 dB steps
-vamp amp 0 pwl(0 0.089443 16.3934n 0.089443 17.2131n 0.22467 32.7869n 0.22467 33.6066n 0.28284
-+ 49.1803n 0.28284 50n 0.35608 65.5738n 0.35608 66.3934n 0.44828 81.9672n 0.44828 82.7869n 0.56435
-+ 98.3607n 0.56435 99.1803n 0.71047 114.754n 0.71047 115.574n 0.89443 131.148n 0.89443 131.967n 1.126)
+* open-circuit peak volts for -20, then -6 to 8 dBm available in 2 dB steps
+vamp amp 0 pwl(0 0.089443 16.3934n 0.089443 17.2131n 0.44828 32.7869n 0.44828 33.6066n 0.56435
++ 49.1803n 0.56435 50n 0.71047 65.5738n 0.71047 66.3934n 0.89443 81.9672n 0.89443 82.7869n 1.126
++ 98.3607n 1.126 99.1803n 1.4176 114.754n 1.4176 115.574n 1.7846 131.148n 1.7846 131.967n 2.2467)
 bsp sp 0 v=0.5*v(amp)*sin(6.283185307*f0*time)
 bsn sn 0 v=-0.5*v(amp)*sin(6.283185307*f0*time)
 rsp sp inp 50

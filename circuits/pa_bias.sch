@@ -320,7 +320,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 270 0 1 {name=l101 sig_type=std_logic lab=VCAS0}
-C {devices/lab_pin.sym} 1480 330 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 330 0 1 {name=l102 sig_type=std_logic lab=CASCODE_DAMP0}
 T {10 pF decoupling, cascode gates} 1420 345 0 0 0.2 0.2 {}
 T {segment 1} 1780 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MS1
@@ -597,5 +597,55 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2980 270 0 1 {name=l181 sig_type=std_logic lab=VCAS1}
-C {devices/lab_pin.sym} 2980 330 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 330 0 1 {name=l182 sig_type=std_logic lab=CASCODE_DAMP1}
 T {10 pF decoupling, cascode gates} 2920 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1480 500 0 0 {name=R2
+w=4e-6
+l=4.3e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1480 470 0 1 {name=l183 sig_type=std_logic lab=CASCODE_DAMP0}
+C {devices/lab_pin.sym} 1480 530 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {300 ohm, damps the cascode gates in common mode} 1420 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2980 500 0 0 {name=R3
+w=4e-6
+l=4.3e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2980 470 0 1 {name=l185 sig_type=std_logic lab=CASCODE_DAMP1}
+C {devices/lab_pin.sym} 2980 530 0 1 {name=l186 sig_type=std_logic lab=VSS}
+T {300 ohm, damps the cascode gates in common mode} 2920 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPU0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l300 sig_type=std_logic lab=VDDB}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l301 sig_type=std_logic lab=ON0}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l302 sig_type=std_logic lab=PG0}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l303 sig_type=std_logic lab=VDDB}
+T {turns the feed mirror off fast} 340 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 900 0 0 {name=MPU1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 870 0 1 {name=l310 sig_type=std_logic lab=VDDB}
+C {devices/lab_pin.sym} 1880 900 0 0 {name=l311 sig_type=std_logic lab=ON1}
+C {devices/lab_pin.sym} 1920 930 0 1 {name=l312 sig_type=std_logic lab=PG1}
+C {devices/lab_pin.sym} 1920 900 0 1 {name=l313 sig_type=std_logic lab=VDDB}
+T {turns the feed mirror off fast} 1840 945 0 0 0.2 0.2 {}

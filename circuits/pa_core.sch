@@ -95,7 +95,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l200 sig_type=std_logic lab=RFOUTP}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l201 sig_type=std_logic lab=DRAIN_MID}
 C {sg13g2_pr/cap_cmim.sym} 950 0 0 0 {name=C2
 model=cap_cmim
 w=36.4e-6
@@ -104,5 +104,17 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 950 -30 0 1 {name=l202 sig_type=std_logic lab=RFOUTN}
-C {devices/lab_pin.sym} 950 30 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 950 30 0 1 {name=l203 sig_type=std_logic lab=DRAIN_MID}
 T {2 pF a side, local return for the class b harmonics} 760 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R1
+w=28e-6
+l=0.8e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l204 sig_type=std_logic lab=DRAIN_MID}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l205 sig_type=std_logic lab=VSS}
+T {10 ohm, damps the drain common mode only} 1060 80 0 0 0.2 0.2 {}

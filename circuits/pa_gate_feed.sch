@@ -20,7 +20,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=RFINP}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=FEEDP}
 C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C2
 model=cap_cmim
 w=44.5e-6
@@ -29,7 +29,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 150 -30 0 1 {name=l3 sig_type=std_logic lab=RFINN}
-C {devices/lab_pin.sym} 150 30 0 1 {name=l4 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 150 30 0 1 {name=l4 sig_type=std_logic lab=FEEDN}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1
 w=0.5e-6
 l=19e-6
@@ -52,3 +52,26 @@ m=1
 }
 C {devices/lab_pin.sym} 550 -30 0 1 {name=l7 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 550 30 0 1 {name=l8 sig_type=std_logic lab=GN}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3
+w=28e-6
+l=0.8e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=FEEDP}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=GP}
+C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=R4
+w=28e-6
+l=0.8e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 150 170 0 1 {name=l11 sig_type=std_logic lab=FEEDN}
+C {devices/lab_pin.sym} 150 230 0 1 {name=l12 sig_type=std_logic lab=GN}
+T {10 ohm in series with each gate, damps the gate loop} -60 260 0 0 0.2 0.2 {}

@@ -23,8 +23,8 @@ r1 m b 0.05
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
 * series resonance with the gate capacitance
-xlinp INP RFINP pa_ind l=8.2n
-xlinn INN RFINN pa_ind l=8.2n
+xlinp INP RFINP pa_ind l=7.0n
+xlinn INN RFINN pa_ind l=7.0n
 
 * chokes, resonating the drain capacitance
 xchokep VBOARD RFOUTP pa_ind l=1.35n

@@ -60,3 +60,22 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1
+model=cap_cmim
+w=18.25e-6
+l=18.25e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=l17 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C2
+model=cap_cmim
+w=18.25e-6
+l=18.25e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1050 -30 0 1 {name=l19 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1050 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {0.5 pF on each cascode source, differential stability above the band} 860 100 0 0 0.2 0.2 {}
