@@ -85,16 +85,19 @@ still open, the row or part stands in ``signoff/pending``.
        adds about 0.5 V to the drain swing across the chokes and drain
        capacitance
      - serious
-     - 2 pF cap_cmim from each drain to VSS on chip return the harmonic
-       current locally; an off-chip trap to board ground was tried first and
-       made the chip VSS bounce 0.59 V peak to peak
+     - 2 pF cap_cmim from each drain to an on-chip midpoint, tied to VSS
+       through 10 ohm, return the harmonic current locally; an off-chip trap
+       to board ground was tried first and made the chip VSS bounce 0.59 V
+       peak to peak
      - ``p1db_high`` prints each drain's swing
    * - The stability ports were undefined, and a port at the balun output hides
        the common mode
      - serious
      - Four ports at RFINP, RFINN, RFOUTP and RFOUTN with the chokes and the
-       package in place, mu of both modes; the kicked transient is not built
-       yet
+       package in place, mu of both modes. The first cut showed common-mode
+       mu of -0.29 and oscillated in the whole-circuit bench; gate resistors
+       and common-mode dampers now hold mu at 1.01 or more. The kicked
+       transient is not built yet
      - ``stability_high``, ``stability_low``
    * - Model tables from single segments into the stage load never clip, so the
        model's P1dB comes out high at low supply

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and its fix.
-Figures are from schematic simulations at the corner named.
+Figures are from schematic simulations (``signoff sim``) at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -28,19 +28,44 @@ Figures are from schematic simulations at the corner named.
    * - One drain swung 1.37 times the other under a differential drive
      - The Q = 10 balun inductors load their arms more than the capacitors
        load theirs, so the lattice converts part of the drive to common mode
-     - Shunt capacitor on the RFOUTP side at 0.8 times its nominal value; the
-       swings are within 9% at P1dB at tt
-   * - P1dB 9.7 dBm and PAE at P1dB 14% at slow_hot (first attempt on the
-       P1dB row at the slow corners)
-     - The weak slow devices at constant bias current give too little
-       transconductance; gain falls to 8.1 dB and the stage compresses early
-     - Open, listed with its best figure
-   * - Common-mode mu -0.29 near 3 GHz at tt
-     - The VSS bond inductance shared by all four segments; with an ideal
-       VSS the common mode reaches 0.95
-     - Open, listed
+     - Shunt capacitor on the RFOUTP side at 0.8 times its nominal value
+   * - Oscillation near 2.5 GHz in the whole-circuit bench at tt: the supply
+       current jumped from 15 to 29 mA once the tone started. Common-mode mu
+       -0.29 and differential mu 0.87 near 3 GHz
+     - The VSS bond inductance, shared as source inductance by all four
+       segments, in the common mode (with an ideal VSS the common mode
+       reached 0.95), and a high-Q gate loop in the differential mode
+     - 10 ohm rppd in series with each gate; the 2 pF drain capacitors meet at
+       a midpoint with 10 ohm to VSS, and each 10 pF VCAS capacitor has
+       300 ohm in series, both of which load only the common mode; 0.125 pF
+       and 0.5 pF on the cascode sources; input inductors 7.0 nH. mu is at
+       least 1.01 in both modes and ranges at every corner
+   * - While stabilising: P1dB 3.5 dBm at tt with a capacitor across the two
+       cascode sources; 0.7 to 0.8 dB of gain lost at slow_hot with a
+       36 ohm gate resistor alone; differential mu 0.50 with a resistor in
+       series with each cascode gate
+     - The bridging capacitor turns the one-sided class B current into common
+       mode; a gate resistor large enough alone costs gain; a cascode gate
+       resistor adds to the loop it was meant to damp
+     - Not used
+   * - Disabled current 57 uA, 150 ns after EN falls
+     - The gate of each PMOS feed mirror rose only through its own
+       subthreshold current once the sink stopped, so the mirror kept feeding
+       the VGA pull-down
+     - A small PMOS on each feed mirror gate, driven by ONk, turns the mirror
+       off. 2.5 uA at the same instant
+   * - The low range never compressed 1 dB within drive levels up to 2 dBm
+     - The class B segment overcompensates in the low range, so its gain
+       expands by 2.3 dB before it falls
+     - The low range bench steps the same levels as the high range, -6 to
+       8 dBm. P1dB 9.7 dBm at tt
+   * - P1dB 9.7 dBm and PAE at P1dB 14% at slow_hot, gain 7.5 dB (first
+       attempt on these rows at the slow corners)
+     - The slow devices at a constant bias current give too little
+       transconductance, so gain falls and the stage compresses early
+     - Open, listed with the best figure
    * - The whole-circuit bench took over 12 minutes of one core at tt
      - 2.4 us of RF at 32 points a cycle, most of it spent waiting for the
        bias to settle after EN and after RANGE returns
-     - The gain after RANGE returns is no longer measured; the run is 1.2 us
-       at 16 points a cycle
+     - The tone starts once the bias has settled, the run is 1.2 us at 16
+       points a cycle, and the gain after RANGE returns is no longer measured

@@ -35,7 +35,7 @@ def compression(run, corner, output):
     for axes in (left, right):
         axes.grid(True)
         axes.legend()
-    figure.suptitle(f"schematic, {corner}, from the run {run}", fontsize=9)
+    figure.suptitle(f"schematic, {corner}, signoff run of signoff/{run}.toml", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -24,7 +24,40 @@ replica-biased mirror sets every bias from a 10 uA reference.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations from one `signoff run signoff/pa.toml`,
+run by `.ci/run` on a clean clone. The core is not drawn yet, so no figure is
+extracted. Worst is over the five corners (and the 20 mismatch samples for Iq).
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| Whole-circuit gain after enable, `function_typical` | at least 8 dB | 10.2 dB | | met |
+| Whole-circuit gain after enable, `function` | at least 8 dB | 10.2 dB | 7.31 dB (slow_hot) | pending |
+| High range P1dB, `p1db_high` | at least 12 dBm | 14.2 dBm | 9.23 dBm (slow_hot) | pending |
+| High range gain 2.40 to 2.48 GHz, `gain_high` | at least 8 dB | 10.0 dB | 7.48 dB (slow_hot) | pending |
+| IMD3 at P1dB - 6 dB, high range | at most -25 dBc | -34.1 dBc | -32.1 dBc (fast_cold) | met |
+| IMD3 at P1dB - 6 dB, low range | at most -25 dBc | -36.9 dBc | -35.7 dBc (slow_hot) | met |
+| High range PAE at P1dB - 6 dB | at least 7 % | 12.6 % | 6.0 % (slow_hot) | pending |
+| Low range P1dB, `p1db_low` | at least 4 dBm | 9.7 dBm | 4.09 dBm (slow_hot) | met |
+| Quiescent current, typical | 13.5 to 16.5 mA | 15.04 mA | | met |
+| Quiescent current over corners | 10.8 to 19.8 mA | | 13.96 to 15.97 mA | met |
+| Quiescent current over mismatch (20 samples, tt) | 10.8 to 19.8 mA | | 14.64 to 15.69 mA | met |
+| Quiescent power, typical | at most 45 mW | 22.3 mW | | met |
+| Stability mu, high range, 0.1 to 10 GHz | at least 1 | 1.021 | 1.012 (fast_cold) | met |
+| Stability mu, low range, 0.1 to 10 GHz | at least 1 | 1.019 | 1.016 (slow_cold) | met |
+| Iq 10 us after a 1 us supply ramp | at least 10.8 mA | 15.04 mA | 13.96 mA (slow_cold) | met |
+| Model P1dB error | at most 1 dB | | | not built |
+| Control logic bench, reset, route and slack | | | | not built |
+| PAE at P1dB (stretch) | at least 20 % | 24.5 % | 12.3 % (slow_hot) | printed |
+| Input S11 (stretch) | at most -10 dB | -9.0 dB | -8.4 dB (slow_hot) | printed |
+| Low range gain step (project) | at least 3 dB | 5.7 dB | 5.16 dB (slow_cold) | met |
+| Low range current (project) | at most 10 mA | 7.3 mA | 7.70 mA (fast_cold) | met |
+| Disabled current (project) | at most 10 uA | 2.5 uA | 4.0 uA (slow_cold) | met |
+| Drain swing imbalance at P1dB (project) | at most 10 % | 8.1 % | 8.1 % (tt) | met |
+| Peak sg13_lv VGS at P1dB, high range (project) | at most 1.65 V | 1.86 V | 1.92 V (fast_cold) | pending |
+
+The pending rows and the parts not built yet are listed, with their reasons, in
+`signoff/pending`. The whole run took 947 s of wall time on 8 cores. The
+planted fault (class A replica at half width) is caught by `iq_typical`.
 
 ## Set-up and use
 
