@@ -54,6 +54,7 @@ pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	@echo "pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; signoff run $$config || exit 1; \
