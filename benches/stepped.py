@@ -1,4 +1,4 @@
-"""Per-level figures of the stepped-drive transient: nine levels of 40 cycles, the last 30 measured."""
+"""Per-level figures of the stepped-drive transient (stepped_drive.spice): nine levels of 40 cycles, the last 30 measured."""
 import numpy as np
 
 from common import F0, pameas

@@ -22,7 +22,7 @@ r1 m b 0.05
 
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
-* series resonance with the gate capacitance
+* series resonance with the gates, set for in-band gain at slow_hot
 xlinp INP RFINP pa_ind l=7.0n
 xlinn INN RFINN pa_ind l=7.0n
 
