@@ -56,7 +56,7 @@ extracted. Worst is over the five corners (and the 20 mismatch samples for Iq).
 | Peak sg13_lv VGS at P1dB, high range (project) | at most 1.65 V | 1.86 V | 1.92 V (fast_cold) | pending |
 
 The pending rows and the parts not built yet are listed, with their reasons, in
-`signoff/pending`. The whole of `.ci/run` took 903 s of wall time on 8 cores. The
+`signoff/pending`. The whole of `.ci/run` took 918 s of wall time on 8 cores. The
 planted fault (class A replica at half width) is caught by `iq_typical`.
 
 ## Set-up and use
