@@ -1,6 +1,7 @@
 gwalior-duo low range stability, four ports at the pins, 0.1 to 10 ghz
 
 .include $ROOT/circuits/pa_network.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/circuits/pa_wires.spice
 .include $ROOT/circuits/gwalior_duo.spice
 .include $ROOT/build/netlist/pa_core.spice
@@ -15,10 +16,8 @@ vrange range_drive 0 0
 rrange range_drive range 1k
 
 * package and chokes as in use, the rest of the network replaced by the ports
-xbondvdd vboard vdd pa_bond
-xbondvddb vbias vddb pa_bond
-xbondvss vss 0 pa_bond_vss
-xbondref irefsrc iref pa_bond
+.param package=1
+xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package scale={package}
 xchokep vboard rfoutp pa_ind l=1.35n
 xchoken vboard rfoutn pa_ind l=1.35n
 xdut rfinp rfinn rfoutp rfoutn iref en range vdd vddb vss gwalior_duo

@@ -8,15 +8,15 @@ l1 a m {l}
 r1 m b {two_pi*f_design*l/10}
 .ends pa_ind
 
-* one bond wire, 1 nh and 0.2 ohm
-.subckt pa_bond a b
-l1 a m 1n
+* one bond wire, 1 nh and 0.2 ohm, its inductance times scale
+.subckt pa_bond a b scale=1
+l1 a m {1n*scale}
 r1 m b 0.2
 .ends pa_bond
 
 * ground return through four down bonds in parallel
-.subckt pa_bond_vss a b
-l1 a m 0.25n
+.subckt pa_bond_vss a b scale=1
+l1 a m {0.25n*scale}
 r1 m b 0.05
 .ends pa_bond_vss
 
