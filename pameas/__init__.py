@@ -3,15 +3,16 @@ from .errors import MeasurementError, WrdataError
 from .imd import imd3_dbc, two_tone
 from .power import (available_power_dbm, dbm_to_watts, dc_power, gain_db, pae_pct,
                     source_peak_for, tone_power_dbm, watts_to_dbm)
+from .ringdown import Decay, ring_decay
 from .stability import MuMinimum, mixed_mode, mu, mu_min
 from .tones import Window, common_period, cycle_window, resample, tone_phasor, window_mean
 from .wrdata import Vectors, read_wrdata, s_matrix
 
 __all__ = [
-    "MeasurementError", "MuMinimum", "Vectors", "Window", "WrdataError",
+    "Decay", "MeasurementError", "MuMinimum", "Vectors", "Window", "WrdataError",
     "available_power_dbm", "common_period", "cycle_window", "dbm_to_watts", "dc_power",
     "gain_db", "imd3_dbc", "mixed_mode", "mu", "mu_min", "p1db", "pae_pct", "pin_at_pout",
-    "read_wrdata", "resample", "s_matrix", "source_peak_for", "tone_phasor",
+    "read_wrdata", "resample", "ring_decay", "s_matrix", "source_peak_for", "tone_phasor",
     "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin", "watts_to_dbm",
     "window_mean",
 ]
