@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff plots clean
+.PHONY: all netlists setup tt check pytest signoff crossings plots clean
 
 all: netlists
 
@@ -61,6 +61,14 @@ signoff: netlists
 	done
 
 check: pytest signoff
+
+# outside ci, about 35 minutes of cpu; the table in doc/crossings.rst is taken from its log
+CROSSING_BENCHES := iq startup function gain_high stability_high stability_low stability_kick p1db_high
+CORES ?= 3
+
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) --out $(BUILD)/signoff/crossings \
+		| tee $(BUILD)/crossings.log
 
 # needs a finished run of the p1db benches at tt
 plots:
