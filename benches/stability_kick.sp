@@ -16,9 +16,10 @@ vrange range_drive 0 dc {vdd_bias}
 rrange range_drive range 1k
 
 * whole stage as in use, with the source idle
+.param package=1
 rsp inp 0 50
 rsn inn 0 50
-xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package
+xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package scale={package}
 xdut rfinp rfinn rfoutp rfoutn iref en range vdd vddb vss gwalior_duo
 xnet inp inn rfinp rfinn rfoutp rfoutn vboard out 0 pa_network
 rload out 0 50

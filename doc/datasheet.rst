@@ -267,8 +267,9 @@ of the sign-off run named above, schematic, at tt.
 Not yet characterised
 ---------------------
 
-The behavioural model, the control logic's own bench and flow, the drawn
-core and its extraction, and the kicked-transient stability check are not
-built yet; ``signoff/pending`` lists them. The largest input power that keeps
+The behavioural model, the control logic's own bench and flow, and the drawn
+core and its extraction are not built yet; ``signoff/pending`` lists them.
+The stability checks with the package varied and the kicked transient are
+described, with their figures, in the stability document. The largest input power that keeps
 the sg13_lv gate-source voltage at 1.65 V is not yet stated, because the
 peak at P1dB exceeds it at every corner run.

@@ -1,0 +1,157 @@
+Stability
+=========
+
+The stage must be stable from 0.1 to 10 GHz in both ranges, with the package
+and the off-chip chokes in place. Three benches check it, all on the
+schematic: the mixed-mode stability factor mu at the four pins, the same with
+every bond inductance halved and doubled, and a transient of the whole stage
+kicked at its drains.
+
+Package
+-------
+
+Every bench places the package between the board and the pins. Extraction
+gives no inductance, so the benches also add an estimated inductance for the
+on-chip VSS sheet, taken as the partial inductance of a lower-metal strip
+200 um long and 200 um wide from the segments' sources to the ground pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Inductance
+     - Resistance
+   * - VDD, VDDB and IREF bond wires
+     - 1 nH each
+     - 0.2 ohm
+   * - VSS, four down bonds in parallel
+     - 0.25 nH
+     - 0.05 ohm
+   * - On-chip VSS sheet (estimate)
+     - 60 pH
+     -
+
+The stability decks and the kick take a parameter ``package`` that scales
+every bond inductance (not the sheet and not the resistances). The locked rows
+``stability_high`` and ``stability_low`` run at 1, and the rows
+``stability_package_high`` and ``stability_package_low`` at 0.5 and 2.
+
+Stability factor
+----------------
+
+Each range is a four-port small-signal run from 0.1 to 10 GHz with 50 ohm
+ports at RFINP, RFINN, RFOUTP and RFOUTN, behind 1 nF blocks. The figure
+``mu_min`` is the lesser of the differential and the common-mode mu over
+frequency.
+
+The figures below come from ``signoff sim signoff/pa.toml stability_high
+stability_low --at package=0.5,1,2`` at the five corners, schematic, at commit
+``50d5c24``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, package
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - Limit
+   * - High, 0.5
+     - 1.021
+     - 1.019
+     - 1.018
+     - 1.026
+     - 1.012
+     - at least 1
+   * - High, 1
+     - 1.021
+     - 1.019
+     - 1.018
+     - 1.026
+     - 1.012
+     - at least 1
+   * - High, 2
+     - 0.884
+     - 1.019
+     - 0.818
+     - 0.847
+     - 0.674
+     - at least 1
+   * - Low, 0.5, 1 and 2
+     - 1.019
+     - 1.017
+     - 1.016
+     - 1.022
+     - 1.021
+     - at least 1
+
+With the package doubled the high range misses in the common mode, between
+3.3 and 4.2 GHz, at every corner but slow_hot (where the common-mode least is
+1.052). The low range does not move with the package.
+
+Kicked transient
+----------------
+
+The bench ``stability_kick`` runs the whole stage at its quiescent point, from
+the operating point, with the 100 ohm source idle and the balun loaded by
+50 ohm. A bench current source puts 150 fC into each drain in 30 ps, with
+opposite signs at 2 ns (differential kick) and the same sign at 12 ns
+(common-mode kick). The run is then repeated with RANGE low.
+
+The figure is the RMS deviation of the kicked mode's drain voltage from its
+quiescent level, 6.5 to 8 ns after the kick, over the same 0.5 to 2 ns after
+it. A stage that rings down reads well under 1, and one that oscillates reads
+1 or more. The measurement refuses a run whose level still drifts before the
+kick by more than 1 % of the early deviation, because the kick would then be
+judged against the start-up. The rows hold each figure to at most 0.1.
+
+The figures below come from ``signoff sim signoff/pa.toml stability_kick`` at
+the five corners, schematic, at commit ``574fd81``. One corner takes about
+55 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick, range
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - Limit
+   * - Differential, high
+     - 0.0048
+     - 0.0038
+     - 0.0039
+     - 0.0041
+     - 0.0039
+     - at most 0.1
+   * - Common mode, high
+     - 0.0011
+     - 0.0011
+     - 0.0009
+     - 0.0011
+     - 0.0011
+     - at most 0.1
+   * - Differential, low
+     - 0.0053
+     - 0.0039
+     - 0.0040
+     - 0.0046
+     - 0.0045
+     - at most 0.1
+   * - Common mode, low
+     - 0.0010
+     - 0.0007
+     - 0.0007
+     - 0.0010
+     - 0.0010
+     - at most 0.1
+
+Note that the kick rings down even with the package doubled at fast_cold,
+where mu is 0.674: ``signoff sim signoff/pa.toml stability_kick --corner
+fast_cold --at package=2`` reads 0.0037 differential and 0.0009 common mode in
+the high range, and 0.0042 and 0.0008 in the low range. Mu below 1 means that some passive termination at the pins could make
+the stage oscillate, while the kick tests the terminations actually used.

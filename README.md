@@ -69,6 +69,7 @@ everything:
 |---|---|
 | `make setup tt` | Installs the Python packages, builds the netlists and the synthesised logic, and runs the whole-circuit bench at tt, printing its figures |
 | `make check` | Runs the tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Outside CI: the shortest benches at the corner crossings of `benches/crossings.toml`, logged to `build/crossings.log` |
 
 The project needs the `signoff` command, which judges every row of the
 specification over the corners. Its last line is the verdict, and only
@@ -83,8 +84,8 @@ which the run prints. While designing, one bench at one corner runs with
 |---|---|
 | `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, `pa_bias`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice`, the off-chip `pa_network.spice` and the estimated wire loads `pa_wires.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv` and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
-| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts |
-| `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu |
+| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
+| `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance |
 | `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, and `pending` |
 | `tests/` | pytest tests of the measurement code and the build, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, and the plot script |
@@ -94,6 +95,8 @@ which the run prints. While designing, one bench at one corner runs with
 - `doc/datasheet.rst`: pins, operating conditions and the measured figures.
 - `doc/design_review.rst`: the faults found in the plan and what answers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/stability.rst`: the package model, mu with the package varied, and the kicked transient.
+- `doc/crossings.rst`: the shortest benches at the corner crossings, run outside CI.
 
 ## Tools
 
