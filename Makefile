@@ -62,13 +62,15 @@ signoff: netlists
 
 check: pytest signoff
 
-# outside ci, about 35 minutes of cpu; the table in doc/crossings.rst is taken from its log
+# outside ci, about 30 minutes of cpu
 CROSSING_BENCHES := iq startup function gain_high stability_high stability_low stability_kick p1db_high
 CORES ?= 3
 
+# signoff sim exits 1 on a missed row, and the target fails with it once the log is written
 crossings: netlists
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) --out $(BUILD)/signoff/crossings \
-		| tee $(BUILD)/crossings.log
+	@mkdir -p $(BUILD)
+	bash -o pipefail -c 'signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
+		--out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log'
 
 # needs a finished run of the p1db benches at tt
 plots:
