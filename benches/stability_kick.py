@@ -1,7 +1,7 @@
 from common import pameas, report, waves
 
 # kicks end at 2.035 ns and 12.035 ns, see stability_kick.sp
-KICKS = {"differential": (2.035e-9, "vdiff"), "common": (12.035e-9, "vcommon")}
+KICKS = {"diff": (2.035e-9, "vdiff"), "common": (12.035e-9, "vcommon")}
 NS = 1e-9
 
 for range_name in ("high", "low"):
@@ -11,6 +11,5 @@ for range_name in ("high", "low"):
                                   quiet=(kick - 1.5 * NS, kick - 0.1 * NS),
                                   early=(kick + 0.5 * NS, kick + 2 * NS),
                                   late=(kick + 6.5 * NS, kick + 8 * NS))
-        name = "diff" if mode == "differential" else "common"
-        report(f"decay_{name}_{range_name}", decay.ratio)
-        report(f"early_{name}_{range_name}_mv", 1e3 * decay.early)
+        report(f"decay_{mode}_{range_name}", decay.ratio)
+        report(f"early_{mode}_{range_name}_mv", 1e3 * decay.early)
