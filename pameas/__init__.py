@@ -13,7 +13,7 @@ __all__ = [
     "Decay", "MeasurementError", "MuMinimum", "Vectors", "Window", "WrdataError",
     "available_power_dbm", "common_period", "cycle_window", "dbm_to_watts", "dc_power",
     "gain_db", "imbalance_pct", "imd3_dbc", "mixed_mode", "mu", "mu_min", "p1db", "pae_pct",
-    "peak_swing", "pin_at_pout", "read_wrdata", "resample", "ring_decay", "s_matrix", "source_peak_for", "tone_phasor",
-    "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin", "watts_to_dbm",
-    "window_mean",
+    "peak_swing", "pin_at_pout", "read_wrdata", "resample", "ring_decay", "s_matrix",
+    "source_peak_for", "tone_phasor", "tone_power_dbm", "two_tone", "value_at_backoff",
+    "value_at_pin", "watts_to_dbm", "window_mean",
 ]
