@@ -18,8 +18,7 @@ rrange range_drive range 1k
 * package and chokes as in use, the rest of the network replaced by the ports
 .param package=1
 xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package scale={package}
-xchokep vboard rfoutp pa_ind l=1.35n
-xchoken vboard rfoutn pa_ind l=1.35n
+xchokes vboard rfoutp rfoutn pa_chokes
 xdut rfinp rfinn rfoutp rfoutn iref en range vdd vddb vss gwalior_duo
 
 * measurement bias tees: dc blocks between ports and pins

@@ -20,15 +20,19 @@ l1 a m {0.25n*scale}
 r1 m b 0.05
 .ends pa_bond_vss
 
+* chokes, resonating the drain capacitance; the stability benches place them alone
+.subckt pa_chokes VBOARD RFOUTP RFOUTN
+xchokep VBOARD RFOUTP pa_ind l=1.35n
+xchoken VBOARD RFOUTN pa_ind l=1.35n
+.ends pa_chokes
+
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
 * series resonance with the gates, set for in-band gain at slow_hot
 xlinp INP RFINP pa_ind l=7.0n
 xlinn INN RFINN pa_ind l=7.0n
 
-* chokes, resonating the drain capacitance
-xchokep VBOARD RFOUTP pa_ind l=1.35n
-xchoken VBOARD RFOUTN pa_ind l=1.35n
+xchokes VBOARD RFOUTP RFOUTN pa_chokes
 
 * lattice balun for 54 ohm differential into 50 ohm, dc blocks in the inductor arms
 xbalp RFOUTP BALP pa_ind l=3.995n
