@@ -96,9 +96,12 @@ still open, the row or part stands in ``signoff/pending``.
      - Four ports at RFINP, RFINN, RFOUTP and RFOUTN with the chokes and the
        package in place, mu of both modes. The first cut showed common-mode
        mu of -0.29 and oscillated in the whole-circuit bench; gate resistors
-       and common-mode dampers now hold mu at 1.01 or more. The kicked
-       transient is not built yet
-     - ``stability_high``, ``stability_low``
+       and common-mode dampers now hold mu at 1.01 or more. A kick at the
+       drains rings down in both modes and ranges at every corner. With the
+       bond inductances doubled the high range common-mode mu falls to 0.67,
+       which stays open
+     - ``stability_high``, ``stability_low``, ``stability_kick``,
+       ``stability_package_high``, ``stability_package_low``
    * - Model tables from single segments into the stage load never clip, so the
        model's P1dB comes out high at low supply
      - serious
