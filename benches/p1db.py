@@ -13,9 +13,12 @@ def at_p1db(name):
 report("p1db_dbm", pout_1db)
 report("p1db_pin_dbm", pin_1db)
 report("gain_ss_db", pout[0] - pin[0])
+report("gain_expansion_db", pameas.gain_expansion(pin, pout))
 report("pae_p1db_pct", at_p1db("pae"))
 report("pae_backoff_pct", pameas.value_at_backoff(pin, pout, table["pae"])[1])
 for name in ("swing_p", "swing_n", "vgs", "vgd", "vdg"):
     report(name + ("_v" if name.startswith("swing") else "_peak_v"), at_p1db(name))
+for name in ("vcs_a", "vcs_b"):
+    report(name + "_min_v", at_p1db(name))
 swings = [at_p1db("swing_p"), at_p1db("swing_n")]
 report("drain_imbalance_pct", 100 * (max(swings) / min(swings) - 1))

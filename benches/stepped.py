@@ -1,9 +1,9 @@
-"""Per-level figures of the stepped-drive transient (stepped_drive.spice): nine levels of 40 cycles, the last 30 measured."""
+"""Per-level figures of the stepped-drive transient (stepped_drive.spice): eleven levels of 40 cycles, the last 30 measured."""
 import numpy as np
 
 from common import F0, pameas
 
-LEVELS = 9
+LEVELS = 11
 CYCLES = 40
 MEASURED = 30
 CORE = "xh.xdut.xcore."
@@ -16,7 +16,8 @@ REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "v(
 def levels(data):
     time = data["time"]
     period = 1 / F0
-    table = {name: [] for name in ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg")}
+    names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b")
+    table = {name: [] for name in names}
     for level in range(LEVELS):
         window = pameas.cycle_window(time, F0, MEASURED, stop=(level + 1) * CYCLES * period)
         inside = (time >= window.start) & (time <= window.stop)
@@ -43,6 +44,8 @@ def levels(data):
         vss = part("xh.vss")
         table["vgs"].append(max((part(gate) - vss).max() for gate in GATES))
         table["vgd"].append(max((part(gate) - part(drain)).max() for gate, drain in zip(GATES, DRAINS)))
+        for name, drains in (("vcs_a", DRAINS[:2]), ("vcs_b", DRAINS[2:])):
+            table[name].append(min((part(drain) - vss).min() for drain in drains))
         cascode_gate = part(CORE + "vcas0")
         table["vdg"].append(max((part(f"xh.rfout{side}") - cascode_gate).max() for side in "pn"))
     return {name: np.array(values) for name, values in table.items()}

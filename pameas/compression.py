@@ -51,6 +51,13 @@ def p1db(pin_dbm, pout_dbm, reference_gain_db=None):
     return float(pin_1db), float(pin_1db + reference - 1.0)
 
 
+def gain_expansion(pin_dbm, pout_dbm):
+    """Largest gain over the sweep less the gain at the lowest drive, in dB (0 when it never rises)."""
+    pin, pout = _levels(pin_dbm, pout_dbm)
+    gain = pout - pin
+    return float(gain.max() - gain[0])
+
+
 def value_at_pin(pin_dbm, values, pin_target):
     """Another per-level quantity at `pin_target`, interpolated linearly in input power."""
     pin, values = _levels(pin_dbm, values)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pameas import MeasurementError, p1db, pin_at_pout, value_at_backoff, value_at_pin
+from pameas import MeasurementError, gain_expansion, p1db, pin_at_pout, value_at_backoff, value_at_pin
 
 
 def rapp(pin_dbm, gain=14.0, saturation_dbm=15.0, order=2):
@@ -101,3 +101,38 @@ def test_backoff():
 
     with pytest.raises(MeasurementError, match="below the lowest"):
         value_at_backoff(pin, pout, pae, backoff_db=12.0)
+
+
+def test_gain_expansion_known_curve():
+    # gain 10 dB, rising to 11.5 dB at 0 dBm in, then compressing
+    pin = np.array([-20.0, -14.0, -10.0, -6.0, -2.0, 0.0, 2.0, 4.0])
+    gain = np.array([10.0, 10.1, 10.4, 10.9, 11.3, 11.5, 10.6, 9.0])
+    assert gain_expansion(pin, pin + gain) == pytest.approx(1.5, abs=1e-9)
+
+    # a gain that only falls has no expansion
+    assert gain_expansion(pin, pin + 10.0 - np.linspace(0, 2, pin.size)) == pytest.approx(0.0)
+
+
+def test_gain_expansion_takes_the_largest():
+    pin = np.arange(6.0)
+    rising_late = np.array([10.0, 10.2, 10.6, 10.3, 11.4, 9.0])
+    rising_early = np.array([10.0, 11.4, 10.3, 10.6, 10.2, 9.0])
+    assert gain_expansion(pin, pin + rising_late) == pytest.approx(1.4)
+    assert gain_expansion(pin, pin + rising_early) == pytest.approx(1.4)
+
+    # the lowest level is the reference, never the largest or the first listed
+    assert gain_expansion(pin, pin + rising_late[::-1]) == pytest.approx(2.4)
+
+
+def test_gain_expansion_bad_input():
+    pin = np.array([-20.0, -10.0, 0.0])
+    with pytest.raises(MeasurementError, match="values for"):
+        gain_expansion(pin, [0.0, 10.0])
+    with pytest.raises(MeasurementError, match="NaN"):
+        gain_expansion(pin, [-10.0, float("nan"), 10.0])
+    with pytest.raises(MeasurementError, match="rise strictly"):
+        gain_expansion(pin[::-1], [10.0, 0.0, -10.0])
+    with pytest.raises(MeasurementError, match="two or more"):
+        gain_expansion([-20.0], [-10.0])
+    with pytest.raises(ValueError):
+        gain_expansion(pin, ["a", "b", "c"])

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import stepped  # noqa: E402
 from common import F0, pameas  # noqa: E402
 
-LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8]
+LEVELS_DBM = [-20, -14, -10, -6, -4, -2, 0, 2, 4, 6, 8]
 GAIN = 10 ** (10 / 20)
 SATURATION = 3.6
 SMOOTHNESS = 2.0
@@ -28,11 +28,11 @@ def exact_p1db_dbm():
 
 def write_waves(path, board_ma=40.0, swap=False):
     period = 1 / F0
-    stop = 9 * 40 * period
-    steps = np.random.default_rng(3).uniform(0.5, 1.5, 9 * 40 * 72) * period / 70
+    stop = 11 * 40 * period
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, 11 * 40 * 72) * period / 70
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < stop], stop)
-    level = np.minimum((time / (40 * period)).astype(int), 8)
+    level = np.minimum((time / (40 * period)).astype(int), 10)
     source = np.array([pameas.source_peak_for(p) for p in LEVELS_DBM])[level]
     output = 0.5 * SATURATION * limiter(GAIN * source / SATURATION)
     phase = 2 * np.pi * F0 * time
@@ -50,8 +50,11 @@ def write_waves(path, board_ma=40.0, swap=False):
     }
     for name in stepped.GATES:
         columns[f"v({name})"] = 0.8 + 0.5 * np.sin(phase)
-    for name in stepped.DRAINS:
+    # class a cascode sources dip to 0.3 v, class b to 0.15 v
+    for name in stepped.DRAINS[:2]:
         columns[f"v({name})"] = 0.4 - 0.1 * np.sin(phase)
+    for name in stepped.DRAINS[2:]:
+        columns[f"v({name})"] = 0.25 - 0.1 * np.sin(phase)
     names = ["time"] + list(columns)
     table = np.column_stack([time] + list(columns.values()))
     np.savetxt(path, table, header=" ".join(names), comments="")
@@ -81,8 +84,10 @@ def test_swings_and_device_voltages(tmp_path, swap):
     assert table[larger] == pytest.approx(0.8, rel=0.01)
     assert table[smaller] == pytest.approx(0.6, rel=0.01)
     assert table["vgs"] == pytest.approx(1.3, abs=0.01)
-    assert table["vgd"] == pytest.approx(1.0, abs=0.01)
+    assert table["vgd"] == pytest.approx(1.15, abs=0.01)
     assert table["vdg"] == pytest.approx(0.9, abs=0.01)
+    assert table["vcs_a"] == pytest.approx(0.3, abs=0.01)
+    assert table["vcs_b"] == pytest.approx(0.15, abs=0.01)
 
 
 def test_missing_probe_fails(tmp_path):
