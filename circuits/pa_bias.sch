@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l38 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 340 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPA0
 l=2u
-w=416u
-ng=40
+w=440u
+ng=44
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -126,8 +126,8 @@ C {devices/lab_pin.sym} 420 700 0 1 {name=l46 sig_type=std_logic lab=VDDB}
 T {15 uA, sets 1 mA class B at tt} 340 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -300 0 0 {name=MRA0
 l=0.13u
-w=5u
-ng=2
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 780 -300 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {half replica at class A density} 700 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -100 0 0 {name=MCA0
 l=0.45u
-w=40u
-ng=8
+w=120u
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 1140 -300 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {1:1 vcas mirror input} 1060 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -100 0 0 {name=MPV0
 l=0.5u
-w=40u
-ng=4
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -377,8 +377,8 @@ C {devices/lab_pin.sym} 1920 300 0 1 {name=l118 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 1840 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MPA1
 l=2u
-w=416u
-ng=40
+w=440u
+ng=44
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -403,8 +403,8 @@ C {devices/lab_pin.sym} 1920 700 0 1 {name=l126 sig_type=std_logic lab=VDDB}
 T {15 uA, sets 1 mA class B at tt} 1840 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 -300 0 0 {name=MRA1
 l=0.13u
-w=5u
-ng=2
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -416,8 +416,8 @@ C {devices/lab_pin.sym} 2280 -300 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {half replica at class A density} 2200 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -100 0 0 {name=MCA1
 l=0.45u
-w=40u
-ng=8
+w=120u
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -494,8 +494,8 @@ C {devices/lab_pin.sym} 2640 -300 0 1 {name=l154 sig_type=std_logic lab=VDD}
 T {1:1 vcas mirror input} 2560 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -100 0 0 {name=MPV1
 l=0.5u
-w=40u
-ng=4
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -53,7 +53,7 @@ m=1
 C {devices/lab_pin.sym} 550 -30 0 1 {name=l7 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 550 30 0 1 {name=l8 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3
-w=28e-6
+w=11.2e-6
 l=0.8e-6
 model=rppd
 body=VSS
@@ -64,7 +64,7 @@ m=1
 C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=FEEDP}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=GP}
 C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=R4
-w=28e-6
+w=11.2e-6
 l=0.8e-6
 model=rppd
 body=VSS

@@ -23,21 +23,21 @@ r1 m b 0.05
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
 * series resonance with the gates, set for in-band gain at slow_hot
-xlinp INP RFINP pa_ind l=7.0n
-xlinn INN RFINN pa_ind l=7.0n
+xlinp INP RFINP pa_ind l=5.0n
+xlinn INN RFINN pa_ind l=5.0n
 
 * chokes, resonating the drain capacitance
-xchokep VBOARD RFOUTP pa_ind l=1.35n
-xchoken VBOARD RFOUTN pa_ind l=1.35n
+xchokep VBOARD RFOUTP pa_ind l=1.1n
+xchoken VBOARD RFOUTN pa_ind l=1.1n
 
 * lattice balun for 54 ohm differential into 50 ohm, dc blocks in the inductor arms
-xbalp RFOUTP BALP pa_ind l=3.995n
+xbalp RFOUTP BALP pa_ind l=4.21n
 xblockp BALP OUT cap_cmim w=81.6e-6 l=81.6e-6
-xbaln RFOUTN BALN pa_ind l=3.995n
+xbaln RFOUTN BALN pa_ind l=4.21n
 xblockn BALN GND cap_cmim w=81.6e-6 l=81.6e-6
-xbalcn RFOUTN OUT cap_cmim w=28.1e-6 l=28.1e-6
+xbalcn RFOUTN OUT cap_cmim w=27.37e-6 l=27.37e-6
 
 * lower on this side to offset the inductor loss, so both drains swing alike
-xbalcp RFOUTP GND cap_cmim w=25.1e-6 l=25.1e-6
+xbalcp RFOUTP GND cap_cmim w=24.45e-6 l=24.45e-6
 
 .ends pa_network

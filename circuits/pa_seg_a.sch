@@ -14,8 +14,8 @@ C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=VCAS}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=40u
-ng=20
+w=120u
+ng=60
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -26,8 +26,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
 l=0.13u
-w=40u
-ng=20
+w=120u
+ng=60
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3
 l=0.45u
-w=320u
-ng=64
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4
 l=0.45u
-w=320u
-ng=64
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

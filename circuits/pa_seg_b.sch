@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3
 l=0.45u
-w=640u
-ng=128
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4
 l=0.45u
-w=640u
-ng=128
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
