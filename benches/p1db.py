@@ -1,6 +1,9 @@
 from common import pameas, report, waves
 from stepped import REQUIRED, levels
 
+# sg13_lv gate oxide limit, SG13G2 process specification, Section 2.1
+LV_GATE_MAX_V = 1.65
+
 table = levels(waves("p1db.txt", REQUIRED))
 pin, pout = table["pin"], table["pout"]
 pin_1db, pout_1db = pameas.p1db(pin, pout)
@@ -20,5 +23,6 @@ for name in ("swing_p", "swing_n", "vgs", "vgd", "vdg"):
     report(name + ("_v" if name.startswith("swing") else "_peak_v"), at_p1db(name))
 for name in ("vcs_a", "vcs_b"):
     report(name + "_min_v", at_p1db(name))
+report("pin_safe_dbm", min(pameas.pin_within(pin, table[name], LV_GATE_MAX_V) for name in ("vgs", "vgd")))
 swings = [at_p1db("swing_p"), at_p1db("swing_n")]
 report("drain_imbalance_pct", 100 * (max(swings) / min(swings) - 1))

@@ -1,4 +1,4 @@
-from .compression import gain_expansion, p1db, pin_at_pout, value_at_backoff, value_at_pin
+from .compression import gain_expansion, p1db, pin_at_pout, pin_within, value_at_backoff, value_at_pin
 from .errors import MeasurementError, WrdataError
 from .imd import imd3_dbc, two_tone
 from .power import (available_power_dbm, dbm_to_watts, dc_power, gain_db, pae_pct,
@@ -11,7 +11,7 @@ __all__ = [
     "MeasurementError", "MuMinimum", "Vectors", "Window", "WrdataError",
     "available_power_dbm", "common_period", "cycle_window", "dbm_to_watts", "dc_power",
     "gain_db", "gain_expansion", "imd3_dbc", "mixed_mode", "mu", "mu_min", "p1db", "pae_pct",
-    "pin_at_pout", "read_wrdata", "resample", "s_matrix", "source_peak_for", "tone_phasor",
+    "pin_at_pout", "pin_within", "read_wrdata", "resample", "s_matrix", "source_peak_for", "tone_phasor",
     "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin", "watts_to_dbm",
     "window_mean",
 ]

@@ -58,6 +58,23 @@ def gain_expansion(pin_dbm, pout_dbm):
     return float(gain.max() - gain[0])
 
 
+def pin_within(pin_dbm, values, limit):
+    """Largest input power at which a per-level quantity stays at or below `limit`.
+
+    Interpolated linearly between the last level within the limit and the first beyond it.
+    The highest level is returned when the quantity never passes the limit.
+    """
+    pin, values = _levels(pin_dbm, values)
+    beyond = np.nonzero(values > limit)[0]
+    if beyond.size == 0:
+        return float(pin[-1])
+    index = beyond[0]
+    if index == 0:
+        raise MeasurementError(f"{values[0]:.3f} at the lowest drive already exceeds {limit:.3f}")
+    fraction = (limit - values[index - 1]) / (values[index] - values[index - 1])
+    return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
+
+
 def value_at_pin(pin_dbm, values, pin_target):
     """Another per-level quantity at `pin_target`, interpolated linearly in input power."""
     pin, values = _levels(pin_dbm, values)

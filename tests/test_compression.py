@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pameas import MeasurementError, gain_expansion, p1db, pin_at_pout, value_at_backoff, value_at_pin
+from pameas import (MeasurementError, gain_expansion, p1db, pin_at_pout, pin_within, value_at_backoff,
+                    value_at_pin)
 
 
 def rapp(pin_dbm, gain=14.0, saturation_dbm=15.0, order=2):
@@ -136,3 +137,28 @@ def test_gain_expansion_bad_input():
         gain_expansion([-20.0], [-10.0])
     with pytest.raises(ValueError):
         gain_expansion(pin, ["a", "b", "c"])
+
+
+def test_pin_within_limit():
+    pin = np.array([-20.0, -10.0, -6.0, -2.0, 2.0])
+    peak = np.array([0.9, 1.1, 1.4, 1.8, 2.2])
+    # 1.65 V lies 0.25 of 0.4 V into the -6 to -2 dBm step
+    assert pin_within(pin, peak, 1.65) == pytest.approx(-3.5)
+    assert pin_within(pin, peak, 1.4) == pytest.approx(-6.0)
+
+    # the first crossing counts, not a later dip back under the limit
+    dipping = np.array([0.9, 1.7, 1.2, 1.8, 1.5])
+    assert pin_within(pin, dipping, 1.65) == pytest.approx(-10.0 - 10.0 * 0.05 / 0.8)
+
+    # never beyond: the top of the sweep
+    assert pin_within(pin, peak, 3.0) == pytest.approx(2.0)
+
+
+def test_pin_within_bad_input():
+    pin = np.array([-20.0, -10.0, 0.0])
+    with pytest.raises(MeasurementError, match="already exceeds"):
+        pin_within(pin, [1.7, 1.8, 1.9], 1.65)
+    with pytest.raises(MeasurementError, match="values for"):
+        pin_within(pin, [1.0, 1.2], 1.65)
+    with pytest.raises(MeasurementError, match="NaN"):
+        pin_within(pin, [1.0, float("nan"), 1.2], 1.65)
