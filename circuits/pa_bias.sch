@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 420 470 0 1 {name=l39 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l40 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l41 sig_type=std_logic lab=PG0}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l42 sig_type=std_logic lab=VDDB}
-T {10.4x, sets 13.0 mA class A at tt} 340 545 0 0 0.2 0.2 {}
+T {11x, sets 13.2 mA class A at tt} 340 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MPB0
 l=2u
 w=15u
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 780 -330 0 1 {name=l47 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 780 -270 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l49 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {half replica at class A density} 700 -255 0 0 0.2 0.2 {}
+T {replica at class A density and finger width} 700 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -100 0 0 {name=MCA0
 l=0.45u
 w=120u
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 780 -130 0 1 {name=l51 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 780 -70 0 1 {name=l52 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 740 -100 0 0 {name=l53 sig_type=std_logic lab=VCAS0}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {cascode replica at class A density} 700 -55 0 0 0.2 0.2 {}
+T {replica at class A cascode density} 700 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MRB0
 l=0.13u
 w=12u
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1140 -330 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1140 -270 0 1 {name=l72 sig_type=std_logic lab=PV0}
 C {devices/lab_pin.sym} 1100 -300 0 0 {name=l73 sig_type=std_logic lab=PV0}
 C {devices/lab_pin.sym} 1140 -300 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {1:1 vcas mirror input} 1060 -255 0 0 0.2 0.2 {}
+T {vcas mirror input, 1:2} 1060 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -100 0 0 {name=MPV0
 l=0.5u
 w=80u
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1140 -130 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1140 -70 0 1 {name=l76 sig_type=std_logic lab=VCAS0}
 C {devices/lab_pin.sym} 1100 -100 0 0 {name=l77 sig_type=std_logic lab=PV0}
 C {devices/lab_pin.sym} 1140 -100 0 1 {name=l78 sig_type=std_logic lab=VDD}
-T {wide for 0.16 V headroom at tt} 1060 -55 0 0 0.2 0.2 {}
+T {2x, holds vcas near vdd at slow corners} 1060 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 100 0 0 {name=MD0
 l=0.45u
 w=2u
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 1920 470 0 1 {name=l119 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 1920 530 0 1 {name=l120 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 1880 500 0 0 {name=l121 sig_type=std_logic lab=PG1}
 C {devices/lab_pin.sym} 1920 500 0 1 {name=l122 sig_type=std_logic lab=VDDB}
-T {10.4x, sets 13.0 mA class A at tt} 1840 545 0 0 0.2 0.2 {}
+T {11x, sets 13.2 mA class A at tt} 1840 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MPB1
 l=2u
 w=15u
@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 2280 -330 0 1 {name=l127 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 2280 -270 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2240 -300 0 0 {name=l129 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 2280 -300 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {half replica at class A density} 2200 -255 0 0 0.2 0.2 {}
+T {replica at class A density and finger width} 2200 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -100 0 0 {name=MCA1
 l=0.45u
 w=120u
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 2280 -130 0 1 {name=l131 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 2280 -70 0 1 {name=l132 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 2240 -100 0 0 {name=l133 sig_type=std_logic lab=VCAS1}
 C {devices/lab_pin.sym} 2280 -100 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {cascode replica at class A density} 2200 -55 0 0 0.2 0.2 {}
+T {replica at class A cascode density} 2200 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 100 0 0 {name=MRB1
 l=0.13u
 w=12u
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 2640 -330 0 1 {name=l151 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2640 -270 0 1 {name=l152 sig_type=std_logic lab=PV1}
 C {devices/lab_pin.sym} 2600 -300 0 0 {name=l153 sig_type=std_logic lab=PV1}
 C {devices/lab_pin.sym} 2640 -300 0 1 {name=l154 sig_type=std_logic lab=VDD}
-T {1:1 vcas mirror input} 2560 -255 0 0 0.2 0.2 {}
+T {vcas mirror input, 1:2} 2560 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -100 0 0 {name=MPV1
 l=0.5u
 w=80u
@@ -504,7 +504,7 @@ C {devices/lab_pin.sym} 2640 -130 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2640 -70 0 1 {name=l156 sig_type=std_logic lab=VCAS1}
 C {devices/lab_pin.sym} 2600 -100 0 0 {name=l157 sig_type=std_logic lab=PV1}
 C {devices/lab_pin.sym} 2640 -100 0 1 {name=l158 sig_type=std_logic lab=VDD}
-T {wide for 0.16 V headroom at tt} 2560 -55 0 0 0.2 0.2 {}
+T {2x, holds vcas near vdd at slow corners} 2560 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2620 100 0 0 {name=MD1
 l=0.45u
 w=2u

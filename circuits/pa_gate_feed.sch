@@ -74,4 +74,4 @@ m=1
 }
 C {devices/lab_pin.sym} 150 170 0 1 {name=l11 sig_type=std_logic lab=FEEDN}
 C {devices/lab_pin.sym} 150 230 0 1 {name=l12 sig_type=std_logic lab=GN}
-T {10 ohm in series with each gate, damps the gate loop} -60 260 0 0 0.2 0.2 {}
+T {25 ohm in series with each gate, damps the gate loop at fast_cold} -60 260 0 0 0.2 0.2 {}

@@ -26,11 +26,11 @@ r1 m b 0.05
 xlinp INP RFINP pa_ind l=5.0n
 xlinn INN RFINN pa_ind l=5.0n
 
-* chokes, resonating the drain capacitance
+* chokes, resonating the drain capacitance of the wider cascodes
 xchokep VBOARD RFOUTP pa_ind l=1.1n
 xchoken VBOARD RFOUTN pa_ind l=1.1n
 
-* lattice balun for 54 ohm differential into 50 ohm, dc blocks in the inductor arms
+* lattice balun for 60 ohm differential into 50 ohm, dc blocks in the inductor arms
 xbalp RFOUTP BALP pa_ind l=4.21n
 xblockp BALP OUT cap_cmim w=81.6e-6 l=81.6e-6
 xbaln RFOUTN BALN pa_ind l=4.21n

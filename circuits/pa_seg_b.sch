@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {class b, four times class a, near threshold} -100 100 0 0 0.2 0.2 {}
-T {cascode, peak current at slow_hot} 400 100 0 0 0.2 0.2 {}
+T {class b near threshold, 4x class a would halve the input gain} -100 100 0 0 0.2 0.2 {}
+T {cascode, peak current at vcas 1.33 V, slow_hot} 400 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=OUTP}
