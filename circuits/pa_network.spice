@@ -26,7 +26,7 @@ r1 m b 0.05
 xlinp INP RFINP pa_ind l=5.0n
 xlinn INN RFINN pa_ind l=5.0n
 
-* chokes, resonating the drain capacitance of the wider cascodes
+* chokes, resonating the drain capacitance
 xchokep VBOARD RFOUTP pa_ind l=1.1n
 xchoken VBOARD RFOUTN pa_ind l=1.1n
 
