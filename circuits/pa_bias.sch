@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l38 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 340 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPA0
 l=2u
-w=440u
-ng=44
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 420 470 0 1 {name=l39 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l40 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l41 sig_type=std_logic lab=PG0}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l42 sig_type=std_logic lab=VDDB}
-T {11x, sets 13.2 mA class A at tt} 340 545 0 0 0.2 0.2 {}
+T {10x, sets 12.0 mA class A at tt} 340 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MPB0
 l=2u
 w=15u
@@ -377,8 +377,8 @@ C {devices/lab_pin.sym} 1920 300 0 1 {name=l118 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 1840 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MPA1
 l=2u
-w=440u
-ng=44
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 1920 470 0 1 {name=l119 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 1920 530 0 1 {name=l120 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 1880 500 0 0 {name=l121 sig_type=std_logic lab=PG1}
 C {devices/lab_pin.sym} 1920 500 0 1 {name=l122 sig_type=std_logic lab=VDDB}
-T {11x, sets 13.2 mA class A at tt} 1840 545 0 0 0.2 0.2 {}
+T {10x, sets 12.0 mA class A at tt} 1840 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MPB1
 l=2u
 w=15u

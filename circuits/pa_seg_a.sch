@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {class a, 3.3 mA at 28 uA/um, low overdrive for gm at slow_hot} -100 100 0 0 0.2 0.2 {}
+T {class a, 3.0 mA at 25 uA/um, low overdrive for gm at slow_hot} -100 100 0 0 0.2 0.2 {}
 T {cascode, peak current at vcas 1.33 V, slow_hot} 400 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
