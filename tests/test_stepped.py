@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import stepped  # noqa: E402
 from common import F0, pameas  # noqa: E402
 
-LEVELS_DBM = [-20, -14, -10, -6, -4, -2, 0, 2, 4, 6, 8]
+LEVELS_DBM = [-20, -14, -10, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
 GAIN = 10 ** (10 / 20)
 SATURATION = 3.6
 SMOOTHNESS = 2.0
@@ -28,11 +28,11 @@ def exact_p1db_dbm():
 
 def write_waves(path, board_ma=40.0, swap=False):
     period = 1 / F0
-    stop = 11 * 40 * period
-    steps = np.random.default_rng(3).uniform(0.5, 1.5, 11 * 40 * 72) * period / 70
+    stop = 13 * 40 * period
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, 13 * 40 * 72) * period / 70
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < stop], stop)
-    level = np.minimum((time / (40 * period)).astype(int), 10)
+    level = np.minimum((time / (40 * period)).astype(int), 12)
     source = np.array([pameas.source_peak_for(p) for p in LEVELS_DBM])[level]
     output = 0.5 * SATURATION * limiter(GAIN * source / SATURATION)
     phase = 2 * np.pi * F0 * time
