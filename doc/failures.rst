@@ -73,47 +73,55 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
        0.09 V at the P1dB drive (``p1db_high``, slow_hot)
      - The sg13_hv cascodes at ss and 85 C need about 1.1 V of VGS for 15
        to 20 uA/um, and VCAS cannot rise above VDD, so the common-source
-       devices are pulled into triode at the peak current whatever the
-       cascode width. The hv cascode's capacitance grows with its width
+       devices are pulled into triode at the peak current. A wider cascode
+       adds capacitance at its source and gains little
      - 1: cascodes 1.92 to 3.48 mm a side, chokes 1.2 nH, 10.00 dBm.
-       2: class A 2 x 120 um, cascodes 2 x 870 um for each class, VCAS
-       mirror 1:2 (VCAS 1.296 to 1.326 V), 10.9 dBm; slow_cold 11.31 to
-       12.35 dBm. 3: load 48, 54 and 60 ohm gave 10.87, 10.91 and
-       10.91 dBm, cascodes 2 x 1160 um 11.04 dBm at 0.8 dB less gain,
-       class A current 20% higher 10.05 dBm. Open, best 10.9 dBm
+       2: class A 2 x 80 um, cascodes 2 x 870 um for each class, VCAS
+       mirror 1:2 (VCAS 1.296 to 1.326 V), 10.91 dBm. 3: loads of 48, 54
+       and 60 ohm gave 10.87, 10.91 and 10.91 dBm, cascodes 2 x 1160 um
+       11.04 dBm at 0.8 dB less gain, class A current 20% up 10.05 dBm,
+       class A 2 x 120 um at 12 mA 11.0 dBm. Open at 11.0 dBm (slow_cold
+       11.31 to 12.81 dBm)
    * - Gain 7.45 dB at slow_hot (``gain_high``), 7.31 dB (``function``)
      - The class A pair at 83 uA/um gives 16 mS a device at ss and 85 C
-     - Class A 2 x 120 um at the same current (28 mS a device), input
-       inductors 7.0 to 5.0 nH. Class B kept at 2 x 160 um, because at
-       four times class A its gate capacitance cut the input voltage gain
-       from 1.35 to 0.97 and the gain to 6.75 dB
+     - Class A 2 x 120 um at 25 uA/um (about 27 mS a device), input inductors
+       7.0 to 5.0 nH. Class B kept at 2 x 160 um, because at four times
+       class A its gate capacitance cut the input voltage gain from 1.35
+       to 0.97 and the gain to 6.75 dB
+   * - PAE at 6 dB back-off 6.0 % at slow_hot (``p1db_high``)
+     - Follows the low P1dB at slow_hot
+     - 7.04 % with the sizes above, 6.78 % with 50 ohm gate resistors,
+       7.46 % with 35 ohm and class A at 12 mA
    * - Differential mu 0.85 at 2.66 GHz, fast_cold, once class A was
        widened (``stability_high`` with the chokes of the network)
      - The higher class A transconductance with a gate loop damped by
        10 ohm
-     - Gate resistors 10 to 20 ohm gave 1.010, 25 ohm 1.046; the final
-       class A width needed 50 ohm (0.902 at 25 ohm, 1.047 at 50 ohm,
-       also with the bond inductances halved and doubled)
-   * - Gain expansion 1.10 dB at slow_hot and about 1.9 dB at tt
+     - Gate resistors 20 ohm gave 1.010 and 25 ohm 1.046 with class A at
+       2 x 80 um. At 2 x 120 um, 25 ohm gave 0.902 and 35 ohm 1.047, and
+       1.017 in the common mode with the bond inductances doubled
+   * - Gain expansion 1.10 dB at slow_hot and 1.86 dB at tt
        (``p1db_high``), 1.57 dB at slow_hot in the low range
      - The class B adds transconductance before the cascodes limit. At tt
        and the fast corners the supply leaves more headroom, so the
        cascodes limit at a higher drive and the class B has overcompensated
        by then
      - 1: class A 2 x 80 to 2 x 120 um at lower overdrive, tt 1.95 to
-       1.67 dB. 2: class B 2 x 120 um, tt 1.43 dB but 0.9 dB less P1dB
-       at slow_hot. 3: class B replica at 10 uA, tt 1.74 dB. Open, met at
-       the slow corners
+       1.67 dB. 2: class B 2 x 120 um, tt 1.43 dB, and with class A at
+       2 x 80 um it cost 0.9 dB of P1dB at slow_hot. 3: class B replica at 10 uA, tt 1.74 dB. Open, met at
+       the slow corners, 2.39 dB at fast_cold
+   * - The low range did not compress 1 dB within 8 dBm in at tt once
+       class A ran at 12 mA (``p1db_low``)
+     - The class B overcompensates for longer with less class A current
+     - The stepped drive goes on to 10 and 12 dBm
    * - Low range sg13_lv gates up to 1.81 V at P1dB at tt (``p1db_low``)
      - The low range keeps the full load with half the devices, so its
        drains reach the cascode limit only at twice the gate swing, and
-       P1dB at tt lies at 7.4 dBm in
+       P1dB at tt lies above 7 dBm in
      - 1: class A 2 x 80 um with VCAS raised, slow_hot 1.78 to 1.62 V.
        2: class A 2 x 120 um lowers the class A gate by 0.1 V, slow_hot
-       1.39 V, tt 1.81 V. 3: class B replica at 10 uA, no change at tt.
-       Open, the largest input power with every lv gate within 1.65 V is
-       printed as ``pin_safe_dbm``
-   * - Cascode-source voltage 0.07 to 0.13 V at P1dB in both ranges at
+       1.39 V, tt 1.81 V. Open, the largest input power with every lv
+       gate within 1.65 V is printed as ``pin_safe_dbm``
+   * - Cascode-source voltage 0.06 to 0.13 V at P1dB in both ranges at
        every corner, against 0.2 V
      - Same cause as the P1dB at slow_hot
      - Open, with it
