@@ -269,6 +269,14 @@ Not yet characterised
 
 The behavioural model, the control logic's own bench and flow, the drawn
 core and its extraction, and the kicked-transient stability check are not
-built yet; ``signoff/pending`` lists them. The largest input power that keeps
-the sg13_lv gate-source voltage at 1.65 V is not yet stated, because the
-peak at P1dB exceeds it at every corner run.
+built yet; ``signoff/pending`` lists them.
+
+Safe input power
+----------------
+
+Every sg13_lv gate stays within 1.65 V, gate to source and gate to drain, up
+to an available input power of 5.36 dBm at every corner in both ranges. The
+least figure is the low range at slow_cold. In the low range at tt and the
+fast corners the gates pass 1.65 V before the gain falls 1 dB, so the input
+must stay below this power there. The figure is ``pin_safe_dbm`` of the p1db
+benches, schematic, from ``signoff sim`` runs of each bench and corner.
