@@ -97,8 +97,10 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
      - The higher class A transconductance with a gate loop damped by
        10 ohm
      - Gate resistors 20 ohm gave 1.010 and 25 ohm 1.046 with class A at
-       2 x 80 um. At 2 x 120 um, 25 ohm gave 0.902 and 35 ohm 1.047, and
-       1.017 in the common mode with the bond inductances doubled
+       2 x 80 um. At 2 x 120 um, 25 ohm gave 0.902 and 35 ohm 1.047, or
+       1.017 in the common mode with the bond inductances doubled. With
+       class A at 12 mA, 35 ohm gives 1.047 with the bonds halved, nominal
+       and doubled
    * - Gain expansion 1.10 dB at slow_hot and 1.86 dB at tt
        (``p1db_high``), 1.57 dB at slow_hot in the low range
      - The class B adds transconductance before the cascodes limit. At tt
