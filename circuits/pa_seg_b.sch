@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {class b, four times class a, near threshold} -100 100 0 0 0.2 0.2 {}
-T {cascode, peak current at slow_hot} 400 100 0 0 0.2 0.2 {}
+T {class b near threshold, 4x class a would halve the input gain} -100 100 0 0 0.2 0.2 {}
+T {cascode, peak current at vcas 1.33 V, slow_hot} 400 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=OUTP}
@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3
 l=0.45u
-w=640u
-ng=128
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4
 l=0.45u
-w=640u
-ng=128
+w=870u
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
