@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
-CELLS = ["pa_seg_a", "pa_seg_b", "pa_gate_feed", "pa_bias", "pa_core"]
+CELLS = ["pa_seg_a", "pa_seg_b", "pa_gate_feed", "pa_bias_ref", "pa_bias_seg", "pa_core"]
 
 
 def subckt_ports(path, name):

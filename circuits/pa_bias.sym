@@ -1,57 +1,0 @@
-v {xschem version=3.4.8RC file_version=1.3}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -60 -80 60 -80 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -80 -60 100 {}
-L 4 60 -80 60 100 {}
-L 4 -80 -60 -60 -60 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
-T {VDD} -55 -66 0 0 0.2 0.2 {}
-L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=VDDB dir=inout}
-T {VDDB} -55 -46 0 0 0.2 0.2 {}
-L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
-T {VSS} -55 -26 0 0 0.2 0.2 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=IREF dir=in}
-T {IREF} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=ON0 dir=in}
-T {ON0} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ON1 dir=in}
-T {ON1} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=OFF0 dir=in}
-T {OFF0} -55 54 0 0 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=OFF1 dir=in}
-T {OFF1} -55 74 0 0 0.2 0.2 {}
-L 4 60 -60 80 -60 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=VGA0 dir=out}
-T {VGA0} 55 -66 0 1 0.2 0.2 {}
-L 4 60 -40 80 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=VGA1 dir=out}
-T {VGA1} 55 -46 0 1 0.2 0.2 {}
-L 4 60 -20 80 -20 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=VGB0 dir=out}
-T {VGB0} 55 -26 0 1 0.2 0.2 {}
-L 4 60 0 80 0 {}
-B 5 77.5 -2.5 82.5 2.5 {name=VGB1 dir=out}
-T {VGB1} 55 -6 0 1 0.2 0.2 {}
-L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=VCAS0 dir=out}
-T {VCAS0} 55 14 0 1 0.2 0.2 {}
-L 4 60 40 80 40 {}
-B 5 77.5 37.5 82.5 42.5 {name=VCAS1 dir=out}
-T {VCAS1} 55 34 0 1 0.2 0.2 {}
-T {@symname} -50 105 0 0 0.2 0.2 {}
-T {@name} -50 -100 0 0 0.2 0.2 {}

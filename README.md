@@ -18,8 +18,8 @@ replica-biased mirror sets every bias from a 10 uA reference.
                                   +-- cmim, 10 ohm --+-- A1 ...          <- VCAS1    +--> RFOUTP/N --- chokes, balun --- 50 ohm
                                   +-- cmim, 10 ohm --+-- B0 (4x, near Vth) ...       |    2 pF each to a 10 ohm
                                   +-- cmim, 10 ohm --+-- B1 ...                      |    common-mode damper
- IREF 10 uA --> pa_bias (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
- EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias
+ IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
+ EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
 ```
 
 ## Results
@@ -82,7 +82,7 @@ which the run prints. While designing, one bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, `pa_bias`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice`, the off-chip `pa_network.spice` and the estimated wire loads `pa_wires.spice` |
+| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref` and one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice`, the off-chip `pa_network.spice` and the estimated wire loads `pa_wires.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv` and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
 | `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance |
