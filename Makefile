@@ -17,11 +17,11 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff plots clean
+.PHONY: all netlists setup tt check pytest signoff plots clean layout layout_png
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETLIST)/pa_core_lvs.spice
 
 $(NETLIST)/%.spice: circuits/%.sch circuits/%.sym
 	@mkdir -p $(NETLIST) $(BUILD)/home/.xschem
@@ -43,6 +43,19 @@ $(BUILD)/syn/pa_ctrl.json: rtl/pa_ctrl.sv syn/synth.tcl
 $(NETLIST)/pa_ctrl.spice: $(BUILD)/syn/pa_ctrl.json syn/json2spice.py
 	@mkdir -p $(NETLIST)
 	$(PYTHON) syn/json2spice.py --top pa_ctrl --power VDDB --ground VSS $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(LAYOUT)/pa_core.gds
+
+$(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl . > magic.log 2>&1 < /dev/null
+	@grep -q "^clash" $(LAYOUT)/magic.log && { grep "^clash" $(LAYOUT)/magic.log; rm -f $@; false; } || true
+	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; false; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -68,3 +81,7 @@ plots:
 
 clean:
 	rm -rf $(BUILD)
+
+# pa_core with its own subcircuits, for layout versus schematic
+$(NETLIST)/pa_core_lvs.spice: $(SCHEMATICS:%=$(NETLIST)/%.spice)
+	cat $^ > $@

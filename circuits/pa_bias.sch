@@ -294,9 +294,9 @@ C {devices/lab_pin.sym} 1480 -270 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {16 kohm, class A drain near 0.45 V at tt} 1420 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 -100 0 0 {name=CA0
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -130 0 1 {name=l97 sig_type=std_logic lab=VGA0}
@@ -304,9 +304,9 @@ C {devices/lab_pin.sym} 1480 -70 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {4 pF decoupling} 1420 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 100 0 0 {name=CB0
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 70 0 1 {name=l99 sig_type=std_logic lab=VGB0}
@@ -314,9 +314,9 @@ C {devices/lab_pin.sym} 1480 130 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {4 pF decoupling} 1420 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 300 0 0 {name=CC0
 model=cap_cmim
-w=82e-6
-l=82e-6
-m=1
+w=27.33e-6
+l=27.33e-6
+m=9
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 270 0 1 {name=l101 sig_type=std_logic lab=VCAS0}
@@ -571,9 +571,9 @@ C {devices/lab_pin.sym} 2980 -270 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {16 kohm, class A drain near 0.45 V at tt} 2920 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2980 -100 0 0 {name=CA1
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2980 -130 0 1 {name=l177 sig_type=std_logic lab=VGA1}
@@ -581,9 +581,9 @@ C {devices/lab_pin.sym} 2980 -70 0 1 {name=l178 sig_type=std_logic lab=VSS}
 T {4 pF decoupling} 2920 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2980 100 0 0 {name=CB1
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2980 70 0 1 {name=l179 sig_type=std_logic lab=VGB1}
@@ -591,9 +591,9 @@ C {devices/lab_pin.sym} 2980 130 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {4 pF decoupling} 2920 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2980 300 0 0 {name=CC1
 model=cap_cmim
-w=82e-6
-l=82e-6
-m=1
+w=27.33e-6
+l=27.33e-6
+m=9
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2980 270 0 1 {name=l181 sig_type=std_logic lab=VCAS1}

@@ -89,18 +89,18 @@ C {devices/lab_pin.sym} -420 420 0 1 {name=l61 sig_type=std_logic lab=VCAS0}
 C {devices/lab_pin.sym} -420 440 0 1 {name=l62 sig_type=std_logic lab=VCAS1}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1
 model=cap_cmim
-w=36.4e-6
-l=36.4e-6
-m=1
+w=18.2e-6
+l=18.2e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l200 sig_type=std_logic lab=RFOUTP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l201 sig_type=std_logic lab=DRAIN_MID}
 C {sg13g2_pr/cap_cmim.sym} 950 0 0 0 {name=C2
 model=cap_cmim
-w=36.4e-6
-l=36.4e-6
-m=1
+w=18.2e-6
+l=18.2e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 950 -30 0 1 {name=l202 sig_type=std_logic lab=RFOUTN}

@@ -14,18 +14,18 @@ C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=VB}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=44.5e-6
-l=44.5e-6
-m=1
+w=22.25e-6
+l=22.25e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=RFINP}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=FEEDP}
 C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C2
 model=cap_cmim
-w=44.5e-6
-l=44.5e-6
-m=1
+w=22.25e-6
+l=22.25e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 150 -30 0 1 {name=l3 sig_type=std_logic lab=RFINN}

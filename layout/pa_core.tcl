@@ -1,0 +1,600 @@
+# pa_core drawn from the kit's device generators, run by "make layout"
+
+# sizes
+set cs_finger 2.0
+set cs_group 10
+set cas_finger 5.0
+set cas_group(A) 32
+set cas_group(B) 16
+set dummy_fingers 2
+set replica_a {2.5 2}
+set replica_b {2.0 6}
+set feed_cap 22.25
+set feed_cap_units 4
+set bias_cap 26.0
+set bias_cap_units 4
+set damp_cap 27.33
+set damp_cap_units 9
+set drain_cap 18.2
+set drain_cap_units 4
+set seg_cap(A) 9.1
+set seg_cap(B) 18.25
+
+# one half's column order, mirrored into a palindrome about the half's centre
+set half_order {B0 B1 A1 B0 B1 B0 B1 B0 B1 A0}
+
+set out [pwd]
+set pitch_extra 0.38
+set gap 2.0
+set track_pitch 1.2
+set cap_row_width 760.0
+
+drc off
+snap internal
+load pa_core -silent
+box 0um 0um 0um 0um
+
+# drawing helpers
+
+set flip 0
+set axis 0.0
+set shapes {}
+set sheets {}
+
+proc snap {v} {expr {round($v * 200.0) / 200.0}}
+
+proc mx {x} {
+    global flip axis
+    if {$flip} {return [expr {2.0 * $axis - $x}]}
+    return $x
+}
+
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global shapes
+    set a [snap [mx $x1]]
+    set b [snap [mx $x2]]
+    if {$a > $b} {lassign [list $a $b] b a}
+    set y1 [snap $y1]
+    set y2 [snap $y2]
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    box ${a}um ${y1}um ${b}um ${y2}um
+    paint $layer
+    if {$net ne ""} {lappend shapes [list $layer $a $y1 $b $y2 $net]}
+}
+
+proc via {type x y {size 0.26}} {
+    set h [expr {$size / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# riser from y1 to the net's track, m2 (via2) or m4 (via3)
+proc riser {net x y1 {layer m2}} {
+    set y2 [track_y $net $y1]
+    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}] $net
+    if {$layer eq "m2"} {via via2 $x $y2} else {via via3 $x $y2}
+}
+
+# a net with tracks in both channels takes the upper one from above
+proc track_y {net {from 0}} {
+    global tracks
+    if {[info exists tracks($net/up)] && $from > $tracks($net/up)} {return $tracks($net/up)}
+    return $tracks($net)
+}
+
+proc place {gen name x y args} {
+    global flip
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    if {$flip} {set x [expr {[mx $x] - $w}]}
+    move to [snap $x]um [snap $y]um
+    select clear
+    return [list $w $h]
+}
+
+# mos with gate contacts on both sides; stripes alternate drain, source
+proc mos {name gen wf l nf x ytop {gate top}} {
+    lassign [place $gen $name $x 0 w $wf l $l nf $nf guard 0 topc 1 botc 1 viagate 0] w h
+    select cell $name
+    move to [snap [expr {$::flip ? [mx $x] - $w : $x}]]um [snap [expr {$ytop - $h}]]um
+    select clear
+    set cx [expr {$x + $w / 2.0}]
+    set cy [expr {$ytop - $h / 2.0}]
+    set pitch [expr {$l + $::pitch_extra}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set sign [expr {$gate eq "top" ? 1 : -1}]
+    set gy [expr {$cy + $sign * ($wf / 2.0 + 0.22)}]
+    set gy2 [expr {$cy - $sign * ($wf / 2.0 + 0.22)}]
+    return [dict create x $x w $w h $h cx $cx cy $cy stripes $stripes gy $gy gy2 $gy2 wf $wf]
+}
+
+# gate strap in m1 over every finger's contact, out to x
+proc gate_strap {d x net} {
+    set s [dict get $d stripes]
+    set gy [dict get $d gy]
+    set x1 [expr {min([lindex $s 0], $x) - 0.2}]
+    set x2 [expr {max([lindex $s end], $x) + 0.2}]
+    rect m1 $x1 [expr {$gy - 0.105}] $x2 [expr {$gy + 0.105}] $net
+    set gy2 [dict get $d gy2]
+    rect m1 [expr {[lindex $s 0] - 0.2}] [expr {$gy2 - 0.105}] [expr {[lindex $s end] + 0.2}] [expr {$gy2 + 0.105}] $net
+    rect m1 [expr {$x - 0.2}] [expr {$gy - 0.2}] [expr {$x + 0.2}] [expr {$gy + 0.2}] $net
+    via via1 $x $gy
+}
+
+# stripes of one kind (0 drain, 1 source) extended in m2 to y with a via2 there
+proc stripes_to {d kind y net {vy ""}} {
+    if {$vy eq ""} {set vy $y}
+    set cy [dict get $d cy]
+    set i 0
+    foreach sx [dict get $d stripes] {
+        if {$i % 2 == $kind} {
+            set far [expr {$y > $cy ? max($y, $vy + 0.15) : min($y, $vy - 0.15)}]
+            rect m2 [expr {$sx - 0.1}] [expr {min($cy, $far)}] [expr {$sx + 0.1}] [expr {max($cy, $far)}] $net
+            via via2 $sx $vy 0.2
+        }
+        incr i
+    }
+}
+
+# m3 strap across the stripes of one kind at y, out to x
+proc strap {d kind y x net} {
+    set s [dict get $d stripes]
+    set x1 [expr {min([lindex $s 0], $x) - 0.2}]
+    set x2 [expr {max([lindex $s end], $x) + 0.2}]
+    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] $net
+    set i 0
+    foreach sx $s {
+        if {$i % 2 == $kind} {via via2 $sx $y 0.2}
+        incr i
+    }
+    via via2 $x $y
+}
+
+# bias row
+
+proc bias_mos {name gen w l ng nets} {
+    global row_x row_top gap
+    lassign $nets dn gn sn
+    set wf [expr {double($w) / $ng}]
+    set d [mos $name $gen $wf $l $ng $row_x $row_top]
+    set xr [expr {$row_x + [dict get $d w] + 0.8}]
+    set xg [expr {$xr + 0.2}]
+    set xd [expr {$xr + 1.2}]
+    set xs [expr {$xr + 2.2}]
+    set cy [dict get $d cy]
+    set off [expr {max(0.45, $wf / 4.0)}]
+    gate_strap $d $xg $gn
+    riser $gn $xg [dict get $d gy]
+    strap $d 0 [expr {$cy + $off}] $xd $dn
+    riser $dn $xd [expr {$cy + $off}]
+    strap $d 1 [expr {$cy - $off}] $xs $sn
+    set ty [expr {$cy - $off - 1.6}]
+    riser $sn $xs $ty
+
+    # body tie under the source riser
+    set hv [string match *hv* $gen]
+    if {[string match *pmos $gen]} {
+        via [expr {$hv ? "hvnsc" : "nsc"}] $xs $ty 0.7
+        set xl [expr {$row_x - 1.0}]
+        set ys [expr {$cy - $off}]
+        rect nwell [expr {$xl - 1.0}] [expr {$ty - 1.0}] [expr {$xs + 1.0}] $row_top
+        via [expr {$hv ? "hvnsc" : "nsc"}] $xl $ys 0.7
+        via via1 $xl $ys
+        rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
+        via via2 $xl $ys
+        rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
+        via via1 $xs $ty
+        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] $sn
+    } else {
+        if {$sn ne "VSS"} {
+            set xs [expr {$xs + 1.0}]
+            riser VSS $xs $ty
+        }
+        via [expr {$hv ? "hvpsc" : "psc"}] $xs $ty 0.7
+        via via1 $xs $ty
+        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] VSS
+    }
+    set row_x [expr {$xs + 0.4 + $gap + ($hv ? 2.0 : 0.0)}]
+    set ::row_bottom [expr {min($::row_bottom, $cy - [dict get $d h] / 2.0, $ty - 1.0)}]
+}
+
+proc bias_res {name w l nets} {
+    global row_x row_top gap
+    lassign $nets an bn
+    lassign [place rppd $name $row_x [expr {$row_top - 1.0}] w $w l $l bar 0 guard 0] bw bh
+    select cell $name
+    move to [snap $row_x]um [snap [expr {$row_top - $bh}]]um
+    select clear
+    set cx [expr {$row_x + $bw / 2.0}]
+    set ya [expr {$row_top - 0.15}]
+    set yb [expr {$row_top - $bh + 0.15}]
+    set xb [expr {$row_x + $bw + 0.8}]
+    riser $an $cx $ya
+    rect m2 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] $bn
+    riser $bn $xb $yb
+    set row_x [expr {$xb + 0.4 + $gap}]
+    set ::row_bottom [expr {min($::row_bottom, $row_top - $bh)}]
+}
+
+# cap units in rows below the devices; each unit reaches its tracks by m4
+set cap_units {}
+proc cap {name side units top bottom} {
+    global cap_units
+    for {set i 0} {$i < $units} {incr i} {
+        lappend cap_units [list ${name}_$i $side $top $bottom]
+    }
+}
+
+# one pitch for every unit and a 1.4 um step between rows keeps the m4
+# risers of different rows apart
+proc draw_caps {x0 ytop} {
+    global cap_units cap_row_width
+    set pitch [expr {[lindex [lsort -real -decreasing -index 1 $cap_units] 0 1] + 4.2}]
+    set x $x0
+    set row 0
+    set row_h 0
+    foreach unit [lsort -real -increasing -index 1 $cap_units] {
+        lassign $unit name side top bottom
+        set size [expr {$side + 1.2}]
+        if {$x + $pitch > $x0 + $cap_row_width} {
+            set x $x0
+            set ytop [expr {$ytop - $row_h - 7.0}]
+            set row_h 0
+            incr row
+        }
+        set row_h [expr {max($row_h, $size)}]
+        place cap_cmim $name $x [expr {$ytop - $size}] w $side l $side
+        set off [expr {$row * 1.4}]
+        set cy [expr {$ytop - $size / 2.0}]
+
+        # top plate: topmetal1 tab to a topvia1 clear of the mim
+        set tx [expr {$x + 4.3 + $off}]
+        rect m6 [expr {$tx - 1.0}] $cy [expr {$tx + 1.0}] [expr {$ytop + 4.6}]
+        via via5 $tx [expr {$ytop + 3.8}] 0.9
+        rect m5 [expr {$tx - 0.7}] [expr {$ytop + 3.1}] [expr {$tx + 0.7}] [expr {$ytop + 4.5}]
+        via via4 $tx [expr {$ytop + 3.8}]
+        riser $top $tx [expr {$ytop + 3.8}] m4
+
+        # bottom plate: metal5 tab
+        set bx [expr {$x + 0.8 + $off}]
+        rect m5 [expr {$bx - 0.5}] [expr {$ytop - 0.5}] [expr {$bx + 0.5}] [expr {$ytop + 2.0}]
+        via via4 $bx [expr {$ytop + 1.5}]
+        riser $bottom $bx [expr {$ytop + 1.5}] m4
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$ytop - $row_h}]
+}
+
+# channel tracks, top to bottom: the upper channel serves the core above it,
+# the lower one the devices below, and links at the left end join the two.
+# VSS doubles as the common-source strap.
+set upper {
+    VSS GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N VCAS0 VCAS1
+    DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 RFOUTP RFOUTN
+    XA0 XA1 VGA0 VGA1 VGB0 VGB1
+}
+set lower [concat $upper {
+    DRAIN_MID RFINP RFINN FPA0 FNA0 FPA1 FNA1 FPB0 FNB0 FPB1 FNB1
+    IREF ON0 ON1 OFF0 OFF1 VDD VDDB
+    NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
+}]
+set i 0
+foreach net $upper {
+    set tracks($net/up) [expr {$i == 0 ? 0.0 : -0.35 - $i * $track_pitch}]
+    incr i
+}
+incr i
+foreach net $lower {
+    set tracks($net) [expr {-0.35 - $i * $track_pitch}]
+    incr i
+}
+set nets [concat [lmap net $upper {string cat $net /up}] $lower]
+set channel_bottom [expr {$tracks([lindex $lower end]) - 0.5}]
+set k 0
+foreach net $upper {
+    set lx [expr {-1.5 - $k * 1.0}]
+    rect m2 [expr {$lx - 0.2}] [expr {$tracks($net) - 0.2}] [expr {$lx + 0.2}] [expr {$tracks($net/up) + 0.2}] $net
+    via via2 $lx $tracks($net)
+    via via2 $lx $tracks($net/up)
+    incr k
+}
+
+# core rows
+set cs_cy [expr {2.5 + $cs_finger / 2.0 + 0.22}]
+set cs_top [expr {$cs_cy + $cs_finger / 2.0 + 0.37}]
+foreach k {0 1 2 3} {set dp_y($k) [expr {$cs_top + 1.3 + $k * 1.6}]}
+set cas_top [expr {$dp_y(3) + 1.8 + $cas_finger + 0.74}]
+set vcas_y(0) [expr {$cas_top + 1.0}]
+set vcas_y(1) [expr {$cas_top + 2.2}]
+set drain_y [expr {$vcas_y(1) + 2.8}]
+set bus_top [expr {$drain_y + 16.0}]
+
+# column order of one half: dummy, palindrome with the replicas at its centre, dummy
+set columns [concat dummy $half_order replica [lreverse $half_order] dummy]
+
+# segment nets of each half; the n half swaps segments 0 and 1 so that
+# each half's replicas sit among their own segment's fingers
+proc seg_nets {side seg} {
+    set class [string index $seg 0]
+    set index [string index $seg 1]
+    if {$side eq "N"} {set index [expr {1 - $index}]}
+    set dp [expr {$side eq "P" ? "DP" : "DN"}]
+    return [list G$class$index$side $dp$class$index VCAS$index $class]
+}
+
+# substrate strip under the common-source row, tied where source stripes cross
+proc tie_stripes {d} {
+    set i 0
+    foreach sx [dict get $d stripes] {
+        if {$i % 2 == 1} {via via1 $sx 1.05 0.2}
+        incr i
+    }
+}
+
+proc half {side x0} {
+    global columns cs_finger cs_group cas_finger cas_group dummy_fingers
+    global cs_cy cs_top cas_top dp_y vcas_y drain_y bus_top replica_a replica_b
+    set out [expr {$side eq "P" ? "RFOUTP" : "RFOUTN"}]
+    set x $x0
+    set n 0
+    foreach col $columns {
+        incr n
+        set name $side$n
+        if {$col eq "dummy"} {
+            set d [mos ${name}d sg13_lv_nmos $cs_finger 0.13 $dummy_fingers [expr {$x + 1.0}] $cs_top bottom]
+            set xg [expr {[lindex [dict get $d stripes] 0] - 0.6}]
+            gate_strap $d $xg VSS
+            rect m2 [expr {$xg - 0.2}] -0.25 [expr {$xg + 0.2}] [expr {[dict get $d gy] + 0.2}] VSS
+            rect m2 [expr {$xg - 0.2}] -0.25 [expr {[lindex [dict get $d stripes] end] + 0.1}] 0.25 VSS
+            foreach sx [dict get $d stripes] {rect m2 [expr {$sx - 0.1}] 0 [expr {$sx + 0.1}] [dict get $d cy] VSS}
+            via via2 [expr {$xg + 0.3}] 0 0.3
+            set x [expr {$x + 1.0 + [dict get $d w] + 1.5}]
+            continue
+        }
+        if {$col eq "replica"} {
+            set index [expr {$side eq "P" ? 0 : 1}]
+            foreach {kind spec dnet gnet} [list A $replica_a XA$index VGA$index B $replica_b VGB$index VGB$index] {
+                lassign $spec wf nf
+                set d [mos ${name}r$kind sg13_lv_nmos $wf 0.13 $nf [expr {$x + 1.0}] \
+                    [expr {2.5 + $wf + 0.59}] bottom]
+                set xg [expr {[lindex [dict get $d stripes] 0] - 0.6}]
+                gate_strap $d $xg $gnet
+                riser $gnet $xg [dict get $d gy]
+                stripes_to $d 0 [track_y $dnet 100] $dnet
+                stripes_to $d 1 0 VSS
+                tie_stripes $d
+                set x [expr {$x + 1.0 + [dict get $d w] + 1.5}]
+            }
+            continue
+        }
+        lassign [seg_nets $side $col] gate dp vcas class
+
+        # cascode above its common-source group
+        set c [mos ${name}c sg13_hv_nmos $cas_finger 0.45 $cas_group($class) [expr {$x + 1.2}] $cas_top top]
+        set ccx [dict get $c cx]
+        set xg [expr {[lindex [dict get $c stripes] 0] - 0.6}]
+        gate_strap $c $xg $vcas
+        rect m2 [expr {$xg - 0.2}] [expr {[dict get $c gy] - 0.2}] [expr {$xg + 0.2}] [expr {$vcas_y([string index $vcas end]) + 0.2}] $vcas
+        via via2 $xg $vcas_y([string index $vcas end])
+        set k [lsearch {A0 A1 B0 B1} [string range $dp 2 3]]
+        stripes_to $c 1 [expr {$dp_y($k) + 0.15}] $dp [expr {$dp_y($k) + 0.3}]
+        stripes_to $c 0 $drain_y $out
+
+        set probe [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_group 0 $cs_top bottom]
+        select cell ${name}s
+        delete
+        set w [dict get $probe w]
+        set s [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_group [expr {$ccx - $w / 2.0}] $cs_top bottom]
+        set xg [expr {[lindex [dict get $s stripes] 0] - 0.6}]
+        gate_strap $s $xg $gate
+        riser $gate $xg [dict get $s gy]
+        stripes_to $s 0 [expr {$dp_y($k) - 0.15}] $dp [expr {$dp_y($k) - 0.3}]
+        stripes_to $s 1 0 VSS
+        tie_stripes $s
+        set x [expr {$x + 1.2 + [dict get $c w] + 0.8}]
+    }
+    set x1 $x
+
+    # dp and vcas tracks, drain strap, vss sheet
+    foreach k {0 1 2 3} seg {A0 A1 B0 B1} {
+        set dp [expr {$side eq "P" ? "DP" : "DN"}]$seg
+        set sx [expr {$x0 - 2.0 - $k}]
+        rect m3 [expr {$sx - 0.3}] [expr {$dp_y($k) - 0.5}] $x1 [expr {$dp_y($k) + 0.5}] $dp
+        riser $dp $sx $dp_y($k)
+        via via2 $sx $dp_y($k)
+    }
+    foreach k {0 1} {
+        set sx [expr {$x0 - 6.0 - $k}]
+        rect m3 [expr {$sx - 0.3}] [expr {$vcas_y($k) - 0.3}] $x1 [expr {$vcas_y($k) + 0.3}] VCAS$k
+        riser VCAS$k $sx $vcas_y($k)
+        via via2 $sx $vcas_y($k)
+    }
+    set sx [expr {$x0 - 8.0}]
+    rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
+    riser $out $sx $drain_y
+    via via2 $sx $drain_y
+    rect m4 $x0 -0.5 $x1 [expr {$vcas_y(1) + 0.5}] VSS
+    lappend ::sheets [list [mx $x0] [mx $x1]]
+    rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
+    rect psc $x0 0.85 $x1 1.25
+
+    # drain bus in topmetal1 and topmetal2
+    rect m6 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
+    rect m7 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
+    for {set vx [expr {$x0 + 1.0}]} {$vx < $x1 - 1.0} {set vx [expr {$vx + 4.0}]} {
+        via via3 $vx $drain_y 0.3
+        rect m4 [expr {$vx - 0.5}] [expr {$drain_y - 0.5}] [expr {$vx + 0.5}] [expr {$drain_y + 0.5}] $out
+        via via4 $vx $drain_y 0.3
+        rect m5 [expr {$vx - 0.7}] [expr {$drain_y - 0.7}] [expr {$vx + 0.7}] [expr {$drain_y + 0.7}]
+        via via5 $vx $drain_y 0.9
+    }
+    for {set vx [expr {$x0 + 2.0}]} {$vx < $x1 - 3.0} {set vx [expr {$vx + 5.0}]} {
+        via via6 $vx [expr {$drain_y + 8.0}] 2.4
+    }
+    return $x1
+}
+
+set x0 20.0
+set half_end [half P $x0]
+set axis [expr {$half_end + 6.0}]
+set flip 1
+half N $x0
+set flip 0
+set core_right [expr {2.0 * $axis - $x0 + 10.0}]
+
+# bias and gate feed devices in one row under the channel
+set row_top [expr {$channel_bottom - 3.0}]
+set row_x 0.0
+set row_bottom $row_top
+
+foreach i {0 1} {
+    bias_mos MS$i sg13_lv_nmos 8 4 4 "NS$i IREF VSS"
+    bias_mos MCS$i sg13_lv_nmos 32 1 16 "NE$i IREF NS$i"
+    bias_mos ME$i sg13_lv_nmos 4 0.13 1 "PG$i ON$i NE$i"
+    bias_mos MVS$i sg13_lv_nmos 8 4 4 "NVS$i IREF VSS"
+    bias_mos MVC$i sg13_lv_nmos 32 1 16 "NV$i IREF NVS$i"
+    bias_mos MDA$i sg13_lv_nmos 2 0.13 1 "VGA$i OFF$i VSS"
+    bias_mos MDB$i sg13_lv_nmos 2 0.13 1 "VGB$i OFF$i VSS"
+}
+bias_mos MR sg13_lv_nmos 2 4 1 "NR IREF VSS"
+bias_mos MCR sg13_lv_nmos 8 1 4 "IREF IREF NR"
+set row_x [expr {$row_x + 4.0}]
+foreach i {0 1} {
+    bias_mos MCA$i sg13_hv_nmos 40 0.45 8 "VGA$i VCAS$i XA$i"
+    bias_mos MVE$i sg13_hv_nmos 10 0.45 2 "PV$i ON$i NV$i"
+    bias_mos MD$i sg13_hv_nmos 2 0.45 1 "VCAS$i VCAS$i Y$i"
+    bias_mos MDC$i sg13_hv_nmos 2 0.45 1 "VCAS$i OFF$i VSS"
+}
+foreach i {0 1} {
+    bias_mos MPVR$i sg13_hv_pmos 40 0.5 4 "PV$i PV$i VDD"
+    bias_mos MPV$i sg13_hv_pmos 40 0.5 4 "VCAS$i PV$i VDD"
+}
+set row_x [expr {$row_x + 4.0}]
+foreach i {0 1} {
+    bias_mos MPR$i sg13_lv_pmos 40 2 4 "PG$i PG$i VDDB"
+    foreach part {a b c d} {bias_mos MPA$i$part sg13_lv_pmos 104 2 10 "VGA$i PG$i VDDB"}
+    bias_mos MPB$i sg13_lv_pmos 15 2 2 "VGB$i PG$i VDDB"
+    bias_mos MPU$i sg13_lv_pmos 2 0.13 1 "PG$i ON$i VDDB"
+}
+set row_x [expr {$row_x + 4.0}]
+foreach i {0 1} {
+    bias_res R$i 1.0 62.0 "Y$i VSS"
+    bias_res RD$i 4.0 4.3 "DAMP$i VSS"
+}
+foreach seg {A0 A1 B0 B1} vb {VGA0 VGA1 VGB0 VGB1} {
+    bias_res RBP$seg 0.5 19.0 "$vb G${seg}P"
+    bias_res RBN$seg 0.5 19.0 "$vb G${seg}N"
+    bias_res RSP$seg 28.0 0.8 "FP$seg G${seg}P"
+    bias_res RSN$seg 28.0 0.8 "FN$seg G${seg}N"
+}
+bias_res RM 28.0 0.8 "DRAIN_MID VSS"
+
+# capacitors
+foreach seg {A0 A1 B0 B1} {
+    cap CFP$seg $feed_cap $feed_cap_units RFINP FP$seg
+    cap CFN$seg $feed_cap $feed_cap_units RFINN FN$seg
+    set class [string index $seg 0]
+    cap CDP$seg $seg_cap($class) 1 DP$seg VSS
+    cap CDN$seg $seg_cap($class) 1 DN$seg VSS
+}
+foreach i {0 1} {
+    cap CA$i $bias_cap $bias_cap_units VGA$i VSS
+    cap CB$i $bias_cap $bias_cap_units VGB$i VSS
+    cap CC$i $damp_cap $damp_cap_units VCAS$i DAMP$i
+}
+cap CMP $drain_cap $drain_cap_units RFOUTP DRAIN_MID
+cap CMN $drain_cap $drain_cap_units RFOUTN DRAIN_MID
+set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
+
+# tracks across the reach of their risers
+foreach key $nets {
+    set net [lindex [split $key /] 0]
+    set y $tracks($key)
+    set x1 1e9
+    set x2 -1e9
+    foreach shape $shapes {
+        lassign $shape layer a b c d n
+        if {$n eq $net && $layer in {m2 m4} && $b <= $y && $d >= $y} {
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $c)}]
+        }
+    }
+    if {$x1 > $x2} {error "track $net has no riser"}
+    set h [expr {$key eq "VSS/up" ? 0.5 : 0.25}]
+    rect m3 [expr {$x1 - 0.1}] [expr {$y - $h}] [expr {$x2 + 0.1}] [expr {$y + $h}] $net
+    set track_left($key) [expr {$x1 - 0.1}]
+}
+
+# vss track to sheet, clear of the m4 risers that land on it
+foreach sheet $sheets {
+    lassign [lsort -real $sheet] a b
+    for {set vx [expr {$a + 1.0}]} {$vx < $b - 0.5} {set vx [expr {$vx + 2.0}]} {
+        set free 1
+        foreach shape $shapes {
+            lassign $shape layer sa sb sc sd n
+            if {$layer eq "m4" && $n eq "VSS" && $sb < -0.5 && $sa < $vx + 0.8 && $sc > $vx - 0.8} {set free 0}
+        }
+        if {$free} {via via3 $vx 0 0.3}
+    }
+}
+
+# substrate ties along the vss track
+foreach vx [list [expr {$axis - 3.0}] [expr {$axis - 1.0}] [expr {$axis + 1.0}] [expr {$axis + 3.0}]] {
+    via psc $vx 0 0.7
+    via via1 $vx 0
+    via via2 $vx 0
+    rect m1 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
+    rect m2 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
+}
+
+# shorts between own shapes, same layer, different nets
+proc check_shapes {} {
+    global shapes
+    foreach layer {m1 m2 m3 m4} {
+        set list {}
+        foreach s $shapes {if {[lindex $s 0] eq $layer} {lappend list $s}}
+        set list [lsort -real -index 1 $list]
+        set n [llength $list]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] l a b c d net
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] l2 a2 b2 c2 d2 net2
+                if {$a2 > $c + 0.21} break
+                if {$net2 ne $net && $b2 < $d + 0.21 && $d2 > $b - 0.21} {
+                    puts "clash $layer $net ($a $b $c $d) $net2 ($a2 $b2 $c2 $d2)"
+                }
+            }
+        }
+    }
+}
+check_shapes
+
+# ports, in the schematic's order
+set port_index 0
+foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
+    incr port_index
+    if {$net in {RFOUTP RFOUTN}} {
+        set x [expr {$net eq "RFOUTP" ? $x0 - 8.0 : 2.0 * $axis - $x0 + 8.0}]
+        box [snap [expr {$x - 0.5}]]um [snap [expr {$drain_y + 4.0}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$drain_y + 5.0}]]um
+        label $net c metal7
+    } else {
+        set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
+        set y $tracks($key)
+        set lx [snap $track_left($key)]
+        box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
+        label $net c metal3
+    }
+    port make $port_index
+}
+
+select top cell
+cd $out
+writeall force
+gds write pa_core.gds
+quit -noprompt
