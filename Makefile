@@ -48,7 +48,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout
 PYTHON_EXE ?= $(PYTHON)
 
-layout: $(LAYOUT)/pa_core.gds
+layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice
 
 $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
@@ -85,3 +85,8 @@ clean:
 # pa_core with its own subcircuits, for layout versus schematic
 $(NETLIST)/pa_core_lvs.spice: $(SCHEMATICS:%=$(NETLIST)/%.spice)
 	cat $^ > $@
+
+# magic extracts every finger as its own device; the benches run on the merged netlist
+$(LAYOUT)/pa_core_merged.spice: $(LAYOUT)/pa_core.gds layout/extract.tcl layout/merge_fingers.py $(NETLIST)/pa_core.spice
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 < /dev/null
+	$(PYTHON) layout/merge_fingers.py --ports $(NETLIST)/pa_core.spice $(LAYOUT)/pa_core_fingers.spice $@

@@ -593,6 +593,26 @@ foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
     port make $port_index
 }
 
+# inner nets under their schematic names, so that probes find them
+set inner {
+    GA0P ga0p GA1P ga1p GB0P gb0p GB1P gb1p GA0N ga0n GA1N ga1n GB0N gb0n GB1N gb1n
+    VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1
+    DPA0 xa0_dp DPA1 xa1_dp DPB0 xb0_dp DPB1 xb1_dp DNA0 xa0_dn DNA1 xa1_dn DNB0 xb0_dn DNB1 xb1_dn
+    XA0 xbias_xa0 XA1 xbias_xa1 DRAIN_MID drain_mid
+    FPA0 xfa0_feedp FNA0 xfa0_feedn FPA1 xfa1_feedp FNA1 xfa1_feedn
+    FPB0 xfb0_feedp FNB0 xfb0_feedn FPB1 xfb1_feedp FNB1 xfb1_feedn
+    NR xbias_nr NS0 xbias_ns0 NS1 xbias_ns1 NE0 xbias_ne0 NE1 xbias_ne1 PG0 xbias_pg0 PG1 xbias_pg1
+    NVS0 xbias_nvs0 NVS1 xbias_nvs1 NV0 xbias_nv0 NV1 xbias_nv1 PV0 xbias_pv0 PV1 xbias_pv1
+    Y0 xbias_y0 Y1 xbias_y1 DAMP0 xbias_cascode_damp0 DAMP1 xbias_cascode_damp1
+}
+foreach {net name} $inner {
+    set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
+    set y $tracks($key)
+    set lx [snap $track_left($key)]
+    box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
+    label $name c metal3
+}
+
 select top cell
 cd $out
 writeall force
