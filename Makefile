@@ -82,6 +82,11 @@ plots:
 clean:
 	rm -rf $(BUILD)
 
+layout_png: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: $(LAYOUT)/pa_core.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
+
 # pa_core with its own subcircuits, for layout versus schematic
 $(NETLIST)/pa_core_lvs.spice: $(SCHEMATICS:%=$(NETLIST)/%.spice)
 	cat $^ > $@
