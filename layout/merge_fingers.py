@@ -1,11 +1,8 @@
 """Merge the fingers that Magic extracts one by one into one device per set of parallel fingers.
 
-Transistors on the same nets and length become one device with the widths,
-junction areas and perimeters summed and ng set to the finger count. Equal
-capacitor units on the same nets become one device with m. Resistors and every
-wiring capacitance are kept. The subcircuit takes the schematic's name and port
-order, and a net that only capacitances reach (a resistor body) gets the usual
-1e15 ohm to ground so that ngspice finds an operating point.
+Wiring capacitances and resistors are kept as extracted. A net that only
+capacitances reach (a resistor body) gets 1e15 ohm to ground, as in signoff's
+own netlists, so that ngspice finds an operating point.
 """
 
 import argparse
@@ -88,8 +85,11 @@ def main():
                        for node in line.split()[1:3]} - connected - ports - {"0"})
     bleed = [f"Rfloat{index} {node} 0 1e15" for index, node in enumerate(floating)]
 
+    # inner nets labelled x<instance>_<net> take the schematic's hierarchical name, so probes reach them
+    text = "\n".join(kept[:start] + [header.strip()] + devices + body + bleed + kept[end:]) + "\n"
+    text = re.sub(r"(?<=\s)(x[a-z0-9]+)_([a-z0-9_]+)(?=\s)", r"\1.\2", text)
     with open(args.target, "w") as handle:
-        handle.write("\n".join(kept[:start] + [header.strip()] + devices + body + bleed + kept[end:]) + "\n")
+        handle.write(text)
 
 
 if __name__ == "__main__":

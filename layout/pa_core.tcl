@@ -1,14 +1,54 @@
 # pa_core drawn from the kit's device generators, run by "make layout"
 
-# sizes
+# sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
-set cs_group 10
 set cas_finger 5.0
-set cas_group(A) 32
-set cas_group(B) 16
+set cs_fingers(A) 20
+set cs_fingers(B) 80
+set cas_fingers(A) 64
+set cas_fingers(B) 128
 set dummy_fingers 2
-set replica_a {2.5 2}
-set replica_b {2.0 6}
+
+# replicas: finger width and count
+set replica(A) {2.5 2}
+set replica(B) {2.0 6}
+
+# pa_bias, one line a device: name, generator, w, l, ng, drain gate source
+# (a trailing i is the segment index, 0 and 1)
+set bias_devices {
+    MSi   sg13_lv_nmos   8    4    4   {NSi IREF VSS}
+    MCSi  sg13_lv_nmos  32    1   16   {NEi IREF NSi}
+    MEi   sg13_lv_nmos   4    0.13 1   {PGi ONi NEi}
+    MVSi  sg13_lv_nmos   8    4    4   {NVSi IREF VSS}
+    MVCi  sg13_lv_nmos  32    1   16   {NVi IREF NVSi}
+    MDAi  sg13_lv_nmos   2    0.13 1   {VGAi OFFi VSS}
+    MDBi  sg13_lv_nmos   2    0.13 1   {VGBi OFFi VSS}
+    MR    sg13_lv_nmos   2    4    1   {NR IREF VSS}
+    MCR   sg13_lv_nmos   8    1    4   {IREF IREF NR}
+    MCAi  sg13_hv_nmos  40    0.45 8   {VGAi VCASi XAi}
+    MVEi  sg13_hv_nmos  10    0.45 2   {PVi ONi NVi}
+    MDi   sg13_hv_nmos   2    0.45 1   {VCASi VCASi Yi}
+    MDCi  sg13_hv_nmos   2    0.45 1   {VCASi OFFi VSS}
+    MPVRi sg13_hv_pmos  40    0.5  4   {PVi PVi VDD}
+    MPVi  sg13_hv_pmos  40    0.5  4   {VCASi PVi VDD}
+    MPRi  sg13_lv_pmos  40    2    4   {PGi PGi VDDB}
+    MPAi  sg13_lv_pmos 416    2   40   {VGAi PGi VDDB}
+    MPBi  sg13_lv_pmos  15    2    2   {VGBi PGi VDDB}
+    MPUi  sg13_lv_pmos   2    0.13 1   {PGi ONi VDDB}
+}
+
+# devices wider than this are drawn in parts, so that every part has its body
+# ties within the latch-up distance
+set max_part_width 30.0
+
+# rppd: w and l
+set bias_res {1.0 62.0}
+set damp_res {4.0 4.3}
+set feed_res {0.5 19.0}
+set gate_res {28.0 0.8}
+set drain_res {28.0 0.8}
+
+# capacitor units: side and count
 set feed_cap 22.25
 set feed_cap_units 4
 set bias_cap 26.0
@@ -20,7 +60,8 @@ set drain_cap_units 4
 set seg_cap(A) 9.1
 set seg_cap(B) 18.25
 
-# one half's column order, mirrored into a palindrome about the half's centre
+# one half's column order, mirrored into a palindrome about the half's centre;
+# each segment's fingers are shared among its columns
 set half_order {B0 B1 A1 B0 B1 B0 B1 B0 B1 A0}
 
 set out [pwd]
@@ -42,6 +83,14 @@ set shapes {}
 set sheets {}
 
 proc snap {v} {expr {round($v * 200.0) / 200.0}}
+
+# fingers of part k when total fingers go into parts, the spare ones in the middle
+proc share {total parts k} {
+    set base [expr {$total / $parts}]
+    set spare [expr {$total % $parts}]
+    set first [expr {($parts - $spare) / 2}]
+    return [expr {$base + ($k >= $first && $k < $first + $spare ? 1 : 0)}]
+}
 
 proc mx {x} {
     global flip axis
@@ -100,6 +149,7 @@ proc mos {name gen wf l nf x ytop {gate top}} {
     lassign [place $gen $name $x 0 w $wf l $l nf $nf guard 0 topc 1 botc 1 viagate 0] w h
     select cell $name
     move to [snap [expr {$::flip ? [mx $x] - $w : $x}]]um [snap [expr {$ytop - $h}]]um
+    if {$::flip} {sideways}
     select clear
     set cx [expr {$x + $w / 2.0}]
     set cy [expr {$ytop - $h / 2.0}]
@@ -317,6 +367,18 @@ set bus_top [expr {$drain_y + 16.0}]
 
 # column order of one half: dummy, palindrome with the replicas at its centre, dummy
 set columns [concat dummy $half_order replica [lreverse $half_order] dummy]
+foreach col $columns {
+    if {[string match {[AB][01]} $col]} {incr uses($col)}
+}
+set n 0
+foreach col $columns {
+    if {[string match {[AB][01]} $col]} {
+        set class [string index $col 0]
+        set k [expr {[incr seen($col)] - 1}]
+        set column_fingers($n) [list [share $cs_fingers($class) $uses($col) $k] [share $cas_fingers($class) $uses($col) $k]]
+    }
+    incr n
+}
 
 # segment nets of each half; the n half swaps segments 0 and 1 so that
 # each half's replicas sit among their own segment's fingers
@@ -338,8 +400,8 @@ proc tie_stripes {d} {
 }
 
 proc half {side x0} {
-    global columns cs_finger cs_group cas_finger cas_group dummy_fingers
-    global cs_cy cs_top cas_top dp_y vcas_y drain_y bus_top replica_a replica_b
+    global columns column_fingers cs_finger cas_finger dummy_fingers
+    global cs_cy cs_top cas_top dp_y vcas_y drain_y bus_top replica
     set out [expr {$side eq "P" ? "RFOUTP" : "RFOUTN"}]
     set x $x0
     set n 0
@@ -359,7 +421,7 @@ proc half {side x0} {
         }
         if {$col eq "replica"} {
             set index [expr {$side eq "P" ? 0 : 1}]
-            foreach {kind spec dnet gnet} [list A $replica_a XA$index VGA$index B $replica_b VGB$index VGB$index] {
+            foreach {kind spec dnet gnet} [list A $replica(A) XA$index VGA$index B $replica(B) VGB$index VGB$index] {
                 lassign $spec wf nf
                 set d [mos ${name}r$kind sg13_lv_nmos $wf 0.13 $nf [expr {$x + 1.0}] \
                     [expr {2.5 + $wf + 0.59}] bottom]
@@ -374,9 +436,10 @@ proc half {side x0} {
             continue
         }
         lassign [seg_nets $side $col] gate dp vcas class
+        lassign $column_fingers([expr {$n - 1}]) cs_count cas_count
 
         # cascode above its common-source group
-        set c [mos ${name}c sg13_hv_nmos $cas_finger 0.45 $cas_group($class) [expr {$x + 1.2}] $cas_top top]
+        set c [mos ${name}c sg13_hv_nmos $cas_finger 0.45 $cas_count [expr {$x + 1.2}] $cas_top top]
         set ccx [dict get $c cx]
         set xg [expr {[lindex [dict get $c stripes] 0] - 0.6}]
         gate_strap $c $xg $vcas
@@ -386,11 +449,11 @@ proc half {side x0} {
         stripes_to $c 1 [expr {$dp_y($k) + 0.15}] $dp [expr {$dp_y($k) + 0.3}]
         stripes_to $c 0 $drain_y $out
 
-        set probe [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_group 0 $cs_top bottom]
+        set probe [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_count 0 $cs_top bottom]
         select cell ${name}s
         delete
         set w [dict get $probe w]
-        set s [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_group [expr {$ccx - $w / 2.0}] $cs_top bottom]
+        set s [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_count [expr {$ccx - $w / 2.0}] $cs_top bottom]
         set xg [expr {[lindex [dict get $s stripes] 0] - 0.6}]
         gate_strap $s $xg $gate
         riser $gate $xg [dict get $s gy]
@@ -453,47 +516,33 @@ set row_top [expr {$channel_bottom - 3.0}]
 set row_x 0.0
 set row_bottom $row_top
 
-foreach i {0 1} {
-    bias_mos MS$i sg13_lv_nmos 8 4 4 "NS$i IREF VSS"
-    bias_mos MCS$i sg13_lv_nmos 32 1 16 "NE$i IREF NS$i"
-    bias_mos ME$i sg13_lv_nmos 4 0.13 1 "PG$i ON$i NE$i"
-    bias_mos MVS$i sg13_lv_nmos 8 4 4 "NVS$i IREF VSS"
-    bias_mos MVC$i sg13_lv_nmos 32 1 16 "NV$i IREF NVS$i"
-    bias_mos MDA$i sg13_lv_nmos 2 0.13 1 "VGA$i OFF$i VSS"
-    bias_mos MDB$i sg13_lv_nmos 2 0.13 1 "VGB$i OFF$i VSS"
-}
-bias_mos MR sg13_lv_nmos 2 4 1 "NR IREF VSS"
-bias_mos MCR sg13_lv_nmos 8 1 4 "IREF IREF NR"
-set row_x [expr {$row_x + 4.0}]
-foreach i {0 1} {
-    bias_mos MCA$i sg13_hv_nmos 40 0.45 8 "VGA$i VCAS$i XA$i"
-    bias_mos MVE$i sg13_hv_nmos 10 0.45 2 "PV$i ON$i NV$i"
-    bias_mos MD$i sg13_hv_nmos 2 0.45 1 "VCAS$i VCAS$i Y$i"
-    bias_mos MDC$i sg13_hv_nmos 2 0.45 1 "VCAS$i OFF$i VSS"
-}
-foreach i {0 1} {
-    bias_mos MPVR$i sg13_hv_pmos 40 0.5 4 "PV$i PV$i VDD"
-    bias_mos MPV$i sg13_hv_pmos 40 0.5 4 "VCAS$i PV$i VDD"
+set last ""
+foreach {base gen width length count terminals} $bias_devices {
+    if {$last ne "" && $gen ne $last} {set row_x [expr {$row_x + 4.0}]}
+    set last $gen
+    foreach i [expr {[string index $base end] eq "i" ? {0 1} : {""}}] {
+        set device [regsub {i$} $base $i]
+        set device_nets [lmap net $terminals {regsub {i$} $net $i}]
+        set parts [expr {int(ceil($count * ($length + $pitch_extra) / $max_part_width))}]
+        for {set k 0} {$k < $parts} {incr k} {
+            set fingers [share $count $parts $k]
+            set part [expr {$parts > 1 ? "_$k" : ""}]
+            bias_mos $device$part $gen [expr {double($width) * $fingers / $count}] $length $fingers $device_nets
+        }
+    }
 }
 set row_x [expr {$row_x + 4.0}]
 foreach i {0 1} {
-    bias_mos MPR$i sg13_lv_pmos 40 2 4 "PG$i PG$i VDDB"
-    foreach part {a b c d} {bias_mos MPA$i$part sg13_lv_pmos 104 2 10 "VGA$i PG$i VDDB"}
-    bias_mos MPB$i sg13_lv_pmos 15 2 2 "VGB$i PG$i VDDB"
-    bias_mos MPU$i sg13_lv_pmos 2 0.13 1 "PG$i ON$i VDDB"
-}
-set row_x [expr {$row_x + 4.0}]
-foreach i {0 1} {
-    bias_res R$i 1.0 62.0 "Y$i VSS"
-    bias_res RD$i 4.0 4.3 "DAMP$i VSS"
+    bias_res R$i {*}$bias_res "Y$i VSS"
+    bias_res RD$i {*}$damp_res "DAMP$i VSS"
 }
 foreach seg {A0 A1 B0 B1} vb {VGA0 VGA1 VGB0 VGB1} {
-    bias_res RBP$seg 0.5 19.0 "$vb G${seg}P"
-    bias_res RBN$seg 0.5 19.0 "$vb G${seg}N"
-    bias_res RSP$seg 28.0 0.8 "FP$seg G${seg}P"
-    bias_res RSN$seg 28.0 0.8 "FN$seg G${seg}N"
+    bias_res RBP$seg {*}$feed_res "$vb G${seg}P"
+    bias_res RBN$seg {*}$feed_res "$vb G${seg}N"
+    bias_res RSP$seg {*}$gate_res "FP$seg G${seg}P"
+    bias_res RSN$seg {*}$gate_res "FN$seg G${seg}N"
 }
-bias_res RM 28.0 0.8 "DRAIN_MID VSS"
+bias_res RM {*}$drain_res "DRAIN_MID VSS"
 
 # capacitors
 foreach seg {A0 A1 B0 B1} {

@@ -69,6 +69,8 @@ everything:
 |---|---|
 | `make setup tt` | Installs the Python packages, builds the netlists and the synthesised logic, and runs the whole-circuit bench at tt, printing its figures |
 | `make check` | Runs the tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make layout` | Draws pa_core with Magic into `build/layout/` (GDS and the merged extracted netlist) |
+| `make layout_png` | Renders `doc/pa_core_layout.png` from the built GDS |
 
 The project needs the `signoff` command, which judges every row of the
 specification over the corners. Its last line is the verdict, and only
@@ -83,11 +85,12 @@ which the run prints. While designing, one bench at one corner runs with
 |---|---|
 | `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, `pa_bias`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice`, the off-chip `pa_network.spice` and the estimated wire loads `pa_wires.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv` and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
+| `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
 | `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts |
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu |
-| `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, and `pending` |
+| `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, `core.toml` (kind analog: DRC, LVS and the quiescent current of the drawn pa_core), and `pending` |
 | `tests/` | pytest tests of the measurement code and the build, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, design failures, and the plot script |
+| `doc/` | Datasheet, design review, design failures, the plot script and the layout picture |
 
 ## Documents
 
