@@ -123,10 +123,12 @@ proc riser {net x y1 {layer m2}} {
     if {$layer eq "m2"} {via via2 $x $y2} else {via via3 $x $y2}
 }
 
-# a net with tracks in both channels takes the upper one from above
+# a net with tracks in both channels takes the upper one from above the lower channel
 proc track_y {net {from 0}} {
-    global tracks
-    if {[info exists tracks($net/up)] && $from > $tracks($net/up)} {return $tracks($net/up)}
+    global tracks feed_bottom
+    if {[info exists tracks($net/up)] && ($from > $feed_bottom || ![info exists tracks($net)])} {
+        return $tracks($net/up)
+    }
     return $tracks($net)
 }
 
@@ -324,14 +326,16 @@ proc draw_caps {x0 ytop} {
 # channel tracks, top to bottom: the upper channel serves the core above it,
 # the lower one the devices below, and links at the left end join the two.
 # VSS doubles as the common-source strap.
-set upper {
-    VSS GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N VCAS0 VCAS1
-    DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 RFOUTP RFOUTN
+# The gate feeds sit in a band between the two channels, under their own
+# half of the core, so that the gate and input nets stay short.
+set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
+set shared {
+    VSS VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 RFOUTP RFOUTN
     XA0 XA1 VGA0 VGA1 VGB0 VGB1
 }
-set lower [concat $upper {
-    DRAIN_MID RFINP RFINN FPA0 FNA0 FPA1 FNA1 FPB0 FNB0 FPB1 FNB1
-    IREF ON0 ON1 OFF0 OFF1 VDD VDDB
+set upper [concat [lindex $shared 0] $gates [lrange $shared 1 end]]
+set lower [concat $shared {
+    DRAIN_MID IREF ON0 ON1 OFF0 OFF1 VDD VDDB
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
 }]
 set i 0
@@ -339,15 +343,18 @@ foreach net $upper {
     set tracks($net/up) [expr {$i == 0 ? 0.0 : -0.35 - $i * $track_pitch}]
     incr i
 }
-incr i
+set feed_top [expr {-0.35 - $i * $track_pitch - 3.0}]
+set feed_rows [expr {($feed_cap_units + 1) / 2}]
+set feed_bottom [expr {$feed_top - [lindex $feed_res 1] - 3.0 - $feed_rows * ($feed_cap + 2.4) - 3.0}]
+set i 0
 foreach net $lower {
-    set tracks($net) [expr {-0.35 - $i * $track_pitch}]
+    set tracks($net) [expr {$feed_bottom - 3.0 - $i * $track_pitch}]
     incr i
 }
 set nets [concat [lmap net $upper {string cat $net /up}] $lower]
 set channel_bottom [expr {$tracks([lindex $lower end]) - 0.5}]
 set k 0
-foreach net $upper {
+foreach net $shared {
     set lx [expr {-1.5 - $k * 1.0}]
     rect m2 [expr {$lx - 0.2}] [expr {$tracks($net) - 0.2}] [expr {$lx + 0.2}] [expr {$tracks($net/up) + 0.2}] $net
     via via2 $lx $tracks($net)
@@ -397,6 +404,95 @@ proc tie_stripes {d} {
         if {$i % 2 == 1} {via via1 $sx 1.05 0.2}
         incr i
     }
+}
+
+# the nearest x at or right of x where an m2 riser from y1 to y2 meets no other m2
+proc free_x {x y1 y2} {
+    global shapes
+    set lo [expr {min($y1, $y2) - 0.6}]
+    set hi [expr {max($y1, $y2) + 0.6}]
+    while 1 {
+        set clear 1
+        foreach shape $shapes {
+            lassign $shape layer a b c d
+            if {$layer eq "m2" && $b < $hi && $d > $lo && $a < [mx $x] + 0.65 && $c > [mx $x] - 0.65} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+        set x [expr {$x + 0.1}]
+    }
+}
+
+proc res_at {name size x ytop} {
+    lassign $size w l
+    lassign [place rppd $name $x 0 w $w l $l bar 0 guard 0] bw bh
+    select cell $name
+    move to [snap [expr {$::flip ? [mx $x] - $bw : $x}]]um [snap [expr {$ytop - $bh}]]um
+    select clear
+    return [list [expr {$x + $bw / 2.0}] [expr {$ytop - 0.15}] [expr {$ytop - $bh + 0.15}] [expr {$x + $bw}]]
+}
+
+# m2 from a pad at (x, y) across to a free riser and up to the net's track
+proc pad_riser {net x y} {
+    set rx [free_x [expr {$x + 0.8}] $y [track_y $net $y]]
+    rect m2 [expr {min($x, $rx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $rx) + 0.2}] [expr {$y + 0.2}] $net
+    riser $net $rx $y
+}
+
+# one half's gate feeds: per segment a series and a bias resistor over a block
+# of coupling capacitor units, whose top plates share one topmetal1 input strip
+proc feed_row {side x0 x1} {
+    global feed_top feed_cap feed_cap_units feed_res gate_res
+    set input RFIN$side
+    set size [expr {$feed_cap + 1.2}]
+    set x $x0
+    foreach seg {A0 A1 B0 B1} vb {VGA0 VGA1 VGB0 VGB1} {
+        set gate G$seg$side
+        set feed F$side$seg
+        lassign [res_at RS$side$seg $gate_res [expr {$x + 1.0}] $feed_top] cs top bottom right
+        pad_riser $gate [expr {$cs + 2.0}] $top
+        lassign [res_at RB$side$seg $feed_res [expr {$right + 3.0}] $feed_top] cb btop bbottom
+        pad_riser $gate $cb $btop
+        pad_riser $vb $cb $bbottom
+
+        # capacitor block, bottom plates joined in metal5
+        set ytop [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
+        for {set k 0} {$k < $feed_cap_units} {incr k} {
+            set ux [expr {$x + ($k % 2) * ($size + 1.2)}]
+            set uy [expr {$ytop - ($k / 2) * ($size + 1.2)}]
+            place cap_cmim C$side${seg}_$k $ux [expr {$uy - $size}] w $feed_cap l $feed_cap
+            if {$k % 2} {
+                rect m5 [expr {$ux - 1.6}] [expr {$uy - $size / 2.0 - 4.0}] [expr {$ux + 0.4}] [expr {$uy - $size / 2.0 + 4.0}]
+            }
+            if {$k >= 2} {
+                rect m5 [expr {$ux + $size / 2.0 - 4.0}] [expr {$uy - 0.4}] [expr {$ux + $size / 2.0 + 4.0}] [expr {$uy + 1.6}]
+            }
+        }
+
+        # series resistor to the block's bottom plates
+        set fx [expr {$x + 5.0}]
+        set fy [expr {$ytop + 1.6}]
+        rect m2 [expr {$fx - 0.2}] [expr {$fy - 0.2}] [expr {$fx + 0.2}] [expr {$bottom + 0.2}] $feed
+        via via2 $fx $fy
+        rect m3 [expr {$fx - 0.3}] [expr {$fy - 0.3}] [expr {$fx + 0.3}] [expr {$fy + 0.3}] $feed
+        via via3 $fx $fy
+        rect m4 [expr {$fx - 0.3}] [expr {$fy - 0.3}] [expr {$fx + 0.3}] [expr {$fy + 0.3}] $feed
+        via via4 $fx $fy
+        rect m5 [expr {$fx - 0.5}] [expr {$ytop - 0.5}] [expr {$fx + 0.5}] [expr {$fy + 0.5}]
+        set x [expr {$x + 2.0 * $size + 4.0}]
+    }
+
+    # input strips over the top plates, joined at the outer end
+    set ytop [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
+    set rows [expr {($feed_cap_units + 1) / 2}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set cy [expr {$ytop - $row * ($size + 1.2) - $size / 2.0}]
+        rect m6 [expr {$x0 - 4.0}] [expr {$cy - 3.0}] [expr {$x - 4.0}] [expr {$cy + 3.0}]
+    }
+    rect m6 [expr {$x0 - 4.0}] [expr {$ytop - $rows * ($size + 1.2) + $size / 2.0 - 3.0}] [expr {$x0 - 1.0}] [expr {$ytop - $size / 2.0 + 3.0}]
+    if {$x - 4.0 > $x1} {error "gate feeds of half $side reach past its columns"}
 }
 
 proc half {side x0} {
@@ -509,6 +605,10 @@ set axis [expr {$half_end + 6.0}]
 set flip 1
 half N $x0
 set flip 0
+feed_row P $x0 $half_end
+set flip 1
+feed_row N $x0 $half_end
+set flip 0
 set core_right [expr {2.0 * $axis - $x0 + 10.0}]
 
 # bias and gate feed devices in one row under the channel
@@ -536,18 +636,10 @@ foreach i {0 1} {
     bias_res R$i {*}$bias_res "Y$i VSS"
     bias_res RD$i {*}$damp_res "DAMP$i VSS"
 }
-foreach seg {A0 A1 B0 B1} vb {VGA0 VGA1 VGB0 VGB1} {
-    bias_res RBP$seg {*}$feed_res "$vb G${seg}P"
-    bias_res RBN$seg {*}$feed_res "$vb G${seg}N"
-    bias_res RSP$seg {*}$gate_res "FP$seg G${seg}P"
-    bias_res RSN$seg {*}$gate_res "FN$seg G${seg}N"
-}
 bias_res RM {*}$drain_res "DRAIN_MID VSS"
 
 # capacitors
 foreach seg {A0 A1 B0 B1} {
-    cap CFP$seg $feed_cap $feed_cap_units RFINP FP$seg
-    cap CFN$seg $feed_cap $feed_cap_units RFINN FN$seg
     set class [string index $seg 0]
     cap CDP$seg $seg_cap($class) 1 DP$seg VSS
     cap CDN$seg $seg_cap($class) 1 DN$seg VSS
@@ -628,7 +720,12 @@ check_shapes
 set port_index 0
 foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
     incr port_index
-    if {$net in {RFOUTP RFOUTN}} {
+    if {$net in {RFINP RFINN}} {
+        set x [expr {$net eq "RFINP" ? $x0 - 3.0 : 2.0 * $axis - $x0 + 3.0}]
+        set y [expr {$feed_top - [lindex $feed_res 1] - 3.0 - $feed_cap / 2.0}]
+        box [snap [expr {$x - 0.5}]]um [snap [expr {$y - 0.5}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$y + 0.5}]]um
+        label $net c metal6
+    } elseif {$net in {RFOUTP RFOUTN}} {
         set x [expr {$net eq "RFOUTP" ? $x0 - 8.0 : 2.0 * $axis - $x0 + 8.0}]
         box [snap [expr {$x - 0.5}]]um [snap [expr {$drain_y + 4.0}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$drain_y + 5.0}]]um
         label $net c metal7
@@ -648,8 +745,6 @@ set inner {
     VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1
     DPA0 xa0_dp DPA1 xa1_dp DPB0 xb0_dp DPB1 xb1_dp DNA0 xa0_dn DNA1 xa1_dn DNB0 xb0_dn DNB1 xb1_dn
     XA0 xbias_xa0 XA1 xbias_xa1 DRAIN_MID drain_mid
-    FPA0 xfa0_feedp FNA0 xfa0_feedn FPA1 xfa1_feedp FNA1 xfa1_feedn
-    FPB0 xfb0_feedp FNB0 xfb0_feedn FPB1 xfb1_feedp FNB1 xfb1_feedn
     NR xbias_nr NS0 xbias_ns0 NS1 xbias_ns1 NE0 xbias_ne0 NE1 xbias_ne1 PG0 xbias_pg0 PG1 xbias_pg1
     NVS0 xbias_nvs0 NVS1 xbias_nvs1 NV0 xbias_nv0 NV1 xbias_nv1 PV0 xbias_pv0 PV1 xbias_pv1
     Y0 xbias_y0 Y1 xbias_y1 DAMP0 xbias_cascode_damp0 DAMP1 xbias_cascode_damp1
