@@ -330,12 +330,12 @@ proc draw_caps {x0 ytop} {
 # half of the core, so that the gate and input nets stay short.
 set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
 set shared {
-    VSS VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 RFOUTP RFOUTN
+    VSS VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1
     XA0 XA1 VGA0 VGA1 VGB0 VGB1
 }
 set upper [concat [lindex $shared 0] $gates [lrange $shared 1 end]]
 set lower [concat $shared {
-    DRAIN_MID IREF ON0 ON1 OFF0 OFF1 VDD VDDB
+    IREF ON0 ON1 OFF0 OFF1 VDD VDDB
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
 }]
 set i 0
@@ -371,6 +371,7 @@ set vcas_y(0) [expr {$cas_top + 1.0}]
 set vcas_y(1) [expr {$cas_top + 2.2}]
 set drain_y [expr {$vcas_y(1) + 2.8}]
 set bus_top [expr {$drain_y + 16.0}]
+set mid_y [expr {$bus_top + 3.0 + $drain_cap + 1.2 + 3.0}]
 
 # column order of one half: dummy, palindrome with the replicas at its centre, dummy
 set columns [concat dummy $half_order replica [lreverse $half_order] dummy]
@@ -576,8 +577,6 @@ proc half {side x0} {
     }
     set sx [expr {$x0 - 8.0}]
     rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
-    riser $out $sx $drain_y
-    via via2 $sx $drain_y
     rect m4 $x0 -0.5 $x1 [expr {$vcas_y(1) + 0.5}] VSS
     lappend ::sheets [list [mx $x0] [mx $x1]]
     rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
@@ -596,6 +595,18 @@ proc half {side x0} {
     for {set vx [expr {$x0 + 2.0}]} {$vx < $x1 - 3.0} {set vx [expr {$vx + 5.0}]} {
         via via6 $vx [expr {$drain_y + 8.0}] 2.4
     }
+
+    # drain-midpoint capacitors over the bus, top plates on the bus, bottom
+    # plates on a metal5 strap that runs to the centre line
+    global drain_cap drain_cap_units mid_y
+    set size [expr {$drain_cap + 1.2}]
+    set cap_y [expr {$bus_top + 3.0}]
+    for {set k 0} {$k < $drain_cap_units} {incr k} {
+        set ux [expr {$x0 + $k * ($size + 1.2)}]
+        place cap_cmim CM$side$k $ux $cap_y w $drain_cap l $drain_cap
+        rect m6 [expr {$ux + $size / 2.0 - 2.0}] [expr {$bus_top - 1.0}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$cap_y + $size / 2.0}]
+        rect m5 [expr {$ux + $size / 2.0 - 2.0}] [expr {$cap_y + $size - 0.5}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$mid_y + 1.0}]
+    }
     return $x1
 }
 
@@ -609,6 +620,27 @@ feed_row P $x0 $half_end
 set flip 1
 feed_row N $x0 $half_end
 set flip 0
+
+# drain midpoint: the strap joins both halves' capacitors, its resistor
+# returns to vss by a metal4 line up the centre gap
+rect m5 $x0 [expr {$mid_y - 1.0}] [expr {2.0 * $axis - $x0}] [expr {$mid_y + 1.0}]
+lassign [res_at RM $drain_res [expr {$axis + 2.0}] [expr {$mid_y + 7.0}]] rc rtop rbottom
+set sx [expr {$axis + 20.0}]
+rect m2 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
+via via2 $sx $rbottom
+rect m3 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
+via via3 $sx $rbottom
+rect m4 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
+via via4 $sx $rbottom
+rect m5 [expr {$sx - 0.5}] [expr {$mid_y}] [expr {$sx + 0.5}] [expr {$rbottom + 0.5}]
+set vx [expr {$axis + 6.0}]
+rect m2 [expr {$vx - 0.3}] [expr {$rtop - 0.3}] [expr {$vx + 0.3}] [expr {$rtop + 0.3}] VSS
+via via2 $vx $rtop
+rect m3 [expr {$vx - 0.3}] [expr {$rtop - 0.3}] [expr {$vx + 0.3}] [expr {$rtop + 0.3}] VSS
+via via3 $vx $rtop
+rect m4 [expr {$axis - 0.5}] [expr {$rtop - 0.5}] [expr {$vx + 0.5}] [expr {$rtop + 0.5}] VSS
+rect m4 [expr {$axis - 0.5}] -0.5 [expr {$axis + 0.5}] [expr {$rtop + 0.5}] VSS
+via via3 $axis 0 0.3
 set core_right [expr {2.0 * $axis - $x0 + 10.0}]
 
 # bias and gate feed devices in one row under the channel
@@ -636,7 +668,6 @@ foreach i {0 1} {
     bias_res R$i {*}$bias_res "Y$i VSS"
     bias_res RD$i {*}$damp_res "DAMP$i VSS"
 }
-bias_res RM {*}$drain_res "DRAIN_MID VSS"
 
 # capacitors
 foreach seg {A0 A1 B0 B1} {
@@ -649,8 +680,6 @@ foreach i {0 1} {
     cap CB$i $bias_cap $bias_cap_units VGB$i VSS
     cap CC$i $damp_cap $damp_cap_units VCAS$i DAMP$i
 }
-cap CMP $drain_cap $drain_cap_units RFOUTP DRAIN_MID
-cap CMN $drain_cap $drain_cap_units RFOUTN DRAIN_MID
 set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
 
 # tracks across the reach of their risers
@@ -744,7 +773,7 @@ set inner {
     GA0P ga0p GA1P ga1p GB0P gb0p GB1P gb1p GA0N ga0n GA1N ga1n GB0N gb0n GB1N gb1n
     VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1
     DPA0 xa0_dp DPA1 xa1_dp DPB0 xb0_dp DPB1 xb1_dp DNA0 xa0_dn DNA1 xa1_dn DNB0 xb0_dn DNB1 xb1_dn
-    XA0 xbias_xa0 XA1 xbias_xa1 DRAIN_MID drain_mid
+    XA0 xbias_xa0 XA1 xbias_xa1
     NR xbias_nr NS0 xbias_ns0 NS1 xbias_ns1 NE0 xbias_ne0 NE1 xbias_ne1 PG0 xbias_pg0 PG1 xbias_pg1
     NVS0 xbias_nvs0 NVS1 xbias_nvs1 NV0 xbias_nv0 NV1 xbias_nv1 PV0 xbias_pv0 PV1 xbias_pv1
     Y0 xbias_y0 Y1 xbias_y1 DAMP0 xbias_cascode_damp0 DAMP1 xbias_cascode_damp1
