@@ -330,10 +330,9 @@ proc draw_caps {x0 ytop} {
 # half of the core, so that the gate and input nets stay short.
 set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
 set shared {
-    VSS VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1
-    XA0 XA1 VGA0 VGA1 VGB0 VGB1
+    VSS VCAS0 VCAS1 XA0 XA1 VGA0 VGA1 VGB0 VGB1
 }
-set upper [concat [lindex $shared 0] $gates [lrange $shared 1 end]]
+set upper [concat VSS $gates VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 3 end]]
 set lower [concat $shared {
     IREF ON0 ON1 OFF0 OFF1 VDD VDDB
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
@@ -494,6 +493,7 @@ proc feed_row {side x0 x1} {
     }
     rect m6 [expr {$x0 - 4.0}] [expr {$ytop - $rows * ($size + 1.2) + $size / 2.0 - 3.0}] [expr {$x0 - 1.0}] [expr {$ytop - $size / 2.0 + 3.0}]
     if {$x - 4.0 > $x1} {error "gate feeds of half $side reach past its columns"}
+    return $x
 }
 
 proc half {side x0} {
@@ -616,10 +616,18 @@ set axis [expr {$half_end + 6.0}]
 set flip 1
 half N $x0
 set flip 0
-feed_row P $x0 $half_end
-set flip 1
-feed_row N $x0 $half_end
+# the cascode-source capacitors follow the gate feeds of their half
+foreach side {P N} {
+    set flip [expr {$side eq "N"}]
+    set feed_end [feed_row $side $x0 $half_end]
+    set cap_units {}
+    foreach seg {A0 A1 B0 B1} {
+        cap CD$side$seg $seg_cap([string index $seg 0]) 1 D$side$seg VSS
+    }
+    draw_caps [expr {$feed_end + 4.0}] [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
+}
 set flip 0
+set cap_units {}
 
 # drain midpoint: the strap joins both halves' capacitors, its resistor
 # returns to vss by a metal4 line up the centre gap
@@ -670,11 +678,6 @@ foreach i {0 1} {
 }
 
 # capacitors
-foreach seg {A0 A1 B0 B1} {
-    set class [string index $seg 0]
-    cap CDP$seg $seg_cap($class) 1 DP$seg VSS
-    cap CDN$seg $seg_cap($class) 1 DN$seg VSS
-}
 foreach i {0 1} {
     cap CA$i $bias_cap $bias_cap_units VGA$i VSS
     cap CB$i $bias_cap $bias_cap_units VGB$i VSS
