@@ -1,5 +1,3 @@
-# pa_core drawn from the kit's device generators, run by "make layout"
-
 # sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
 set cas_finger 5.0
@@ -132,7 +130,8 @@ proc track_y {net {from 0}} {
     return $tracks($net)
 }
 
-proc place {gen name x y args} {
+# a generated device with its top left corner at (x, ytop), mirrored in the n half
+proc place {gen name x ytop args} {
     global flip
     box 0um 0um 0um 0um
     magic::gencell sg13g2::$gen $name {*}$args
@@ -141,18 +140,15 @@ proc place {gen name x y args} {
     set w [expr {$x2 - $x1}]
     set h [expr {$y2 - $y1}]
     if {$flip} {set x [expr {[mx $x] - $w}]}
-    move to [snap $x]um [snap $y]um
+    move to [snap $x]um [snap [expr {$ytop - $h}]]um
+    if {$flip} {sideways}
     select clear
     return [list $w $h]
 }
 
 # mos with gate contacts on both sides; stripes alternate drain, source
 proc mos {name gen wf l nf x ytop {gate top}} {
-    lassign [place $gen $name $x 0 w $wf l $l nf $nf guard 0 topc 1 botc 1 viagate 0] w h
-    select cell $name
-    move to [snap [expr {$::flip ? [mx $x] - $w : $x}]]um [snap [expr {$ytop - $h}]]um
-    if {$::flip} {sideways}
-    select clear
+    lassign [place $gen $name $x $ytop w $wf l $l nf $nf guard 0 topc 1 botc 1 viagate 0] w h
     set cx [expr {$x + $w / 2.0}]
     set cy [expr {$ytop - $h / 2.0}]
     set pitch [expr {$l + $::pitch_extra}]
@@ -256,22 +252,23 @@ proc bias_mos {name gen w l ng nets} {
     set ::row_bottom [expr {min($::row_bottom, $cy - [dict get $d h] / 2.0, $ty - 1.0)}]
 }
 
-proc bias_res {name w l nets} {
+proc bias_res {name size nets} {
     global row_x row_top gap
     lassign $nets an bn
-    lassign [place rppd $name $row_x [expr {$row_top - 1.0}] w $w l $l bar 0 guard 0] bw bh
-    select cell $name
-    move to [snap $row_x]um [snap [expr {$row_top - $bh}]]um
-    select clear
-    set cx [expr {$row_x + $bw / 2.0}]
-    set ya [expr {$row_top - 0.15}]
-    set yb [expr {$row_top - $bh + 0.15}]
-    set xb [expr {$row_x + $bw + 0.8}]
+    lassign [res_at $name $size $row_x $row_top] cx ya yb right
+    set xb [expr {$right + 0.8}]
     riser $an $cx $ya
     rect m2 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] $bn
     riser $bn $xb $yb
     set row_x [expr {$xb + 0.4 + $gap}]
-    set ::row_bottom [expr {min($::row_bottom, $row_top - $bh)}]
+    set ::row_bottom [expr {min($::row_bottom, $yb - 0.15)}]
+}
+
+# rppd with its top left corner at (x, ytop): centre, both pads' y and right edge
+proc res_at {name size x ytop} {
+    lassign $size w l
+    lassign [place rppd $name $x $ytop w $w l $l bar 0 guard 0] bw bh
+    return [list [expr {$x + $bw / 2.0}] [expr {$ytop - 0.15}] [expr {$ytop - $bh + 0.15}] [expr {$x + $bw}]]
 }
 
 # cap units in rows below the devices; each unit reaches its tracks by m4
@@ -301,7 +298,7 @@ proc draw_caps {x0 ytop} {
             incr row
         }
         set row_h [expr {max($row_h, $size)}]
-        place cap_cmim $name $x [expr {$ytop - $size}] w $side l $side
+        place cap_cmim $name $x $ytop w $side l $side
         set off [expr {$row * 1.4}]
         set cy [expr {$ytop - $size / 2.0}]
 
@@ -425,15 +422,6 @@ proc free_x {x y1 y2} {
     }
 }
 
-proc res_at {name size x ytop} {
-    lassign $size w l
-    lassign [place rppd $name $x 0 w $w l $l bar 0 guard 0] bw bh
-    select cell $name
-    move to [snap [expr {$::flip ? [mx $x] - $bw : $x}]]um [snap [expr {$ytop - $bh}]]um
-    select clear
-    return [list [expr {$x + $bw / 2.0}] [expr {$ytop - 0.15}] [expr {$ytop - $bh + 0.15}] [expr {$x + $bw}]]
-}
-
 # m2 from a pad at (x, y) across to a free riser and up to the net's track
 proc pad_riser {net x y} {
     set rx [free_x [expr {$x + 0.8}] $y [track_y $net $y]]
@@ -462,7 +450,7 @@ proc feed_row {side x0 x1} {
         for {set k 0} {$k < $feed_cap_units} {incr k} {
             set ux [expr {$x + ($k % 2) * ($size + 1.2)}]
             set uy [expr {$ytop - ($k / 2) * ($size + 1.2)}]
-            place cap_cmim C$side${seg}_$k $ux [expr {$uy - $size}] w $feed_cap l $feed_cap
+            place cap_cmim C$side${seg}_$k $ux $uy w $feed_cap l $feed_cap
             if {$k % 2} {
                 rect m5 [expr {$ux - 1.6}] [expr {$uy - $size / 2.0 - 4.0}] [expr {$ux + 0.4}] [expr {$uy - $size / 2.0 + 4.0}]
             }
@@ -546,10 +534,7 @@ proc half {side x0} {
         stripes_to $c 1 [expr {$dp_y($k) + 0.15}] $dp [expr {$dp_y($k) + 0.3}]
         stripes_to $c 0 $drain_y $out
 
-        set probe [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_count 0 $cs_top bottom]
-        select cell ${name}s
-        delete
-        set w [dict get $probe w]
+        set w [expr {$cs_count * (0.13 + $::pitch_extra) + 0.3}]
         set s [mos ${name}s sg13_lv_nmos $cs_finger 0.13 $cs_count [expr {$ccx - $w / 2.0}] $cs_top bottom]
         set xg [expr {[lindex [dict get $s stripes] 0] - 0.6}]
         gate_strap $s $xg $gate
@@ -603,7 +588,7 @@ proc half {side x0} {
     set cap_y [expr {$bus_top + 3.0}]
     for {set k 0} {$k < $drain_cap_units} {incr k} {
         set ux [expr {$x0 + $k * ($size + 1.2)}]
-        place cap_cmim CM$side$k $ux $cap_y w $drain_cap l $drain_cap
+        place cap_cmim CM$side$k $ux [expr {$cap_y + $size}] w $drain_cap l $drain_cap
         rect m6 [expr {$ux + $size / 2.0 - 2.0}] [expr {$bus_top - 1.0}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$cap_y + $size / 2.0}]
         rect m5 [expr {$ux + $size / 2.0 - 2.0}] [expr {$cap_y + $size - 0.5}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$mid_y + 1.0}]
     }
@@ -649,7 +634,6 @@ via via3 $vx $rtop
 rect m4 [expr {$axis - 0.5}] [expr {$rtop - 0.5}] [expr {$vx + 0.5}] [expr {$rtop + 0.5}] VSS
 rect m4 [expr {$axis - 0.5}] -0.5 [expr {$axis + 0.5}] [expr {$rtop + 0.5}] VSS
 via via3 $axis 0 0.3
-set core_right [expr {2.0 * $axis - $x0 + 10.0}]
 
 # bias and gate feed devices in one row under the channel
 set row_top [expr {$channel_bottom - 3.0}]
@@ -673,8 +657,8 @@ foreach {base gen width length count terminals} $bias_devices {
 }
 set row_x [expr {$row_x + 4.0}]
 foreach i {0 1} {
-    bias_res R$i {*}$bias_res "Y$i VSS"
-    bias_res RD$i {*}$damp_res "DAMP$i VSS"
+    bias_res R$i $bias_res "Y$i VSS"
+    bias_res RD$i $damp_res "DAMP$i VSS"
 }
 
 # capacitors
