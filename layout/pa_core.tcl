@@ -361,7 +361,7 @@ foreach net $shared {
 # core rows
 set cs_cy [expr {2.5 + $cs_finger / 2.0 + 0.22}]
 set cs_top [expr {$cs_cy + $cs_finger / 2.0 + 0.37}]
-foreach k {0 1 2 3} {set dp_y($k) [expr {$cs_top + 1.3 + $k * 1.6}]}
+foreach k {0 1 2 3} {set dp_y($k) [expr {$cs_top + 1.3 + $k * 2.4}]}
 set cas_top [expr {$dp_y(3) + 1.8 + $cas_finger + 0.74}]
 set vcas_y(0) [expr {$cas_top + 1.0}]
 set vcas_y(1) [expr {$cas_top + 2.2}]
