@@ -48,7 +48,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout
 PYTHON_EXE ?= $(PYTHON)
 
-layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice
+layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice $(NETLIST)/pa_core_lvs.spice
 
 $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
@@ -66,7 +66,7 @@ tt: netlists
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
