@@ -17,11 +17,11 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff crossings plots clean
+.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETLIST)/pa_core_lvs.spice
 
 $(NETLIST)/%.spice: circuits/%.sch circuits/%.sym
 	@mkdir -p $(NETLIST) $(BUILD)/home/.xschem
@@ -44,6 +44,19 @@ $(NETLIST)/pa_ctrl.spice: $(BUILD)/syn/pa_ctrl.json syn/json2spice.py
 	@mkdir -p $(NETLIST)
 	$(PYTHON) syn/json2spice.py --top pa_ctrl --power VDDB --ground VSS $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice $(NETLIST)/pa_core_lvs.spice
+
+$(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl . > magic.log 2>&1 < /dev/null
+	@grep -q "^clash" $(LAYOUT)/magic.log && { grep "^clash" $(LAYOUT)/magic.log; rm -f $@; false; } || true
+	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; false; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
@@ -53,7 +66,7 @@ tt: netlists
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -78,3 +91,17 @@ plots:
 
 clean:
 	rm -rf $(BUILD)
+
+layout_png: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: $(LAYOUT)/pa_core.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
+
+# pa_core with its own subcircuits, for layout versus schematic
+$(NETLIST)/pa_core_lvs.spice: $(SCHEMATICS:%=$(NETLIST)/%.spice)
+	cat $^ > $@
+
+# magic extracts every finger as its own device; the benches run on the merged netlist
+$(LAYOUT)/pa_core_merged.spice: $(LAYOUT)/pa_core.gds layout/extract.tcl layout/merge_fingers.py $(NETLIST)/pa_core.spice
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 < /dev/null
+	$(PYTHON) layout/merge_fingers.py --ports $(NETLIST)/pa_core.spice $(LAYOUT)/pa_core_fingers.spice $@

@@ -208,9 +208,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2620 -100 0 0 {name=l22 sig_type=std_logic lab=OFF}
 C {sg13g2_pr/cap_cmim.sym} 2900 -100 0 0 {name=CB
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -100 0 0 {name=MDA
@@ -224,9 +224,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3260 -100 0 0 {name=l23 sig_type=std_logic lab=OFF}
 C {sg13g2_pr/cap_cmim.sym} 3540 -100 0 0 {name=CA
 model=cap_cmim
-w=52e-6
-l=52e-6
-m=1
+w=26e-6
+l=26e-6
+m=4
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 3920 -100 0 0 {name=MDC
@@ -240,9 +240,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3900 -100 0 0 {name=l24 sig_type=std_logic lab=OFF}
 C {sg13g2_pr/cap_cmim.sym} 4180 -100 0 0 {name=CC
 model=cap_cmim
-w=82e-6
-l=82e-6
-m=1
+w=27.33e-6
+l=27.33e-6
+m=9
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4180 40 0 0 {name=RC

@@ -47,16 +47,16 @@ C {devices/iopin.sym} 1420 -140 0 0 {name=p3 lab=RFOUTP}
 C {devices/iopin.sym} 1140 -120 0 0 {name=p4 lab=RFOUTN}
 C {sg13g2_pr/cap_cmim.sym} 1240 40 0 0 {name=C1
 model=cap_cmim
-w=36.4e-6
-l=36.4e-6
-m=1
+w=18.2e-6
+l=18.2e-6
+m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=C2
 model=cap_cmim
-w=36.4e-6
-l=36.4e-6
-m=1
+w=18.2e-6
+l=18.2e-6
+m=4
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 1000 120 0 0 {name=l25 sig_type=std_logic lab=DRAIN_MID}
