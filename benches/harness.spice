@@ -2,9 +2,7 @@
 
 .include $ROOT/circuits/pa_network.spice
 .include $ROOT/benches/package.spice
-.include $ROOT/circuits/pa_wires.spice
 .include $ROOT/circuits/gwalior_duo.spice
-.include $ROOT/build/netlist/pa_core.spice
 
 * board supplies come in at VBOARD and VBIAS, the reference at IREFSRC
 .subckt pa_harness INP INN OUT VBOARD VBIAS IREFSRC EN RANGE GND

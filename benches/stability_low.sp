@@ -2,9 +2,7 @@ gwalior-duo low range stability, four ports at the pins, 0.1 to 10 ghz
 
 .include $ROOT/circuits/pa_network.spice
 .include $ROOT/benches/package.spice
-.include $ROOT/circuits/pa_wires.spice
 .include $ROOT/circuits/gwalior_duo.spice
-.include $ROOT/build/netlist/pa_core.spice
 
 vboard vboard 0 {vdd}
 vbias vbias 0 {vdd_bias}

@@ -4,55 +4,40 @@ K {}
 V {}
 S {}
 E {}
-T {3 pF, ten times the class b gate} -60 100 0 0 0.2 0.2 {}
-T {10 kohm, isolates bias from rf} 340 100 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=RFINP}
-C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=RFINN}
-C {devices/opin.sym} -300 -160 0 0 {name=p3 lab=GP}
-C {devices/opin.sym} -300 -140 0 0 {name=p4 lab=GN}
-C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=VB}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
+N -120 -100 -30 -100 {lab=RFINP}
+N 30 -100 100 -100 {lab=FEEDP}
+N 160 -100 280 -100 {lab=GP}
+N 220 -80 220 -100 {lab=GP}
+N -120 100 -30 100 {lab=RFINN}
+N 30 100 100 100 {lab=FEEDN}
+N 160 100 280 100 {lab=GN}
+N 220 80 220 100 {lab=GN}
+N 220 -20 220 0 {lab=VB}
+N 220 0 220 20 {lab=VB}
+N -120 0 220 0 {lab=VB}
+C {devices/ipin.sym} -120 -100 0 0 {name=p1 lab=RFINP}
+C {devices/ipin.sym} -120 100 0 0 {name=p2 lab=RFINN}
+C {devices/opin.sym} 280 -100 0 0 {name=p3 lab=GP}
+C {devices/opin.sym} 280 100 0 0 {name=p4 lab=GN}
+C {devices/ipin.sym} -120 0 0 0 {name=p5 lab=VB}
+C {devices/iopin.sym} -120 180 0 0 {name=p6 lab=VSS}
+C {devices/lab_wire.sym} 70 -100 0 0 {name=l1 sig_type=std_logic lab=FEEDP}
+C {devices/lab_wire.sym} 70 100 0 0 {name=l2 sig_type=std_logic lab=FEEDN}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 3 0 {name=C1
 model=cap_cmim
 w=22.25e-6
 l=22.25e-6
 m=4
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=RFINP}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=FEEDP}
-C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 0 100 3 0 {name=C2
 model=cap_cmim
 w=22.25e-6
 l=22.25e-6
 m=4
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 150 -30 0 1 {name=l3 sig_type=std_logic lab=RFINN}
-C {devices/lab_pin.sym} 150 30 0 1 {name=l4 sig_type=std_logic lab=FEEDN}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1
-w=0.5e-6
-l=19e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l6 sig_type=std_logic lab=GP}
-C {sg13g2_pr/rppd.sym} 550 0 0 0 {name=R2
-w=0.5e-6
-l=19e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 550 -30 0 1 {name=l7 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 550 30 0 1 {name=l8 sig_type=std_logic lab=GN}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3
+C {sg13g2_pr/rppd.sym} 130 -100 3 0 {name=R3
 w=8e-6
 l=0.8e-6
 model=rppd
@@ -61,9 +46,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=FEEDP}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=GP}
-C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=R4
+C {sg13g2_pr/rppd.sym} 130 100 3 0 {name=R4
 w=8e-6
 l=0.8e-6
 model=rppd
@@ -72,6 +55,24 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 150 170 0 1 {name=l11 sig_type=std_logic lab=FEEDN}
-C {devices/lab_pin.sym} 150 230 0 1 {name=l12 sig_type=std_logic lab=GN}
-T {35 ohm in series with each gate, damps the gate loop at fast_cold} -60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 -50 2 0 {name=R1
+w=0.5e-6
+l=19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 220 50 0 0 {name=R2
+w=0.5e-6
+l=19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+T {3 pF in four units, ten times the class b gate} -60 -200 0 0 0.2 0.2 {}
+T {35 ohm, damps the gate loop at fast_cold} 90 -160 0 0 0.2 0.2 {}
+T {10 kohm, isolates bias from rf} 240 -50 0 0 0.2 0.2 {}

@@ -4,39 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {class a, 3.0 mA at 25 uA/um, low overdrive for gm at slow_hot} -100 100 0 0 0.2 0.2 {}
-T {cascode, peak current at vcas 1.33 V, slow_hot} 400 100 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
-C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=OUTP}
-C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=OUTN}
-C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=VCAS}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-l=0.13u
-w=120u
-ng=60
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
-l=0.13u
-w=120u
-ng=60
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3
+N 120 -30 120 -120 {lab=OUTP}
+N 120 -120 640 -120 {lab=OUTP}
+N 520 -30 520 -90 {lab=OUTN}
+N 520 -90 640 -90 {lab=OUTN}
+N 120 30 120 90 {lab=DP}
+N 520 30 520 90 {lab=DN}
+N 120 60 220 60 {lab=DP}
+N 520 60 420 60 {lab=DN}
+N 120 150 120 200 {lab=VSS}
+N 520 150 520 200 {lab=VSS}
+N 220 120 220 200 {lab=VSS}
+N 420 120 420 200 {lab=VSS}
+N 120 200 520 200 {lab=VSS}
+N 320 200 320 240 {lab=VSS}
+N -60 120 80 120 {lab=INP}
+N -60 300 600 300 {lab=INN}
+N 600 300 600 120 {lab=INN}
+N 600 120 560 120 {lab=INN}
+N 80 0 40 0 {lab=VCAS}
+N 560 0 600 0 {lab=VCAS}
+C {devices/ipin.sym} -60 120 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -60 300 0 0 {name=p2 lab=INN}
+C {devices/iopin.sym} 640 -120 0 0 {name=p3 lab=OUTP}
+C {devices/iopin.sym} 640 -90 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -60 -60 0 0 {name=p5 lab=VCAS}
+C {devices/iopin.sym} 320 240 1 0 {name=p6 lab=VSS}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l1 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l2 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} -60 -60 0 1 {name=l3 sig_type=std_logic lab=VCAS}
+C {devices/lab_wire.sym} 170 60 0 0 {name=l8 sig_type=std_logic lab=DP}
+C {devices/lab_wire.sym} 470 60 0 1 {name=l9 sig_type=std_logic lab=DN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3
 l=0.45u
 w=870u
 ng=174
@@ -44,11 +43,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 1 {name=M4
 l=0.45u
 w=870u
 ng=174
@@ -56,26 +52,39 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1
+C {devices/lab_pin.sym} 520 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M1
+l=0.13u
+w=120u
+ng=60
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 120 0 1 {name=M2
+l=0.13u
+w=120u
+ng=60
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 220 90 0 0 {name=C1
 model=cap_cmim
 w=9.1e-6
 l=9.1e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l17 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 420 90 0 0 {name=C2
 model=cap_cmim
 w=9.1e-6
 l=9.1e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1050 -30 0 1 {name=l19 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1050 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {0.125 pF on each cascode source, differential stability above the band} 860 100 0 0 0.2 0.2 {}
+T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
+T {class a, 3.0 mA at 25 uA/um, low overdrive for gm at slow_hot} -60 170 0 0 0.2 0.2 {}
+T {0.125 pF, stability above the band} 240 130 0 0 0.2 0.2 {}

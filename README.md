@@ -84,7 +84,7 @@ which the run prints. While designing, one bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref` and one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice`, the off-chip `pa_network.spice` and the estimated wire loads `pa_wires.spice` |
+| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref` and one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv` and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
 | `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
 | `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
