@@ -6,11 +6,16 @@ import sys
 
 import numpy as np
 
-from common import ROOT, pameas, report, run_dir
-from stepped import REQUIRED, levels
+from common import F0, ROOT, pameas, report, run_dir
+from stepped import REQUIRED, drive_pwl, levels
 
 F1, F2 = 2.43e9, 2.45e9
 SETTLE = 20e-9
+
+# a shorter drive than the p1db benches', which only places the two tones
+SEARCH_DBM = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+SEARCH_CYCLES = 24
+SEARCH_MEASURED = 16
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -44,8 +49,13 @@ def main():
     title, body = inline(ROOT / "benches" / f"p1db_{span}.sp").split("\n", 1)
     head = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             ".options method=gear reltol=1e-4\n")
-    simulate("p1db", head + body, folder)
-    table = levels(pameas.read_wrdata(folder / "p1db.txt", REQUIRED))
+    stop = len(SEARCH_DBM) * SEARCH_CYCLES / F0
+    search = re.sub(r"^vamp .*\n(\+.*\n)*", f"vamp amp 0 {drive_pwl(SEARCH_DBM, SEARCH_CYCLES)}\n", body, flags=re.MULTILINE)
+    search = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", search, flags=re.MULTILINE)
+    if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:
+        raise SystemExit("the search deck could not be made from the stepped-drive deck")
+    simulate("p1db", head + search, folder)
+    table = levels(pameas.read_wrdata(folder / "p1db.txt", REQUIRED), len(SEARCH_DBM), SEARCH_CYCLES, SEARCH_MEASURED)
     pin_1db, pout_1db = pameas.p1db(table["pin"], table["pout"])
     pin_backoff = pameas.pin_at_pout(table["pin"], table["pout"], pout_1db - 6.0)
 

@@ -13,13 +13,13 @@ REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "v(
             "v(xh.rfoutn)", "v(xh.vss)", f"v({CORE}vcas0)"] + [f"v({n})" for n in GATES + DRAINS]
 
 
-def levels(data):
+def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
     time = data["time"]
     period = 1 / F0
     names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b")
     table = {name: [] for name in names}
-    for level in range(LEVELS):
-        window = pameas.cycle_window(time, F0, MEASURED, stop=(level + 1) * CYCLES * period)
+    for level in range(count):
+        window = pameas.cycle_window(time, F0, measured, stop=(level + 1) * cycles * period)
         inside = (time >= window.start) & (time <= window.stop)
 
         def mean(name):
@@ -49,3 +49,16 @@ def levels(data):
         cascode_gate = part(CORE + "vcas0")
         table["vdg"].append(max((part(f"xh.rfout{side}") - cascode_gate).max() for side in "pn"))
     return {name: np.array(values) for name, values in table.items()}
+
+
+def drive_pwl(levels_dbm, cycles, ramp=2):
+    """PWL of the source's open-circuit peak volts: each level held for `cycles`, reached in `ramp` cycles."""
+    period = 1 / F0
+    peaks = [pameas.source_peak_for(dbm) for dbm in levels_dbm]
+    points = [(0.0, peaks[0])]
+    for index, peak in enumerate(peaks):
+        start = index * cycles * period
+        if index:
+            points.append((start + ramp * period, peak))
+        points.append(((index + 1) * cycles * period, peak))
+    return "pwl(" + " ".join(f"{time * 1e9:.6g}n {peak:.6g}" for time, peak in points) + ")"

@@ -26,14 +26,15 @@ def exact_p1db_dbm():
     return pameas.tone_power_dbm(0.5 * SATURATION * limiter(ratio), 50.0)
 
 
-def write_waves(path, board_ma=40.0, swap=False):
+def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=40):
     period = 1 / F0
-    stop = 13 * 40 * period
-    steps = np.random.default_rng(3).uniform(0.5, 1.5, 13 * 40 * 72) * period / 70
+    count = len(levels_dbm)
+    stop = count * cycles * period
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, count * cycles * 72) * period / 70
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < stop], stop)
-    level = np.minimum((time / (40 * period)).astype(int), 12)
-    source = np.array([pameas.source_peak_for(p) for p in LEVELS_DBM])[level]
+    level = np.minimum((time / (cycles * period)).astype(int), count - 1)
+    source = np.array([pameas.source_peak_for(p) for p in levels_dbm])[level]
     output = 0.5 * SATURATION * limiter(GAIN * source / SATURATION)
     phase = 2 * np.pi * F0 * time
     columns = {
@@ -97,3 +98,30 @@ def test_missing_probe_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(Exception):
         pameas.read_wrdata(path, stepped.REQUIRED)
+
+
+def test_shorter_drive_gives_the_same_compression(tmp_path):
+    search = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+    waves = write_waves(tmp_path / "search.txt", levels_dbm=search, cycles=24)
+    table = stepped.levels(waves, len(search), 24, 16)
+    assert table["pin"] == pytest.approx(search, abs=0.01)
+    assert pameas.p1db(table["pin"], table["pout"])[1] == pytest.approx(exact_p1db_dbm(), abs=0.2)
+
+
+def test_levels_beyond_the_run_fail(tmp_path):
+    waves = write_waves(tmp_path / "short.txt", levels_dbm=[-20, 0, 4], cycles=24)
+    with pytest.raises(Exception):
+        stepped.levels(waves, 4, 24, 16)
+
+
+def test_drive_pwl_holds_each_level():
+    text = stepped.drive_pwl([-20, 0, 6], 24)
+    values = [float(v.rstrip("n")) for v in text[4:-1].split()]
+    times, peaks = values[0::2], values[1::2]
+    period_ns = 1e9 / F0
+    assert times == pytest.approx([0, 24 * period_ns, 26 * period_ns, 48 * period_ns, 50 * period_ns,
+                                   72 * period_ns], rel=1e-4)
+    expected = [pameas.source_peak_for(p) for p in (-20, -20, 0, 0, 6, 6)]
+    assert peaks == pytest.approx(expected, rel=1e-4)
+    # 0 dBm available from the 100 ohm differential source, as in the stepped-drive deck
+    assert peaks[2] == pytest.approx(0.89443, rel=1e-4)
