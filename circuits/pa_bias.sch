@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l38 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 340 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPA0
 l=2u
-w=400u
-ng=40
+w=220u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -110,10 +110,10 @@ C {devices/lab_pin.sym} 420 470 0 1 {name=l39 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l40 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l41 sig_type=std_logic lab=PG0}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l42 sig_type=std_logic lab=VDDB}
-T {10x, sets 12.0 mA class A at tt} 340 545 0 0 0.2 0.2 {}
+T {5.5x, sets 14.1 mA class a at tt} 340 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MPB0
 l=2u
-w=15u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -123,11 +123,11 @@ C {devices/lab_pin.sym} 420 670 0 1 {name=l43 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l44 sig_type=std_logic lab=VGB0}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l45 sig_type=std_logic lab=PG0}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l46 sig_type=std_logic lab=VDDB}
-T {15 uA, sets 1 mA class B at tt} 340 745 0 0 0.2 0.2 {}
+T {10 uA, class b near 1 uA/um, holds the expansion down} 340 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -300 0 0 {name=MRA0
 l=0.13u
-w=16u
-ng=8
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -136,11 +136,11 @@ C {devices/lab_pin.sym} 780 -330 0 1 {name=l47 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 780 -270 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l49 sig_type=std_logic lab=VGA0}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {replica at class A density and finger width} 700 -255 0 0 0.2 0.2 {}
+T {replica at class a density and finger width, 1:16} 700 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -100 0 0 {name=MCA0
 l=0.45u
-w=120u
-ng=24
+w=55u
+ng=11
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -377,8 +377,8 @@ C {devices/lab_pin.sym} 1920 300 0 1 {name=l118 sig_type=std_logic lab=VDDB}
 T {feed input, long for low vds error} 1840 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MPA1
 l=2u
-w=400u
-ng=40
+w=220u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -387,10 +387,10 @@ C {devices/lab_pin.sym} 1920 470 0 1 {name=l119 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 1920 530 0 1 {name=l120 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 1880 500 0 0 {name=l121 sig_type=std_logic lab=PG1}
 C {devices/lab_pin.sym} 1920 500 0 1 {name=l122 sig_type=std_logic lab=VDDB}
-T {10x, sets 12.0 mA class A at tt} 1840 545 0 0 0.2 0.2 {}
+T {5.5x, sets 14.1 mA class a at tt} 1840 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MPB1
 l=2u
-w=15u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -400,11 +400,11 @@ C {devices/lab_pin.sym} 1920 670 0 1 {name=l123 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l124 sig_type=std_logic lab=VGB1}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l125 sig_type=std_logic lab=PG1}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l126 sig_type=std_logic lab=VDDB}
-T {15 uA, sets 1 mA class B at tt} 1840 745 0 0 0.2 0.2 {}
+T {10 uA, class b near 1 uA/um, holds the expansion down} 1840 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 -300 0 0 {name=MRA1
 l=0.13u
-w=16u
-ng=8
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -413,11 +413,11 @@ C {devices/lab_pin.sym} 2280 -330 0 1 {name=l127 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 2280 -270 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2240 -300 0 0 {name=l129 sig_type=std_logic lab=VGA1}
 C {devices/lab_pin.sym} 2280 -300 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {replica at class A density and finger width} 2200 -255 0 0 0.2 0.2 {}
+T {replica at class a density and finger width, 1:16} 2200 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -100 0 0 {name=MCA1
 l=0.45u
-w=120u
-ng=24
+w=55u
+ng=11
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -53,7 +53,7 @@ m=1
 C {devices/lab_pin.sym} 550 -30 0 1 {name=l7 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 550 30 0 1 {name=l8 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3
-w=8e-6
+w=18.7e-6
 l=0.8e-6
 model=rppd
 body=VSS
@@ -64,7 +64,7 @@ m=1
 C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=FEEDP}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=GP}
 C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=R4
-w=8e-6
+w=18.7e-6
 l=0.8e-6
 model=rppd
 body=VSS
@@ -74,4 +74,4 @@ m=1
 }
 C {devices/lab_pin.sym} 150 170 0 1 {name=l11 sig_type=std_logic lab=FEEDN}
 C {devices/lab_pin.sym} 150 230 0 1 {name=l12 sig_type=std_logic lab=GN}
-T {35 ohm in series with each gate, damps the gate loop at fast_cold} -60 260 0 0 0.2 0.2 {}
+T {15 ohm in series with each gate, enough at the lower class a gm} -60 260 0 0 0.2 0.2 {}

@@ -28,9 +28,10 @@ xchoken VBOARD RFOUTN pa_ind l=1.1n
 
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
-* series resonance with the gates, set for in-band gain at slow_hot
-xlinp INP RFINP pa_ind l=5.0n
-xlinn INN RFINN pa_ind l=5.0n
+* shunt capacitor and series inductors match the gates' real part to the 100 ohm source
+xcin INP INN cap_cmim w=20.7e-6 l=20.7e-6
+xlinp INP RFINP pa_ind l=6.5n
+xlinn INN RFINN pa_ind l=6.5n
 
 xchokes VBOARD RFOUTP RFOUTN pa_chokes
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {class a, 3.0 mA at 25 uA/um, low overdrive for gm at slow_hot} -100 100 0 0 0.2 0.2 {}
+T {class a, 3.5 mA at 55 uA/um, narrow so 4x class b keeps the gain} -100 100 0 0 0.2 0.2 {}
 T {cascode, peak current at vcas 1.33 V, slow_hot} 400 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=INN}
@@ -14,8 +14,8 @@ C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=VCAS}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=120u
-ng=60
+w=64u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -26,8 +26,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
 l=0.13u
-w=120u
-ng=60
+w=64u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
