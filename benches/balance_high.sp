@@ -12,8 +12,8 @@ ren en_drive en 1k
 vrange range_drive 0 {vdd_bias}
 rrange range_drive range 1k
 
-* 5 dbm available (open-circuit peak volts), the typical p1db input
-.param drive=1.5906
+* 6.6 dbm available (open-circuit peak volts), the typical p1db input
+.param drive=1.9122
 bsp sp 0 v=0.5*drive*sin(6.283185307*f0*time)
 bsn sn 0 v=-0.5*drive*sin(6.283185307*f0*time)
 rsp sp inp 50
