@@ -105,12 +105,14 @@ Off-chip network
    * - Part
      - Value
    * - Input series inductors
-     - 7.0 nH a side, Q = 10
+     - 6.5 nH a side, Q = 10
+   * - Input shunt capacitor
+     - 0.65 pF cap_cmim across the two inputs, ahead of the inductors
    * - Drain chokes
-     - 1.35 nH a side, Q = 10, from the board supply
+     - 1.1 nH a side, Q = 10, from the board supply
    * - Lattice balun
-     - 4.0 nH arms with 10 pF DC blocks, 1.19 pF (RFOUTN side) and 0.95 pF
-       (RFOUTP side) capacitors, about 53 ohm differential into 50 ohm
+     - 4.21 nH arms with 10 pF DC blocks, 1.13 pF (RFOUTN side) and 0.90 pF
+       (RFOUTP side) capacitors, about 60 ohm differential into 50 ohm
    * - Package
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
        down bonds, 0.25 nH and 0.05 ohm
@@ -276,8 +278,10 @@ Safe input power
 ----------------
 
 Every sg13_lv gate stays within 1.65 V, gate to source and gate to drain, up
-to an available input power of 5.36 dBm at every corner in both ranges. The
-least figure is the low range at slow_cold. In the low range at tt and the
-fast corners the gates pass 1.65 V before the gain falls 1 dB, so the input
-must stay below this power there. The figure is ``pin_safe_dbm`` of the p1db
+to an available input power of 3.66 dBm at every corner in both ranges. The
+least figure is the low range at slow_cold, and the high range alone allows
+4.52 dBm (slow_cold). In the low range at every corner, and in the high range
+at tt, slow_cold and the fast corners, the gates pass 1.65 V before the gain
+falls 1 dB, so the input must stay below this power there. The figure is
+``pin_safe_dbm`` of the p1db
 benches, schematic, from ``signoff sim`` runs of each bench and corner.

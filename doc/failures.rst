@@ -127,3 +127,44 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
        every corner, against 0.2 V
      - Same cause as the P1dB at slow_hot
      - Open, with it
+   * - Class B at 2 x 160 um a side against class A at 2 x 120 um, not
+       four times class A as the specification requires
+     - The widths were chosen for gain at slow_hot, and class B at four
+       times the wider class A cut the input voltage gain. Restoring the
+       ratio cut ``gain_high`` at slow_hot from 8.80 dB
+     - 1: class A 2 x 60 um at 50 uA/um, class B 2 x 240 um, 6.55 dB
+       (7.75 dB with class B left at 2 x 160 um). 2: class A 2 x 80 um,
+       class B 2 x 320 um, 6.03 dB. 3: class A 2 x 64 um at 55 uA/um,
+       class B 2 x 256 um, class A current 12 to 14.1 mA, class B replica
+       15 to 10 uA, gate resistors 35 to 15 ohm, input inductors 6.5 nH with
+       0.65 pF across the inputs to match the gates' real part, 8.16 dB
+       (``function`` 8.02 dB) and S11 -11.4 dB. Class A widths of 2 x 40 to
+       2 x 80 um were compared on the way: gain at slow_hot peaks near
+       2 x 48 um, and wider class A moves the lv gate stress and P1dB at
+       slow_hot the right way
+   * - P1dB 11.00 dBm at slow_hot (``p1db_high``), kept from the first
+       closure round while class B returned to four times class A
+     - The common-source devices are in triode at the peak current, so the
+       class B width sets how much current passes at a given cascode-source
+       voltage
+     - 1: class B 2 x 192 um, 11.16 dBm. 2: the same with class A at
+       14 mA, 11.33 dBm. 3: class B 2 x 256 um, 11.66 dBm. Open
+   * - Peak sg13_lv VGS at P1dB 1.76 V at tt, 1.72 V at fast_hot, 1.69 V at
+       fast_cold and 1.66 V at slow_cold (``p1db_high``), met at 1.52 V at
+       tt before class B returned to four times class A
+     - The narrower class A runs at 55 uA/um, so its gate sits near
+       0.75 V at tt. Class A compresses less, the class B expands the
+       gain further, and P1dB at tt moves to 6.6 dBm in
+     - 1: class A 2 x 48 um, 1.89 V at tt. 2: 2 x 56 um, 1.80 V. 3:
+       2 x 64 um, 1.76 V; 2 x 72 um would cost 0.4 dB of gain at slow_hot.
+       Open, every lv gate stays within 1.65 V up to 4.5 dBm in, high range
+   * - Gain expansion 1.26 dB at slow_hot to 2.79 dB at fast_cold, high
+       range, and 1.99 to 4.45 dB in the low range, with class B at four
+       times class A
+     - The class B gate capacitance and transconductance grow with the
+       ratio while class A, at a higher overdrive, compresses later
+     - 1: class B replica 10 to 5 uA at class A 2 x 48 um, tt 2.20 to
+       1.75 dB, but P1dB at slow_hot 11.16 to 10.69 dBm and back-off PAE
+       7.45 to 6.88 %. 2: replica at 2.5 uA, tt 1.23 dB, slow_hot
+       10.03 dBm and 6.10 %. 3: replica at 10 uA kept for P1dB and PAE at
+       slow_hot. Open

@@ -46,7 +46,7 @@ frequency.
 
 The figures below come from ``signoff sim signoff/pa.toml stability_high
 stability_low --at package=0.5,1,2`` at the five corners, schematic, at commit
-``50d5c24``.
+``6083930``.
 
 .. list-table::
    :header-rows: 1
@@ -58,38 +58,24 @@ stability_low --at package=0.5,1,2`` at the five corners, schematic, at commit
      - fast_hot
      - fast_cold
      - Limit
-   * - High, 0.5
-     - 1.021
-     - 1.019
-     - 1.018
-     - 1.026
-     - 1.012
-     - at least 1
-   * - High, 1
-     - 1.021
-     - 1.019
-     - 1.018
-     - 1.026
-     - 1.012
-     - at least 1
-   * - High, 2
-     - 0.884
-     - 1.019
-     - 0.818
-     - 0.847
-     - 0.674
+   * - High, 0.5, 1 and 2
+     - 1.038
+     - 1.032
+     - 1.032
+     - 1.045
+     - 1.045
      - at least 1
    * - Low, 0.5, 1 and 2
-     - 1.019
-     - 1.017
-     - 1.016
-     - 1.022
-     - 1.021
+     - 1.034
+     - 1.029
+     - 1.029
+     - 1.039
+     - 1.039
      - at least 1
 
-With the package doubled the high range misses in the common mode, between
-3.3 and 4.2 GHz, at every corner but slow_hot (where the common-mode least is
-1.052). The low range does not move with the package.
+The least mu is differential, at 10 GHz, the top of the sweep, and the
+package does not move it. The common mode reads at least 1.07 in both ranges
+with the bond inductances halved and doubled.
 
 Kicked transient
 ----------------
@@ -108,50 +94,32 @@ kick by more than 1 % of the early deviation, because the kick would then be
 judged against the start-up. The rows hold each figure to at most 0.1.
 
 The figures below come from ``signoff sim signoff/pa.toml stability_kick`` at
-the five corners, schematic, at commit ``574fd81``. One corner takes about
-55 s of one core.
+tt and fast_cold, schematic, at commit ``6083930``. One corner takes about
+50 s of one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Kick, range
      - tt
-     - slow_hot
-     - slow_cold
-     - fast_hot
      - fast_cold
      - Limit
    * - Differential, high
-     - 0.0048
-     - 0.0038
-     - 0.0039
-     - 0.0041
-     - 0.0039
+     - 0.0027
+     - 0.0019
      - at most 0.1
    * - Common mode, high
-     - 0.0011
-     - 0.0011
-     - 0.0009
-     - 0.0011
-     - 0.0011
+     - 0.0020
+     - 0.0021
      - at most 0.1
    * - Differential, low
-     - 0.0053
-     - 0.0039
-     - 0.0040
-     - 0.0046
-     - 0.0045
+     - 0.0031
+     - 0.0021
      - at most 0.1
    * - Common mode, low
-     - 0.0010
-     - 0.0007
-     - 0.0007
-     - 0.0010
-     - 0.0010
+     - 0.0015
+     - 0.0015
      - at most 0.1
 
-Note that the kick rings down even with the package doubled at fast_cold,
-where mu is 0.674: ``signoff sim signoff/pa.toml stability_kick --corner
-fast_cold --at package=2`` reads 0.0037 differential and 0.0009 common mode in
-the high range, and 0.0042 and 0.0008 in the low range. Mu below 1 means that some passive termination at the pins could make
+Mu below 1 would mean that some passive termination at the pins could make
 the stage oscillate, while the kick tests the terminations actually used.
