@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {3 pF, ten times the class b gate} -60 100 0 0 0.2 0.2 {}
+T {3 pF, about six times the class b gate} -60 100 0 0 0.2 0.2 {}
 T {10 kohm, isolates bias from rf} 340 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=RFINP}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=RFINN}
