@@ -166,5 +166,7 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
      - 1: class B replica 10 to 5 uA at class A 2 x 48 um, tt 2.20 to
        1.75 dB, but P1dB at slow_hot 11.16 to 10.69 dBm and back-off PAE
        7.45 to 6.88 %. 2: replica at 2.5 uA, tt 1.23 dB, slow_hot
-       10.03 dBm and 6.10 %. 3: replica at 10 uA kept for P1dB and PAE at
-       slow_hot. Open
+       10.03 dBm and 6.10 %. 3: class A 2 x 64 um with the replica at 5 uA,
+       tt 2.46 to 2.06 dB and slow_hot 1.26 to 0.57 dB, but P1dB at
+       slow_hot 11.66 to 11.28 dBm and back-off PAE 8.13 to 7.61 %. Open,
+       the replica stays at 10 uA, because P1dB at slow_hot comes first
