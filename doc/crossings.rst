@@ -52,10 +52,10 @@ circuit with the control logic), ``gain_high``, ``stability_high``,
 Results
 -------
 
-The figures below come from one ``make crossings`` at commit ``0ace9b7``,
-schematic, on the first-cut circuit with the package and the estimated
-on-chip VSS sheet inductance in every bench. The run took 30 minutes of CPU
-on three cores. A miss is marked with an asterisk.
+The figures below come from ``signoff sim benches/crossings.toml`` runs of
+every bench at commit ``5ddad00``, schematic, with class B at four times
+class A and with the package and the estimated on-chip VSS sheet inductance in
+every bench. A miss is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -67,157 +67,151 @@ on three cores. A miss is marked with an asterisk.
      - fast_cold_wcs
      - Limit
    * - ``iq`` (mA)
-     - 14.88
-     - 15.22
-     - 14.25
-     - 15.61
+     - 16.00
+     - 16.32
+     - 15.38
+     - 17.16
      - 10.8 to 19.8
    * - ``class_a_drain`` (V)
+     - 0.64
      - 0.53
-     - 0.40
-     - 0.29
-     - 0.62
+     - 0.41
+     - 0.76
      - at least 0.2
    * - ``output_pin_p``, ``output_pin_n`` (V)
      - 1.64
      - 1.34
      - 1.34
-     - 1.63
+     - 1.64
      - at least 1.25
    * - ``startup`` (mA)
-     - 14.88
-     - 15.22
-     - 14.25
-     - 15.61
+     - 16.00
+     - 16.32
+     - 15.38
+     - 17.16
      - at least 10.8
    * - ``function`` (dB)
-     - 10.78
-     - 9.27
-     - 7.69 *
-     - 11.34
+     - 10.52
+     - 9.00
+     - 8.29
+     - 11.02
      - at least 8
    * - ``range_step`` (dB)
-     - 5.39
-     - 5.74
-     - 5.38
-     - 5.47
+     - 5.51
+     - 6.05
+     - 5.90
+     - 5.37
      - at least 3
    * - ``range_low_current`` (mA)
-     - 7.66
-     - 7.00
-     - 6.73
-     - 7.91
+     - 8.18
+     - 7.51
+     - 7.29
+     - 8.68
      - at most 10
    * - ``disabled_current`` (uA)
-     - 1.8
-     - 2.8
-     - 3.6
-     - 0.2
+     - 5.4
+     - 7.0
+     - 6.6
+     - 0.9
      - at most 10
    * - ``gain_high`` (dB)
-     - 10.37
-     - 9.25
-     - 7.79 *
-     - 10.95
+     - 10.19
+     - 8.96
+     - 8.34
+     - 10.62
      - at least 8
    * - ``s11_high`` (dB, stretch)
-     - -8.8 *
-     - -9.3 *
-     - -8.9 *
-     - -8.4 *
+     - -15.1
+     - -13.2
+     - -11.0
+     - -19.4
      - at most -10
    * - ``stability_high``
-     - 1.018
-     - 1.026
-     - 1.025
-     - 1.016
+     - 1.033
+     - 1.044
+     - 1.042
+     - 1.035
      - at least 1
    * - ``stability_low``
-     - 1.016
-     - 1.023
-     - 1.022
-     - 1.017
+     - 1.029
+     - 1.040
+     - 1.038
+     - 1.030
      - at least 1
    * - ``kick_diff_high``
-     - 0.0038
-     - 0.0041
-     - 0.0041
-     - 0.0037
+     - 0.0027
+     - 0.0020
+     - 0.0021
+     - 0.0024
      - at most 0.1
    * - ``kick_common_high``
-     - 0.0009
-     - 0.0010
-     - 0.0015
-     - 0.0010
+     - 0.0017
+     - 0.0019
+     - 0.0013
+     - 0.0020
      - at most 0.1
    * - ``kick_diff_low``
-     - 0.0040
-     - 0.0046
-     - 0.0045
-     - 0.0040
+     - 0.0031
+     - 0.0022
+     - 0.0023
+     - 0.0030
      - at most 0.1
    * - ``kick_common_low``
-     - 0.0008
-     - 0.0009
-     - 0.0009
-     - 0.0009
+     - 0.0014
+     - 0.0014
+     - 0.0011
+     - 0.0015
      - at most 0.1
    * - ``p1db_high`` (dBm)
-     - 16.32
-     - 11.74 *
-     - 9.31 *
-     - 17.11
+     - 17.28
+     - 13.21
+     - 11.62 *
+     - 17.44
      - at least 12
    * - ``pae_backoff_high`` (%)
-     - 15.6
-     - 9.6
-     - 6.4 *
-     - 17.3
+     - 16.2
+     - 10.7
+     - 8.3
+     - 16.4
      - at least 7
    * - ``pae_p1db_high`` (%, stretch)
-     - 28.5
-     - 19.9 *
-     - 13.5 *
-     - 31.2
+     - 28.3
+     - 20.5
+     - 16.8 *
+     - 27.9
      - at least 20
    * - ``drain_balance_high`` (%)
-     - 13.6 *
-     - 2.2
-     - 0.2
-     - 13.7 *
+     - 3.7
+     - 0.1
+     - 0.7
+     - 0.7
      - at most 10
    * - ``lv_vgs_high`` (V)
-     - 2.22 *
-     - 1.61
-     - 1.68 *
-     - 2.05 *
+     - 2.04 *
+     - 1.52
+     - 1.59
+     - 1.79 *
      - at most 1.65
    * - ``lv_vgd_high`` (V)
-     - 2.10 *
-     - 1.48
-     - 1.59
-     - 1.91 *
+     - 1.92 *
+     - 1.37
+     - 1.47
+     - 1.65
      - at most 1.65
    * - ``hv_vdg_high`` (V)
-     - 1.32
-     - 0.87
-     - 0.65
-     - 1.51
+     - 1.55
+     - 1.04
+     - 0.84
+     - 1.63
      - at most 3.3
+
 
 Misses
 ------
 
-Two misses are new to the crossings. At fast_hot_low the high range P1dB is
-11.74 dBm with the drains swinging 0.79 V, while the sign-off corner fast_hot
-reached 15.25 dBm at 1.65 V in the last sign-off run. At the high supply with
-cold devices the drains differ by 13.6 % (slow_cold_high, 1.30 and 1.14 V)
-and 13.7 % (fast_cold_wcs, 1.45 and 1.28 V) at P1dB, against 10 %.
-
-The misses at slow_hot_bcs (gain, P1dB, back-off PAE) follow those of the
-sign-off corner slow_hot, which the pending list already carries, and
-best-case passives move them by less than 0.5 dB or 0.5 %. The sg13_lv peak
-voltages at P1dB exceed 1.65 V at three crossings and reach 2.22 V at
-slow_cold_high. The input S11 is a stretch row and misses everywhere. Every
-miss of a binding or project row stands in ``signoff/pending`` under a
-``crossing_`` key.
+The P1dB at slow_hot_bcs (11.62 dBm) follows that of the sign-off corner
+slow_hot, which the pending list already carries, and so does the PAE at P1dB,
+a stretch row. The sg13_lv gates exceed 1.65 V at P1dB at slow_cold_high (2.04
+V gate to source, 1.92 V gate to drain) and at fast_cold_wcs (1.79 V), as at
+tt and the fast sign-off corners. Every miss of a binding or project row
+stands in ``signoff/pending`` under a ``crossing_`` key.
