@@ -211,7 +211,7 @@ Misses
 
 The P1dB at slow_hot_bcs (11.62 dBm) follows that of the sign-off corner
 slow_hot, which the pending list already carries, and so does the PAE at P1dB,
-a stretch row. The sg13_lv gates exceed 1.65 V at P1dB at slow_cold_high (2.04
-V gate to source, 1.92 V gate to drain) and at fast_cold_wcs (1.79 V), as at
-tt and the fast sign-off corners. Every miss of a binding or project row
+a stretch row. The sg13_lv gates exceed 1.65 V at P1dB at slow_cold_high
+(2.04 V gate to source, 1.92 V gate to drain) and at fast_cold_wcs (1.79 V),
+as at tt and the fast sign-off corners. Every miss of a binding or project row
 stands in ``signoff/pending`` under a ``crossing_`` key.
