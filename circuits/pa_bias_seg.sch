@@ -19,11 +19,11 @@ T {enable, stops the feed} 1365 -106 0 0 0.2 0.2 {}
 T {4x mcr, same vds as mr} 1365 34 0 0 0.2 0.2 {}
 T {4x reference, 40 uA feed} 1315 174 0 0 0.2 0.2 {}
 T {class a replica} 1700 -500 0 0 0.2 0.2 {}
-T {10x, sets 12.0 mA class A at tt} 1835 -346 0 0 0.2 0.2 {}
-T {replica at class A cascode density} 1700 -106 0 1 0.2 0.2 {}
-T {replica at class A density and finger width} 1750 76 0 1 0.2 0.2 {}
+T {5.5x, sets 14.1 mA class a at tt} 1835 -346 0 0 0.2 0.2 {}
+T {replica at class a cascode density} 1700 -106 0 1 0.2 0.2 {}
+T {replica at class a density and finger width, 1:16} 1750 76 0 1 0.2 0.2 {}
 T {class b replica} 2180 -500 0 0 0.2 0.2 {}
-T {15 uA, sets 1 mA class B at tt} 2315 -346 0 0 0.2 0.2 {}
+T {10 uA, class b near 1 uA/um, holds the expansion down} 2315 -346 0 0 0.2 0.2 {}
 T {class B replica, 0.8x core density for dibl} 2315 -106 0 0 0.2 0.2 {}
 T {pull-downs and decoupling} 2600 -500 0 0 0.2 0.2 {}
 T {vgb pull-down, only discharges cap} 2670 -64 0 0 0.2 0.2 {}
@@ -156,16 +156,16 @@ C {devices/lab_pin.sym} 1200 -100 0 0 {name=l17 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1200 40 0 0 {name=l18 sig_type=std_logic lab=IREF}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -340 0 0 {name=MPA
 l=2u
-w=400u
-ng=40
+w=220u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -100 0 0 {name=MCA
 l=0.45u
-w=120u
-ng=24
+w=55u
+ng=11
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -173,8 +173,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1830 -100 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 40 0 1 {name=MRA
 l=0.13u
-w=16u
-ng=8
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -182,7 +182,7 @@ spiceprefix=X
 C {devices/lab_wire.sym} 1760 -30 0 0 {name=l20 sig_type=std_logic lab=XA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -340 0 0 {name=MPB
 l=2u
-w=15u
+w=10u
 ng=2
 m=1
 model=sg13_lv_pmos

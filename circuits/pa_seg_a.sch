@@ -55,8 +55,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 520 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M1
 l=0.13u
-w=120u
-ng=60
+w=64u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -64,8 +64,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 120 0 1 {name=M2
 l=0.13u
-w=120u
-ng=60
+w=64u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -86,5 +86,5 @@ m=1
 spiceprefix=X
 }
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
-T {class a, 3.0 mA at 25 uA/um, low overdrive for gm at slow_hot} -60 170 0 0 0.2 0.2 {}
+T {class a, 3.5 mA at 55 uA/um, narrow so 4x class b keeps the gain} -60 170 0 0 0.2 0.2 {}
 T {0.125 pF, stability above the band} 240 130 0 0 0.2 0.2 {}

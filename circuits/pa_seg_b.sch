@@ -55,8 +55,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 520 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M1
 l=0.13u
-w=160u
-ng=80
+w=256u
+ng=128
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -64,8 +64,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 120 0 1 {name=M2
 l=0.13u
-w=160u
-ng=80
+w=256u
+ng=128
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -86,5 +86,5 @@ m=1
 spiceprefix=X
 }
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
-T {class b near threshold, four times class a} -60 170 0 0 0.2 0.2 {}
+T {class b near threshold, exactly 4x class a, for its peak current} -60 170 0 0 0.2 0.2 {}
 T {0.5 pF, stability above the band} 240 130 0 0 0.2 0.2 {}
