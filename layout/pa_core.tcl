@@ -1,14 +1,14 @@
 # sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
 set cas_finger 5.0
-set cs_fingers(A) 60
-set cs_fingers(B) 80
+set cs_fingers(A) 32
+set cs_fingers(B) 128
 set cas_fingers(A) 174
 set cas_fingers(B) 174
 set dummy_fingers 2
 
 # replicas: finger width and count
-set replica(A) {2.0 8}
+set replica(A) {2.0 2}
 set replica(B) {2.0 6}
 
 # pa_bias, one line a device: name, generator, w, l, ng, drain gate source
@@ -23,15 +23,15 @@ set bias_devices {
     MDBi  sg13_lv_nmos   2    0.13 1   {VGBi OFFi VSS}
     MR    sg13_lv_nmos   2    4    1   {NR IREF VSS}
     MCR   sg13_lv_nmos   8    1    4   {IREF IREF NR}
-    MCAi  sg13_hv_nmos 120    0.45 24  {VGAi VCASi XAi}
+    MCAi  sg13_hv_nmos  55    0.45 11  {VGAi VCASi XAi}
     MVEi  sg13_hv_nmos  10    0.45 2   {PVi ONi NVi}
     MDi   sg13_hv_nmos   2    0.45 1   {VCASi VCASi Yi}
     MDCi  sg13_hv_nmos   2    0.45 1   {VCASi OFFi VSS}
     MPVRi sg13_hv_pmos  40    0.5  4   {PVi PVi VDD}
     MPVi  sg13_hv_pmos  80    0.5  8   {VCASi PVi VDD}
     MPRi  sg13_lv_pmos  40    2    4   {PGi PGi VDDB}
-    MPAi  sg13_lv_pmos 400    2   40   {VGAi PGi VDDB}
-    MPBi  sg13_lv_pmos  15    2    2   {VGBi PGi VDDB}
+    MPAi  sg13_lv_pmos 220    2   22   {VGAi PGi VDDB}
+    MPBi  sg13_lv_pmos  10    2    2   {VGBi PGi VDDB}
     MPUi  sg13_lv_pmos   2    0.13 1   {PGi ONi VDDB}
 }
 
@@ -43,7 +43,7 @@ set max_part_width 30.0
 set bias_res {1.0 62.0}
 set damp_res {4.0 4.3}
 set feed_res {0.5 19.0}
-set gate_res {8.0 0.8}
+set gate_res {18.7 0.8}
 set drain_res {28.0 0.8}
 
 # capacitor units: side and count
