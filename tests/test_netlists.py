@@ -43,3 +43,12 @@ def test_top_level_matches_core_and_logic():
 def test_logic_uses_only_kit_cells():
     cells = re.findall(r"^X\S+ .* (\S+)$", (NETLIST / "pa_ctrl.spice").read_text(), re.MULTILINE)
     assert cells and all(cell.startswith("sg13g2_") for cell in cells)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sheet_is_drawn_with_wires(cell):
+    # more wires than labelled pins, so the sheet reads as a drawing and not as a list
+    sheet = (ROOT / "circuits" / f"{cell}.sch").read_text()
+    wires = len(re.findall(r"^N ", sheet, re.MULTILINE))
+    labels = len(re.findall(r"^C \{devices/lab_pin\.sym\}", sheet, re.MULTILINE))
+    assert wires > labels
