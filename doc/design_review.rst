@@ -109,3 +109,100 @@ still open, the row or part stands in ``signoff/pending``.
        stage's current over the segment's at P1dB, with the other segments'
        gate loading kept
      - pending with the model
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists and from the slow-corner
+waveforms of its own sign-off run, with a few cases simulated on it. The
+later work answers each case below. Figures are from ``signoff sim`` runs at
+the corner named, schematic unless marked extracted. Rows still open stand in
+``signoff/pending`` with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At the P1dB drive the class B cascode source falls to 0.05 to 0.1 V at
+       every corner, and P1dB is 9.23 dBm at slow_hot: 1.92 mm of sg13_hv
+       cascode a side passes about 40 mA at ss and 85 C
+     - fatal
+     - Cascodes 3.48 mm a side (870 um a segment side), VCAS within 10 mV of
+       the chip supply at slow_hot, class B at four times class A for more
+       current at a given cascode-source voltage. P1dB at slow_hot rose to
+       11.66 dBm. Still open: the cascode needs about 1.1 V of VGS at ss and
+       85 C, so the common-source devices reach triode at the peak current
+       whatever the cascode width
+     - ``p1db_high``; project rows ``cs_drain_a_high``, ``cs_drain_b_high``,
+       ``cs_drain_a_low``, ``cs_drain_b_low`` (at least 0.2 V), open
+   * - 0.74 V a drain into 54 ohm gives exactly 12.0 dBm at the load, 11.6 dBm
+       with the allowed 10 % drain imbalance
+     - serious
+     - A load-line sweep at slow_hot (48, 54 and 60 ohm: 10.87, 10.91 and
+       10.91 dBm) showed the stage current-limited, not swing-limited; the
+       balun presents 60 ohm for gain and back-off PAE. The drains now
+       differ by at most 2.8 %
+     - ``p1db_high``, ``drain_balance_high``, ``drain_balance_mismatch``
+       (20 samples)
+   * - With 2 nH supply bonds and 0.5 nH of ground bonds the high range
+       common-mode mu falls to 0.78 to 0.98
+     - serious
+     - The package is one subcircuit with a scale on every bond, rows with
+       the bonds halved and doubled, a 60 pH estimate for the on-chip VSS
+       sheet, chokes retuned to 1.1 nH with the 2 pF damped drain
+       capacitors kept whole, and a kicked transient in both modes and
+       ranges
+     - ``stability_package_high``, ``stability_package_low``,
+       ``kick_diff_high``, ``kick_common_high``, ``kick_diff_low``,
+       ``kick_common_low``
+   * - Gain 7.45 dB at slow_hot against 8 dB
+     - serious
+     - Class A at a lower overdrive, class B at four times its width, input
+       inductors 6.5 nH with 0.65 pF across the inputs to match the gates'
+       real part. 8.16 dB at slow_hot, S11 -11.4 dB
+     - ``gain_high``, ``function``
+   * - The gain expands 1.1 to 2.5 dB (high range) and 1.6 to 3.1 dB (low
+       range) before it compresses
+     - serious
+     - Printed and held to 1 dB at every corner. Three attempts on the class
+       B density reached 0.57 dB at slow_hot but cost P1dB and back-off PAE
+       there, which come first. Open
+     - ``gain_expansion_high``, ``gain_expansion_low``, open
+   * - The sg13_lv gates reach 1.70 to 2.25 V at P1dB against 1.65 V
+     - serious
+     - A wider class A lowers its gate's DC level; the low range still
+       passes 1.65 V before it compresses. The datasheet states the largest
+       input power that keeps every lv gate within 1.65 V at every corner
+     - ``lv_vgs_high``, ``lv_vgd_high``, ``lv_vgs_low``, ``lv_vgd_low``,
+       ``pin_safe_dbm``, open
+   * - Low range P1dB 4.09 dBm at slow_hot against 4 dBm
+     - minor
+     - Follows the wider class B; 7.5 dBm at slow_hot
+     - ``p1db_low``
+   * - Magic extracts every finger as its own device, so extracted
+       stepped-drive runs would not fit the time limit
+     - fatal
+     - Counted: 1,520 devices at the first cut's sizes. A committed script
+       merges each schematic device's fingers (102 devices) and keeps every
+       wiring capacitance; every row of the whole stage runs on it. One
+       extracted p1db run at tt took 331 s of one core
+     - ``[[cell]] pa_core`` in ``signoff/pa.toml`` (``extracted``); the CI
+       time in the README
+   * - The bias sheet draws both segments' bias in one sheet
+     - minor
+     - One leaf for a segment's bias, instantiated twice, and the shared
+       reference apart
+     - ``iq`` (same 14.54 mA before and after the split)
+   * - The sheets are devices in a row with a label on every pin
+     - minor
+     - Every sheet redrawn with wires, stacks upright and halves mirrored
+     - ``test_sheet_is_drawn_with_wires``
+   * - Magic's cap_cmim generator stops at 30 um a side and MIM.g allows
+       5,625 um2 a device
+     - minor
+     - Every large capacitor drawn and netlisted as equal units with ``m``
+     - DRC and LVS in ``signoff/core.toml``
