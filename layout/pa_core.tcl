@@ -554,15 +554,20 @@ proc half {side x0} {
         riser $dp $sx $dp_y($k)
         via via2 $sx $dp_y($k)
     }
+    # both halves' vcas tracks meet at the centre line, only the p half drops to the channel
     foreach k {0 1} {
         set sx [expr {$x0 - 6.0 - $k}]
-        rect m3 [expr {$sx - 0.3}] [expr {$vcas_y($k) - 0.3}] $x1 [expr {$vcas_y($k) + 0.3}] VCAS$k
-        riser VCAS$k $sx $vcas_y($k)
-        via via2 $sx $vcas_y($k)
+        rect m3 [expr {$sx - 0.3}] [expr {$vcas_y($k) - 0.3}] [expr {$x1 + 6.3}] [expr {$vcas_y($k) + 0.3}] VCAS$k
+        if {$side eq "P"} {
+            riser VCAS$k $sx $vcas_y($k)
+            via via2 $sx $vcas_y($k)
+        }
     }
     set sx [expr {$x0 - 8.0}]
     rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
-    rect m4 $x0 -0.5 $x1 [expr {$vcas_y(1) + 0.5}] VSS
+    # the sheet stops short of the cascodes: over the vcas tracks it put about
+    # 130 fF a net to vss and cost common-mode margin
+    rect m4 $x0 -0.5 $x1 [expr {$dp_y(3) + 0.5}] VSS
     lappend ::sheets [list [mx $x0] [mx $x1]]
     rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
     rect psc $x0 0.85 $x1 1.25
