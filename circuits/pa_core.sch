@@ -6,8 +6,8 @@ S {}
 E {}
 T {gate feeds} -60 -200 0 0 0.2 0.2 {}
 T {segments} 380 -200 0 0 0.2 0.2 {}
-T {10 ohm, damps the drain common mode only} 1240 194 0 0 0.2 0.2 {}
-T {2 pF a side, local return for the class b harmonics} 1340 34 0 0 0.2 0.2 {}
+T {20 ohm, damps the drain common mode against the vss bonds} 1240 194 0 0 0.2 0.2 {}
+T {3 pF a side, class b harmonic return and common-mode damping} 1340 34 0 0 0.2 0.2 {}
 T {bias} -500 760 0 0 0.2 0.2 {}
 C {pa_gate_feed.sym} 0 0 0 0 {name=xfa0}
 C {pa_gate_feed.sym} 0 200 0 0 {name=xfa1}
@@ -47,22 +47,22 @@ C {devices/iopin.sym} 1420 -140 0 0 {name=p3 lab=RFOUTP}
 C {devices/iopin.sym} 1140 -120 0 0 {name=p4 lab=RFOUTN}
 C {sg13g2_pr/cap_cmim.sym} 1240 40 0 0 {name=C1
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=22.3e-6
+l=22.3e-6
 m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=C2
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=22.3e-6
+l=22.3e-6
 m=4
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 1000 120 0 0 {name=l25 sig_type=std_logic lab=DRAIN_MID}
 C {sg13g2_pr/rppd.sym} 1090 200 0 0 {name=R1
 w=28e-6
-l=0.8e-6
+l=1.6e-6
 model=rppd
 body=VSS
 spiceprefix=X

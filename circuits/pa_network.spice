@@ -20,10 +20,11 @@ l1 a m {0.25n*scale}
 r1 m b 0.05
 .ends pa_bond_vss
 
-* chokes, resonating the drain capacitance; the stability benches place them alone
+* chokes, resonating the drain capacitance with the damped drain capacitors;
+* the stability benches place them alone
 .subckt pa_chokes VBOARD RFOUTP RFOUTN
-xchokep VBOARD RFOUTP pa_ind l=1.1n
-xchoken VBOARD RFOUTN pa_ind l=1.1n
+xchokep VBOARD RFOUTP pa_ind l=0.874n
+xchoken VBOARD RFOUTN pa_ind l=0.874n
 .ends pa_chokes
 
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND

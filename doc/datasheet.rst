@@ -107,7 +107,7 @@ Off-chip network
    * - Input series inductors
      - 7.0 nH a side, Q = 10
    * - Drain chokes
-     - 1.35 nH a side, Q = 10, from the board supply
+     - 0.874 nH a side, Q = 10, from the board supply
    * - Lattice balun
      - 4.0 nH arms with 10 pF DC blocks, 1.19 pF (RFOUTN side) and 0.95 pF
        (RFOUTP side) capacitors, about 53 ohm differential into 50 ohm

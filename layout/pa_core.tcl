@@ -44,7 +44,7 @@ set bias_res {1.0 62.0}
 set damp_res {4.0 4.3}
 set feed_res {0.5 19.0}
 set gate_res {8.0 0.8}
-set drain_res {28.0 0.8}
+set drain_res {28.0 1.6}
 
 # capacitor units: side and count
 set feed_cap 22.25
@@ -53,7 +53,7 @@ set bias_cap 26.0
 set bias_cap_units 4
 set damp_cap 27.33
 set damp_cap_units 9
-set drain_cap 18.2
+set drain_cap 22.3
 set drain_cap_units 4
 set seg_cap(A) 9.1
 set seg_cap(B) 18.25

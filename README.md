@@ -16,7 +16,7 @@ replica-biased mirror sets every bias from a 10 uA reference.
  100 ohm  --- 7 nH ---> RFINP/N --+-- cmim, 10 ohm --+-- A0 (lv CS) --- hv cascode --+
  diff. source                     |                  |    rppd <- VGA0               |
                                   +-- cmim, 10 ohm --+-- A1 ...          <- VCAS1    +--> RFOUTP/N --- chokes, balun --- 50 ohm
-                                  +-- cmim, 10 ohm --+-- B0 (4x, near Vth) ...       |    2 pF each to a 10 ohm
+                                  +-- cmim, 10 ohm --+-- B0 (4x, near Vth) ...       |    3 pF each to a 20 ohm
                                   +-- cmim, 10 ohm --+-- B1 ...                      |    common-mode damper
  IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
  EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
