@@ -127,3 +127,31 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
        every corner, against 0.2 V
      - Same cause as the P1dB at slow_hot
      - Open, with it
+   * - Common-mode mu 0.78 at 2.99 GHz on the extracted core at tt
+       (``stability_high``), -0.09 at 2.5 GHz with the bond inductances
+       doubled, 0.36 in the low range doubled. At fast_cold 0.38, with a
+       differential mu of 0.93
+     - Extraction puts about 600 fF from each VCAS net to VSS, 130 fF of it
+       under the Metal4 VSS sheet. It bypasses the 300 ohm that damps the
+       cascode gates, so they follow the chip VSS, which resonates with the
+       VSS bonds (doubling only the VSS bonds gives -0.07). With every VCAS,
+       cascode-source and drain capacitance to VSS taken out of the netlist,
+       mu is 1.07, and 0.93 doubled
+     - 1: VSS sheet stopped short of the cascodes, 0.94 and 0.01 doubled.
+       2: VCAS tracks of both halves joined at the centre line (VCAS 420 to
+       450 fF), drain midpoint resistor 10 to 20 ohm, drain capacitors 2 to
+       3 pF a side, chokes 1.1 to 0.874 nH. Nominal and halved 1.016 at tt,
+       1.006 at fast_cold, 1.014 at slow_cold, and the low range at least
+       1.012 doubled. Open with the bonds doubled in the high range: 0.58 at
+       tt, 0.11 at fast_cold, 0.39 at slow_cold
+   * - While stabilising the extracted core: ``gain_high`` 7.87 dB at
+       slow_hot with 4 pF drain capacitors and 0.725 nH chokes (mu 0.85
+       doubled at tt); differential mu 0.97 at fast_cold with the VSS sheet
+       under the common-source row only and 0.06 pF on the class A cascode
+       sources (0.72 doubled at tt); on the first layout, 0.72 against 0.78
+       at tt with 100 ohm in place of the 300 ohm VCAS damping resistor
+     - Larger drain capacitors need smaller chokes, whose loss costs gain;
+       less capacitance on the cascode sources helps the common mode and
+       costs differential margin; the VCAS wiring capacitance, not the
+       damping resistor, sets the cascode-gate impedance
+     - Not used

@@ -91,6 +91,44 @@ With the package doubled the high range misses in the common mode, between
 3.3 and 4.2 GHz, at every corner but slow_hot (where the common-mode least is
 1.052). The low range does not move with the package.
 
+On the extracted core the figures below come from ``signoff sim
+signoff/pa.toml stability_high stability_low stability_kick`` at the five
+corners. The wiring from each VCAS net to VSS (420 to 450 fF) holds the
+cascode gates to the chip VSS and lowers the common-mode margin with the bonds
+doubled. Every kick figure lies between 0.0003 and 0.0013.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, package
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - Limit
+   * - High, 0.5 and 1
+     - 1.016
+     - 1.013
+     - 1.014
+     - 1.019
+     - 1.006
+     - at least 1
+   * - High, 2
+     - 0.581
+     - 1.013
+     - 0.394
+     - 0.462
+     - 0.112
+     - at least 1
+   * - Low, 0.5, 1 and 2
+     - 1.014
+     - 1.012
+     - 1.012
+     - 1.016
+     - 1.017
+     - at least 1
+
 Kicked transient
 ----------------
 
