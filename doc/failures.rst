@@ -142,8 +142,10 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
        450 fF), drain midpoint resistor 10 to 20 ohm, drain capacitors 2 to
        3 pF a side, chokes 1.1 to 0.874 nH. Nominal and halved 1.016 at tt,
        1.006 at fast_cold, 1.014 at slow_cold, and the low range at least
-       1.012 doubled. Open with the bonds doubled in the high range: 0.58 at
-       tt, 0.11 at fast_cold, 0.39 at slow_cold
+       1.012 doubled. The smaller chokes cost 0.4 dB of P1dB at slow_hot
+       (10.75 to 10.35 dBm) and back-off PAE 7.33 to 6.66 %. Open with the
+       bonds doubled in the high range: 0.58 at tt, 0.11 at fast_cold, 0.39
+       at slow_cold
    * - While stabilising the extracted core: ``gain_high`` 7.87 dB at
        slow_hot with 4 pF drain capacitors and 0.725 nH chokes (mu 0.85
        doubled at tt); differential mu 0.97 at fast_cold with the VSS sheet
