@@ -109,7 +109,7 @@ Off-chip network
    * - Input shunt capacitor
      - 0.65 pF cap_cmim across the two inputs, ahead of the inductors
    * - Drain chokes
-     - 1.1 nH a side, Q = 10, from the board supply
+     - 0.874 nH a side, Q = 10, from the board supply
    * - Lattice balun
      - 4.21 nH arms with 10 pF DC blocks, 1.13 pF (RFOUTN side) and 0.90 pF
        (RFOUTP side) capacitors, about 60 ohm differential into 50 ohm
