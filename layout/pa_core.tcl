@@ -43,7 +43,7 @@ set max_part_width 30.0
 set bias_res {1.0 62.0}
 set damp_res {4.0 4.3}
 set feed_res {0.5 19.0}
-set gate_res {18.7 0.8}
+set gate_res {12.7 0.8}
 set drain_res {28.0 1.6}
 
 # capacitor units: side and count
