@@ -55,7 +55,9 @@ Results
 The figures below come from ``signoff sim benches/crossings.toml`` runs of
 every bench at commit ``5ddad00``, schematic, with class B at four times
 class A and with the package and the estimated on-chip VSS sheet inductance in
-every bench. A miss is marked with an asterisk.
+every bench. A miss is marked with an asterisk. These runs came before the
+extracted core and its stability fix (gate resistors, drain damper and chokes),
+and the crossings were not run again on the final extracted design.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and its fix.
-Figures are from schematic simulations (``signoff sim``) at the corner named.
+Figures are from ``signoff sim`` runs at the corner named, on the schematic
+unless the entry says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +201,13 @@ Figures are from schematic simulations (``signoff sim``) at the corner named.
        costs differential margin; the VCAS wiring capacitance, not the
        damping resistor, sets the cascode-gate impedance
      - Not used
+   * - Differential mu 0.96 at 2.66 GHz at fast_cold on the extracted core
+       (``stability_high``), once class B returned to four times class A
+       with 15 ohm gate resistors; ``gain_high`` 7.96 dB at slow_hot on the
+       same netlist
+     - The class B gate loop of the wider class B, with the extracted gate
+       and cascode-source wiring, has less damping than the schematic
+       showed (1.045 there)
+     - Gate resistors 15 to 22 ohm: mu 1.012 at fast_cold (0.996 with
+       19 ohm), ``gain_high`` at slow_hot 7.96 to 7.76 dB. The gain at
+       slow_hot stays open, because stability comes first

@@ -22,27 +22,27 @@ def find(run, bench, corner, name):
     return path
 
 
-def compression(run, corner, output):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for bench, label in (("p1db_high", "high range"), ("p1db_low", "low range")):
+def compression(run, output):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
+    for bench, corner, label in (("p1db_high", "tt", "high range, tt"), ("p1db_high", "slow_hot", "high range, slow_hot"),
+                                 ("p1db_low", "tt", "low range, tt")):
         table = stepped.levels(pameas.read_wrdata(find(run, bench, corner, "p1db.txt"), stepped.REQUIRED))
-        left.plot(table["pin"][1:], table["pout"][1:], "o-", label=label)
-        right.plot(table["pout"][1:], table["pae"][1:], "o-", label=label)
-    left.set_xlabel("available input power (dBm)")
-    left.set_ylabel("output power (dBm)")
-    right.set_xlabel("output power (dBm)")
-    right.set_ylabel("PAE (%)")
-    for axes in (left, right):
-        axes.grid(True)
-        axes.legend()
-    figure.suptitle(f"schematic, {corner}, signoff run of signoff/{run}.toml", fontsize=9)
+        axes[0].plot(table["pin"], table["pout"], "o-", label=label)
+        axes[1].plot(table["pin"], table["pout"] - table["pin"], "o-", label=label)
+        axes[2].plot(table["pin"], table["pae"], "o-", label=label)
+    for axis, name in zip(axes, ("output power (dBm)", "gain (dB)", "PAE (%)")):
+        axis.set_xlabel("available input power (dBm)")
+        axis.set_ylabel(name)
+        axis.grid(True)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"extracted pa_core, signoff run of signoff/{run}.toml", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
 
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "pa"
-    compression(run, "tt", ROOT / "doc" / "compression_tt.png")
+    compression(run, ROOT / "doc" / "compression.png")
 
 
 main()

@@ -12,12 +12,12 @@ cascodes, and the RANGE pin switches segment 1 off for the low range. A
 replica-biased mirror sets every bias from a 10 uA reference.
 
 ```
-               off-chip (Q = 10)                       pa_core (on chip)                              off-chip (Q = 10)
- 100 ohm  --- 7 nH ---> RFINP/N --+-- cmim, 10 ohm --+-- A0 (lv CS) --- hv cascode --+
- diff. source                     |                  |    rppd <- VGA0               |
-                                  +-- cmim, 10 ohm --+-- A1 ...          <- VCAS1    +--> RFOUTP/N --- chokes, balun --- 50 ohm
-                                  +-- cmim, 10 ohm --+-- B0 (4x, near Vth) ...       |    3 pF each to a 20 ohm
-                                  +-- cmim, 10 ohm --+-- B1 ...                      |    common-mode damper
+               off-chip (Q = 10)                       pa_core (drawn, on chip)                       off-chip (Q = 10)
+ 100 ohm  --+-- 6.5 nH --> RFINP/N --+-- cmim, 22 ohm --+-- A0 (lv CS, 64 um) --- hv cascode 870 um --+
+ diff.      |                        |                  |    rppd <- VGA0                            |
+ source   0.65 pF                    +-- cmim, 22 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 0.874 nH chokes, balun --- 50 ohm
+                                     +-- cmim, 22 ohm --+-- B0 (256 um, near Vth) ...                |    3 pF each to a 20 ohm
+                                     +-- cmim, 22 ohm --+-- B1 ...                                   |    common-mode damper
  IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
  EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
 ```
@@ -103,6 +103,7 @@ which the run prints. While designing, one bench at one corner runs with
 
 ## Tools
 
-ngspice 45, xschem, Yosys with `read_slang`, Python 3 with numpy, pytest and
+ngspice 45, xschem, Yosys with `read_slang`, Magic, Netgen and KLayout (the
+layout, its checks and its picture), Python 3 with numpy, pytest and
 matplotlib (plots only), and the IHP SG13G2 kit (`ihp-sg13g2`) with its
 standard cells.
