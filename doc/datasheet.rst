@@ -6,9 +6,11 @@ GWALIOR-DUO is a differential parallel class A and class B driver stage for
 lattice balun, holds its bias from a 10 uA reference, and switches between a
 high range (both segments) and a low range (segment 0) with the RANGE pin.
 
-Every figure below is from a schematic simulation: the core is not drawn yet,
-so no figure is extracted. The sign-off run that made them is named with each
-table.
+Every figure below is from the extracted core unless it is marked otherwise:
+pa_core is drawn in Magic and every bench runs on its extracted netlist, with
+the control logic as synthesised sg13g2 cells. The run that made each table
+is named with it. No figure comes from the behavioural model, which is not
+built yet.
 
 Pins
 ----
@@ -120,168 +122,67 @@ Off-chip network
 Electrical characteristics
 --------------------------
 
-The figures come from the ``signoff run signoff/pa.toml`` made by
-``.ci/run`` on a clean clone, schematic, with the package and off-chip network
-above in every bench.
+The figures come from the ``signoff run signoff/pa.toml`` made by ``.ci/run``
+on a clean clone of commit ``1066e10``, extracted (pa_core from its layout, with
+every wiring capacitance), with the package and the off-chip network above
+in every bench. Each cell is the worst figure at that corner: the least for a
+lower limit, the greatest for an upper one, and for the stability rows with
+the package varied the lesser of the halved and doubled bonds. IMD3 and the
+low range P1dB are specified on the schematic and are shown extracted here.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Figure
-     - tt
-     - slow_hot
-     - slow_cold
-     - fast_hot
-     - fast_cold
-     - Limit
-   * - High range P1dB (dBm)
-     - 14.17
-     - 9.23
-     - 11.31
-     - 15.25
-     - 16.65
-     - at least 12
-   * - Low range P1dB (dBm)
-     - 9.70
-     - 4.09
-     - 6.37
-     - 11.16
-     - 13.25
-     - at least 4
-   * - High range gain, 2.40 to 2.48 GHz, least (dB)
-     - 10.03
-     - 7.48
-     - 9.30
-     - 10.16
-     - 11.38
-     - at least 8
-   * - Whole-circuit gain at -15 dBm after enable (dB)
-     - 10.21
-     - 7.31
-     - 9.35
-     - 10.38
-     - 11.78
-     - at least 8
-   * - PAE at P1dB - 6 dB, high range (%)
-     - 12.6
-     - 6.0
-     - 9.1
-     - 13.5
-     - 17.2
-     - at least 7
-   * - PAE at P1dB, high range (%)
-     - 24.5
-     - 12.3
-     - 18.5
-     - 25.8
-     - 31.9
-     - stretch, 20
-   * - IMD3 at P1dB - 6 dB, high range (dBc)
-     - -34.1
-     - -33.2
-     - -39.2
-     - -32.6
-     - -32.1
-     - at most -25
-   * - IMD3 at P1dB - 6 dB, low range (dBc)
-     - -36.9
-     - -35.7
-     - -37.9
-     - -37.4
-     - -38.5
-     - at most -25
-   * - Input S11, worst in band (dB)
-     - -9.0
-     - -8.4
-     - -8.5
-     - -9.5
-     - -8.6
-     - stretch, -10
-   * - Quiescent current, high range (mA)
-     - 15.04
-     - 14.25
-     - 13.96
-     - 15.97
-     - 15.52
-     - 0.8 to 1.2 of tt
-   * - Low range current at -15 dBm (mA)
-     - 7.27
-     - 6.87
-     - 7.15
-     - 7.30
-     - 7.70
-     - at most 10
-   * - Disabled current (uA)
-     - 2.5
-     - 3.3
-     - 4.0
-     - 0.8
-     - 0.1
-     - at most 10
-   * - Stability mu, high range, least
-     - 1.021
-     - 1.019
-     - 1.018
-     - 1.026
-     - 1.012
-     - at least 1
-   * - Stability mu, low range, least
-     - 1.019
-     - 1.017
-     - 1.016
-     - 1.022
-     - 1.021
-     - at least 1
-   * - Class A drain, quiescent (V)
-     - 0.46
-     - 0.30
-     - 0.31
-     - 0.58
-     - 0.56
-     - at least 0.2
-   * - Drain swing imbalance at P1dB (%)
-     - 8.1
-     - 2.6
-     - 2.9
-     - 5.3
-     - 5.7
-     - at most 10
-   * - Peak sg13_lv VGS at P1dB, high range (V)
-     - 1.86
-     - 1.71
-     - 1.74
-     - 1.89
-     - 1.92
-     - at most 1.65
+Quiescent power at tt is 24.1 mW from both supplies, with the reference
+excluded. The quiescent current over the corners spans 0.93 to 1.10 times the
+typical 16.15 mA, and over the 20 mismatch samples at tt 15.94 to 17.00 mA.
+The stability rows give the least mu over 0.1 to 10 GHz of the differential
+and common modes.
 
-Quiescent power at tt is 22.3 mW from both supplies, with the reference
-excluded. Over 20 fixed-seed mismatch samples at tt the quiescent current
-lies between 14.64 and 15.69 mA.
+Compression
+-----------
 
-Compression at tt
------------------
+.. image:: compression.png
 
-.. image:: compression_tt.png
-
-The plot is made by ``make plots`` (``doc/plots.py``) from the p1db benches
-of the sign-off run named above, schematic, at tt.
-
-Not yet characterised
----------------------
-
-The behavioural model, the control logic's own bench and flow, the drawn
-core and its extraction are not ``signoff/pending`` lists them. The stability checks with the package varied
-and the kicked transient are described, with their figures, in the stability
-document.
+Output power, gain and PAE against the available input power, high range at
+tt and slow_hot and low range at tt, extracted, from the p1db benches of the
+same sign-off run (``make plots``).
 
 Safe input power
 ----------------
 
 Every sg13_lv gate stays within 1.65 V, gate to source and gate to drain, up
-to an available input power of 3.66 dBm at every corner in both ranges. The
-least figure is the low range at slow_cold, and the high range alone allows
-4.52 dBm (slow_cold). In the low range at every corner, and in the high range
-at tt, slow_cold and the fast corners, the gates pass 1.65 V before the gain
-falls 1 dB, so the input must stay below this power there. The figure is
-``pin_safe_dbm`` of the p1db
-benches, schematic, from ``signoff sim`` runs of each bench and corner.
+to an available input power of 4.18 dBm at every corner in both ranges; the
+least figure is the low range at slow_cold. The high range alone allows
+4.94 dBm (slow_cold). In the low range at every corner, and in the high range
+at tt, the gates pass 1.65 V before the gain falls 1 dB, so the input must
+stay below this power. The figure is ``pin_safe_dbm`` of the p1db benches of
+the same sign-off run, extracted.
+
+Layout
+------
+
+.. image:: pa_core_layout.png
+
+pa_core is drawn by ``layout/pa_core.tcl`` from the kit's device generators.
+The P and N halves mirror about the centre line. In each half the four
+segments' common-source fingers interleave in a common-centroid order with
+dummies at both ends, each sg13_hv cascode sits above its common-source
+group, the drain bus runs in TopMetal1 and TopMetal2 (16 um) to the RFOUT
+pins, and VSS is a Metal4 sheet under the common-source rows. Every capacitor
+is an array of equal cap_cmim units. ``signoff run signoff/core.toml`` in the
+same CI run gives zero DRC errors, an LVS match and a core area of
+481,660 um2. Magic extracts every finger as its own device (2,362 devices);
+``layout/merge_fingers.py`` merges each schematic device's fingers (102
+devices) and keeps all 8.6 pF of wiring capacitance, and every bench runs
+on that netlist. Extraction gives no inductance, so the benches add 60 pH for
+the VSS sheet.
+
+Not yet characterised
+---------------------
+
+The behavioural model, the control logic's own bench, its reset test and its
+OpenROAD flow are not built yet; ``signoff/pending`` lists them with every
+row that is not met. The stability checks with the package varied and the
+kicked transient are described in the stability document, and the corner
+crossings, run outside CI on the schematic before the core was drawn, in the
+crossings document.

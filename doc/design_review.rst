@@ -97,9 +97,9 @@ still open, the row or part stands in ``signoff/pending``.
        package in place, mu of both modes. The first cut showed common-mode
        mu of -0.29 and oscillated in the whole-circuit bench; gate resistors
        and common-mode dampers now hold mu at 1.01 or more. A kick at the
-       drains rings down in both modes and ranges at every corner. With the
-       bond inductances doubled the high range common-mode mu falls to 0.67,
-       which stays open
+       drains rings down in both modes and ranges at every corner. On the
+       extracted core, with the bond inductances doubled, the high range
+       common-mode mu falls to 0.53 at fast_cold, which stays open
      - ``stability_high``, ``stability_low``, ``stability_kick``,
        ``stability_package_high``, ``stability_package_low``
    * - Model tables from single segments into the stage load never clip, so the
@@ -155,7 +155,12 @@ the corner named, schematic unless marked extracted. Rows still open stand in
        the bonds halved and doubled, a 60 pH estimate for the on-chip VSS
        sheet, chokes retuned to 1.1 nH with the 2 pF damped drain
        capacitors kept whole, and a kicked transient in both modes and
-       ranges
+       ranges. On the extracted core the VCAS wiring to VSS bypassed the
+       VCAS damping and gave common-mode mu 0.78 at tt: the VSS sheet now
+       stops short of the cascodes, the VCAS tracks are shorter, the drain
+       damper is 3 pF and 20 ohm with 0.874 nH chokes, and the gate
+       resistors are 22 ohm. Nominal and halved bonds hold mu at 1.012 or
+       more; doubled, the high range falls to 0.53 at fast_cold, open
      - ``stability_package_high``, ``stability_package_low``,
        ``kick_diff_high``, ``kick_common_high``, ``kick_diff_low``,
        ``kick_common_low``

@@ -2,8 +2,9 @@ Stability
 =========
 
 The stage must be stable from 0.1 to 10 GHz in both ranges, with the package
-and the off-chip chokes in place. Three benches check it, all on the
-schematic: the mixed-mode stability factor mu at the four pins, the same with
+and the off-chip chokes in place. Three benches check it, on the extracted
+core in sign-off and on the schematic where a table says so: the mixed-mode
+stability factor mu at the four pins, the same with
 every bond inductance halved and doubled, and a transient of the whole stage
 kicked at its drains.
 
@@ -77,11 +78,12 @@ The least mu is differential, at 10 GHz, the top of the sweep, and the
 package does not move it. The common mode reads at least 1.07 in both ranges
 with the bond inductances halved and doubled.
 
-On the extracted core the figures below come from ``signoff sim
-signoff/pa.toml stability_high stability_low stability_kick`` at the five
-corners. The wiring from each VCAS net to VSS (420 to 450 fF) holds the
-cascode gates to the chip VSS and lowers the common-mode margin with the bonds
-doubled. Every kick figure lies between 0.0003 and 0.0013.
+On the extracted core the figures below come from the ``signoff run
+signoff/pa.toml`` made by ``.ci/run`` at commit ``1066e10``, with 22 ohm gate
+resistors, the 3 pF and 20 ohm drain damper and 0.874 nH chokes. The wiring
+from each VCAS net to VSS (about 420 to 450 fF) holds the cascode gates to
+the chip VSS and lowers the common-mode margin with the bonds doubled. Every
+kick figure lies between 0.0004 and 0.0012.
 
 .. list-table::
    :header-rows: 1
@@ -97,22 +99,22 @@ doubled. Every kick figure lies between 0.0003 and 0.0013.
      - 1.016
      - 1.013
      - 1.014
-     - 1.019
-     - 1.006
+     - 1.018
+     - 1.012
      - at least 1
    * - High, 2
-     - 0.581
+     - 0.919
      - 1.013
-     - 0.394
-     - 0.462
-     - 0.112
+     - 0.697
+     - 0.976
+     - 0.531
      - at least 1
    * - Low, 0.5, 1 and 2
      - 1.014
      - 1.012
      - 1.012
      - 1.016
-     - 1.017
+     - 1.016
      - at least 1
 
 Kicked transient

@@ -24,40 +24,58 @@ replica-biased mirror sets every bias from a 10 uA reference.
 
 ## Results
 
-All figures are schematic simulations from one `signoff run signoff/pa.toml`,
-run by `.ci/run` on a clean clone. The core is not drawn yet, so no figure is
-extracted. Worst is over the five corners (and the 20 mismatch samples for Iq).
+Every figure below comes from the `signoff run signoff/pa.toml` made by
+`.ci/run` on a clean clone (the run named in the datasheet), on the extracted
+core: pa_core is drawn in Magic, and each bench simulates its extraction with
+the fingers merged and every wiring capacitance kept. Worst is over the five
+corners, and over 20 fixed-seed mismatch samples where the row says so.
+signoff prints these rows as "on the schematic" because the configuration is
+of kind models; the netlist that each run simulated (`cells.spice` in its run
+folder) is the extracted pa_core.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Whole-circuit gain after enable, `function_typical` | at least 8 dB | 10.2 dB | | met |
-| Whole-circuit gain after enable, `function` | at least 8 dB | 10.2 dB | 7.31 dB (slow_hot) | pending |
-| High range P1dB, `p1db_high` | at least 12 dBm | 14.2 dBm | 9.23 dBm (slow_hot) | pending |
-| High range gain 2.40 to 2.48 GHz, `gain_high` | at least 8 dB | 10.0 dB | 7.48 dB (slow_hot) | pending |
-| IMD3 at P1dB - 6 dB, high range | at most -25 dBc | -34.1 dBc | -32.1 dBc (fast_cold) | met |
-| IMD3 at P1dB - 6 dB, low range | at most -25 dBc | -36.9 dBc | -35.7 dBc (slow_hot) | met |
-| High range PAE at P1dB - 6 dB | at least 7 % | 12.6 % | 6.0 % (slow_hot) | pending |
-| Low range P1dB, `p1db_low` | at least 4 dBm | 9.7 dBm | 4.09 dBm (slow_hot) | met |
-| Quiescent current, typical | 13.5 to 16.5 mA | 15.04 mA | | met |
-| Quiescent current over corners | 10.8 to 19.8 mA | | 13.96 to 15.97 mA | met |
-| Quiescent current over mismatch (20 samples, tt) | 10.8 to 19.8 mA | | 14.64 to 15.69 mA | met |
-| Quiescent power, typical | at most 45 mW | 22.3 mW | | met |
-| Stability mu, high range, 0.1 to 10 GHz | at least 1 | 1.021 | 1.012 (fast_cold) | met |
-| Stability mu, low range, 0.1 to 10 GHz | at least 1 | 1.019 | 1.016 (slow_cold) | met |
-| Iq 10 us after a 1 us supply ramp | at least 10.8 mA | 15.04 mA | 13.96 mA (slow_cold) | met |
+| Whole-circuit gain after enable, `function_typical` | at least 8 dB | 9.77 dB | | met |
+| Whole-circuit gain after enable, `function` | at least 8 dB | 9.77 dB | 7.63 dB (slow_hot) | pending |
+| High range P1dB, `p1db_high` | at least 12 dBm | 14.78 dBm | 10.94 dBm (slow_hot) | pending |
+| High range gain 2.40 to 2.48 GHz, `gain_high` | at least 8 dB | 9.64 dB | 7.76 dB (slow_hot) | pending |
+| IMD3 at P1dB - 6 dB, high range | at most -25 dBc | -32.8 dBc | -32.3 dBc (fast_cold) | met |
+| IMD3 at P1dB - 6 dB, low range | at most -25 dBc | -33.1 dBc | -30.4 dBc (fast_cold) | met |
+| High range PAE at P1dB - 6 dB | at least 7 % | 12.5 % | 7.06 % (slow_hot) | met |
+| Low range P1dB, `p1db_low` | at least 4 dBm | 12.46 dBm | 7.00 dBm (slow_hot) | met |
+| Quiescent current, typical | 13.5 to 16.5 mA | 16.15 mA | | met |
+| Quiescent current over corners | 10.8 to 19.8 mA | | 15.06 to 17.81 mA | met |
+| Quiescent current over mismatch (20 samples, tt) | 10.8 to 19.8 mA | | 15.94 to 17.00 mA | met |
+| Quiescent power, typical | at most 45 mW | 24.1 mW | | met |
+| Stability mu, high range, 0.1 to 10 GHz | at least 1 | 1.016 | 1.012 (fast_cold) | met |
+| Stability mu, low range, 0.1 to 10 GHz | at least 1 | 1.014 | 1.012 (slow_hot) | met |
+| Iq 10 us after a 1 us supply ramp | at least 10.8 mA | 16.15 mA | 15.06 mA (slow_cold) | met |
 | Model P1dB error | at most 1 dB | | | not built |
 | Control logic bench, reset, route and slack | | | | not built |
-| PAE at P1dB (stretch) | at least 20 % | 24.5 % | 12.3 % (slow_hot) | printed |
-| Input S11 (stretch) | at most -10 dB | -9.0 dB | -8.4 dB (slow_hot) | printed |
-| Low range gain step (project) | at least 3 dB | 5.7 dB | 5.16 dB (slow_cold) | met |
-| Low range current (project) | at most 10 mA | 7.3 mA | 7.70 mA (fast_cold) | met |
-| Disabled current (project) | at most 10 uA | 2.5 uA | 4.0 uA (slow_cold) | met |
-| Drain swing imbalance at P1dB (project) | at most 10 % | 8.1 % | 8.1 % (tt) | met |
-| Peak sg13_lv VGS at P1dB, high range (project) | at most 1.65 V | 1.86 V | 1.92 V (fast_cold) | pending |
+| PAE at P1dB (stretch) | at least 20 % | 23.0 % | 14.4 % (slow_hot) | printed |
+| Input S11 (stretch) | at most -10 dB | -15.6 dB | -14.0 dB (fast_cold) | printed, met |
+| Mu with the bonds halved and doubled, high range (project) | at least 1 | 0.92 doubled | 0.53 (fast_cold, doubled) | pending |
+| Mu with the bonds halved and doubled, low range (project) | at least 1 | 1.014 | 1.012 (slow_hot) | met |
+| Kick ring-down, four rows (project) | at most 0.1 | 0.0011 | 0.0012 (slow_hot) | met |
+| Gain expansion, high and low range (project) | at most 1 dB | 1.65, 3.15 dB | 1.78, 4.00 dB (fast_cold) | pending |
+| Peak sg13_lv VGS at P1dB, high range (project) | at most 1.65 V | 1.651 V | 1.651 V (tt) | pending |
+| Peak sg13_lv VGS and VGD at P1dB, low range (project) | at most 1.65 V | 2.21, 2.04 V | 2.36, 2.16 V (fast_cold) | pending |
+| Cascode-source voltage at P1dB, four rows (project) | at least 0.2 V | 0.05 V | 0.04 V (slow_cold) | pending |
+| Drain swing imbalance at P1dB, and over 20 mismatch samples (project) | at most 10 % | 3.3 % | 3.4 % (tt sample) | met |
+| Low range gain step, current; disabled current (project) | 3 dB; 10 mA; 10 uA | 6.7 dB; 7.5 mA; 8.6 uA | 6.2 dB; 8.2 mA; 8.7 uA | met |
 
-The pending rows and the parts not built yet are listed, with their reasons, in
-`signoff/pending`. The whole of `.ci/run` took 918 s of wall time on 8 cores. The
-planted fault (class A replica at half width) is caught by `iq_typical`.
+The pending rows and the parts not built yet are listed, with their reasons,
+in `signoff/pending`; the datasheet has every figure at every corner. Every lv
+gate stays within 1.65 V up to 4.18 dBm of available input power at every
+corner in both ranges. `signoff/core.toml` passes on the drawn pa_core alone:
+zero DRC errors, an LVS match, and its quiescent current at every corner. The
+two planted faults built so far are caught: the class A replica at half width
+fails `iq_typical`, and a missing via in the layout script fails LVS.
+
+The whole of `.ci/run` on a clean clone with an empty HOME took 23 min 23 s of
+wall time on 8 cores and 151 min of user CPU time (the last run before these
+documents were written). The longest single simulation is a stepped-drive run,
+250 to 345 s of one core a corner on the extracted core.
 
 ## Set-up and use
 
