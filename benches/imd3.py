@@ -1,13 +1,12 @@
 """IMD3 at 6 dB below P1dB: the stepped-drive deck finds P1dB, then two tones 20 MHz apart."""
-import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from common import F0, ROOT, pameas, report, run_dir
-from stepped import REQUIRED, drive_pwl, levels
+from common import F0, pameas, report, run_dir
+from decks import head, prepare, simulate, stepped_search
+from stepped import REQUIRED, levels
 
 F1, F2 = 2.43e9, 2.45e9
 SETTLE = 20e-9
@@ -16,45 +15,15 @@ SETTLE = 20e-9
 SEARCH_DBM = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
 SEARCH_CYCLES = 24
 SEARCH_MEASURED = 16
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-
-def inline(path):
-    """The deck's text with $ROOT filled in and the project's own includes written out."""
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1).startswith(str(ROOT)):
-            lines.append(inline(type(path)(match.group(1))))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def simulate(name, text, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {name}.log")
 
 
 def main():
     span = sys.argv[1]
     folder = run_dir()
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    (folder / ".spiceinit").write_text("".join(f"osdi {osdi}/{name}\n" for name in OSDI))
-
-    title, body = inline(ROOT / "benches" / f"p1db_{span}.sp").split("\n", 1)
-    head = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            ".options method=gear reltol=1e-4\n")
-    stop = len(SEARCH_DBM) * SEARCH_CYCLES / F0
-    search = re.sub(r"^vamp .*\n(\+.*\n)*", f"vamp amp 0 {drive_pwl(SEARCH_DBM, SEARCH_CYCLES)}\n", body, flags=re.MULTILINE)
-    search = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", search, flags=re.MULTILINE)
-    if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:
-        raise SystemExit("the search deck could not be made from the stepped-drive deck")
-    simulate("p1db", head + search, folder)
+    prepare(folder)
+    title, body, search = stepped_search(span, SEARCH_DBM, SEARCH_CYCLES, F0)
+    head_text = head(title)
+    simulate("p1db", head_text + search, folder)
     table = levels(pameas.read_wrdata(folder / "p1db.txt", REQUIRED), len(SEARCH_DBM), SEARCH_CYCLES, SEARCH_MEASURED)
     pin_1db, pout_1db = pameas.p1db(table["pin"], table["pout"])
     pin_backoff = pameas.pin_at_pout(table["pin"], table["pout"], pout_1db - 6.0)
@@ -70,7 +39,7 @@ def main():
     two_tone = re.sub(r"^wrdata .*\n(\+.*\n)*", "wrdata two_tone.txt v(out)\n", two_tone, flags=re.MULTILINE)
     if "v(amp)" in two_tone or "two_tone.txt" not in two_tone:
         raise SystemExit("the two-tone deck could not be made from the stepped-drive deck")
-    simulate("two_tone", head + two_tone, folder)
+    simulate("two_tone", head_text + two_tone, folder)
 
     data = pameas.read_wrdata(folder / "two_tone.txt", ["v(out)"])
     result = pameas.two_tone(data["time"], data["v(out)"], F1, F2, 50.0, cycles=1)

@@ -1,0 +1,65 @@
+"""Decks that a command bench writes into its run folder and runs through ngspice."""
+import os
+import re
+import subprocess
+
+from common import ROOT
+from stepped import drive_pwl
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def inline(path):
+    """The deck's text with $ROOT filled in and the project's own includes written out."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1).startswith(str(ROOT)):
+            lines.append(inline(type(path)(match.group(1))))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def prepare(folder):
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    (folder / ".spiceinit").write_text("".join(f"osdi {osdi}/{name}\n" for name in OSDI))
+
+
+def head(title):
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            ".options method=gear reltol=1e-4\n")
+
+
+def split(path):
+    """Title line and body of a project deck, includes written out."""
+    title, body = inline(path).split("\n", 1)
+    return title, body
+
+
+def start(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, folder):
+    code = process.wait()
+    if code != 0:
+        raise SystemExit(f"ngspice failed on {folder / name}.sp (exit {code}), see {name}.log")
+
+
+def simulate(name, text, folder):
+    finish(name, start(name, text, folder), folder)
+
+
+def stepped_search(span, levels_dbm, cycles, f0):
+    """The stepped-drive deck of one range, cut to a shorter drive of `levels_dbm` held `cycles` each."""
+    title, body = split(ROOT / "benches" / f"p1db_{span}.sp")
+    stop = len(levels_dbm) * cycles / f0
+    search = re.sub(r"^vamp .*\n(\+.*\n)*", f"vamp amp 0 {drive_pwl(levels_dbm, cycles)}\n", body, flags=re.MULTILINE)
+    search = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", search, flags=re.MULTILINE)
+    if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:
+        raise SystemExit("the search deck could not be made from the stepped-drive deck")
+    return title, body, search

@@ -1,0 +1,174 @@
+"""Segment tables at the corner, the envelope model over the stage's own drive, and the stage's P1dB."""
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from common import F0, ROOT, pameas, report, run_dir
+from decks import finish, head, prepare, simulate, split, start, stepped_search
+from stepped import REQUIRED, levels
+
+# differential peak volts at the core's pins, and at the drains as fractions of the supply
+INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
+DRAIN_GRID = [0.05, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65]
+POINT_CYCLES = 6
+POINT_MEASURED = 4
+
+# the stage's own drive, as the imd3 benches place their tones
+STAGE_DBM = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+STAGE_CYCLES = 24
+STAGE_MEASURED = 16
+
+# phasors of the fixture refer to its input, sin(2 pi f0 t) on the p side
+REFERENCE = -1j
+
+
+def networks(folder):
+    title, body = split(ROOT / "benches" / "model_networks.sp")
+    simulate("networks", head(title) + body, folder)
+    data = pameas.read_wrdata(folder / "model_networks.txt")
+    design = int(np.argmin(np.abs(data["frequency"] - F0)))
+    if abs(data["frequency"][design] - F0) > 1e6:
+        raise SystemExit("the networks deck has no point at 2.44 GHz")
+    values = {name: complex(data[name][design]) for name in data if name != "frequency"}
+    dc = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "model_dc.txt").read_text(), re.MULTILINE))
+    values["r_dc"] = float(dc["drop_v"]) / float(dc["board_a"])
+    return values
+
+
+def fixture_deck(phase, vdd, input_grid, drain_grid):
+    title, body = split(ROOT / "benches" / "model_fixture.sp")
+    period = 1 / F0
+    amplitude, drain = [(0.0, input_grid[0])], [(0.0, drain_grid[0] * vdd)]
+    step = 0
+    for a in input_grid:
+        for d in drain_grid:
+            start_time = step * POINT_CYCLES * period
+            ramp = start_time + period if step else 0.0
+            stop_time = (step + 1) * POINT_CYCLES * period
+            amplitude += [(ramp, a), (stop_time, a)]
+            drain += [(ramp, d * vdd), (stop_time, d * vdd)]
+            step += 1
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in points[1:]) + ")"
+
+    stop = step * POINT_CYCLES * period
+    body = re.sub(r"^vamp amp 0 .*$", f"vamp amp 0 {pwl(amplitude)}", body, flags=re.MULTILINE)
+    body = re.sub(r"^vdrv drv 0 .*$", f"vdrv drv 0 {pwl(drain)}", body, flags=re.MULTILINE)
+    body = re.sub(r"^\.param f0=2.44e9 phase=\S+$", f".param f0=2.44e9 phase={phase:.6g}", body, flags=re.MULTILINE)
+    body = re.sub(r"^tran 6.4p 1n 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", body, flags=re.MULTILINE)
+    if body.count(f"{stop * 1e9:.6g}n 0 6.4p") != 1 or f"phase={phase:.6g}" not in body:
+        raise SystemExit("the fixture deck could not be written")
+    return head(title) + body
+
+
+def tables(folder, vdd, input_grid, drain_grid):
+    """Phasors and means of every (input, drain) point, indexed [input][drain]."""
+    data = pameas.read_wrdata(folder / "fixture.txt", ["vin", "vdrain", "iin", "ia", "ib", "idc", "ivdd", "ivddb"])
+    time = data["time"]
+    shape = (len(input_grid), len(drain_grid))
+    result = {name: np.zeros(shape, dtype=complex) for name in ("vin", "vdrain", "iin", "ia", "ib")}
+    result.update({name: np.zeros(shape) for name in ("idc", "ivdd", "ivddb")})
+    step = 0
+    for i, a in enumerate(input_grid):
+        for k, d in enumerate(drain_grid):
+            stop = (step + 1) * POINT_CYCLES / F0
+            window = pameas.cycle_window(time, F0, POINT_MEASURED, stop=stop)
+            for name in ("vin", "vdrain", "iin", "ia", "ib"):
+                result[name][i, k] = pameas.tone_phasor(time, data[name], window, F0) / REFERENCE
+            for name in ("idc", "ivdd", "ivddb"):
+                result[name][i, k] = pameas.window_mean(time, data[name], window)
+            if abs(abs(result["vin"][i, k]) - a) > 0.01 * a + 1e-3 or abs(abs(result["vdrain"][i, k]) - d * vdd) > 0.01 * d * vdd:
+                raise SystemExit(f"fixture point {a} V in, {d * vdd:.3f} V drain was not held")
+            step += 1
+    return result
+
+
+def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
+    # the drains' linear admittance at rest is already in the measured load, so only what the drive adds is kept
+    rest = fixture["vdrain"][0, 0]
+    out_a = fixture["ia"] - fixture["ia"][0, 0] / rest * fixture["vdrain"]
+    out_b = fixture["ib"] - fixture["ib"][0, 0] / rest * fixture["vdrain"]
+    feed = net["zsource"] * fixture["iin"]
+    lines = [f"{len(input_grid)} {len(drain_grid)}",
+             " ".join(f"{a:.6g}" for a in input_grid),
+             " ".join(f"{d * vdd:.6g}" for d in drain_grid)]
+    for table in (out_a.real, out_a.imag, out_b.real, out_b.imag, feed.real, feed.imag, fixture["idc"]):
+        lines += [" ".join(f"{value:.8g}" for value in row) for row in table]
+    bias_vdd = float(np.mean(fixture["ivdd"][0]))
+    bias_vddb = float(np.mean(fixture["ivddb"][0]))
+    lines.append(f"{vdd:.6g} {vdd_bias:.6g} {net['r_dc']:.6g} 100 50 {bias_vdd:.8g} {bias_vddb:.8g}")
+    for segments, span in ((1, "low"), (2, "high")):
+        extra = net[f"yin_{span}"] - segments * net["yseg_in"]
+        k = 1 + net["zsource"] * extra
+        z, h = net[f"zload_{span}"], net[f"hout_{span}"]
+        lines.append(" ".join(f"{v:.8g}" for v in (k.real, k.imag, z.real, z.imag, h.real, h.imag)))
+    lines.append(f"{net['vthevenin'].real:.8g} {net['vthevenin'].imag:.8g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, table, sources, span):
+    """The model's output power and supply current at each source amplitude, from Icarus."""
+    (folder / "model_drive.txt").write_text("".join(f"{abs(v):.8g}\n" for v in sources))
+    build = folder / "model_sweep.vvp"
+    sources_sv = [ROOT / "model" / "gwalior_duo.sv", ROOT / "model" / "sweep_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(s) for s in sources_sv], check=True)
+    with open(folder / "model_sweep.log", "w") as log:
+        code = subprocess.run(["vvp", "-n", str(build), f"+table={table}", f"+drive={folder / 'model_drive.txt'}",
+                               f"+range={span}", f"+out={folder / 'model_sweep.txt'}"],
+                              cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    log_text = (folder / "model_sweep.log").read_text()
+    if code != 0 or "sweep done" not in log_text:
+        raise SystemExit(f"the model run failed (exit {code}), see model_sweep.log")
+    rows = [line.split() for line in (folder / "model_sweep.txt").read_text().splitlines() if line.strip()]
+    if len(rows) != len(sources) + 1:
+        raise SystemExit(f"the model gave {len(rows) - 1} rows for {len(sources)} drive levels")
+    names = rows[0]
+    return {name: np.array([float(row[index]) for row in rows[1:]]) for index, name in enumerate(names)}
+
+
+def build_table(folder, input_grid=INPUT_GRID, drain_grid=DRAIN_GRID, also=None):
+    """Sweep one segment at the corner and write the model's table; `also` is another deck run alongside."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd_bias = float(os.environ["SIGNOFF_VDD_BIAS"])
+    net = networks(folder)
+    phase = float(np.angle(-net["zload_high"] * (net["yseg_a"] + net["yseg_b"])))
+    runs = {"fixture": start("fixture", fixture_deck(phase, vdd, input_grid, drain_grid), folder)}
+    if also:
+        runs[also[0]] = start(also[0], also[1], folder)
+    for name, process in runs.items():
+        finish(name, process, folder)
+    table = folder / "model_table.txt"
+    write_table(table, tables(folder, vdd, input_grid, drain_grid), net, vdd, vdd_bias, input_grid, drain_grid)
+    return table
+
+
+def main():
+    folder = run_dir()
+    prepare(folder)
+    title, _, search = stepped_search("high", STAGE_DBM, STAGE_CYCLES, F0)
+    table = build_table(folder, also=("stage", head(title) + search))
+
+    data = pameas.read_wrdata(folder / "p1db.txt", REQUIRED)
+    stage = levels(data, len(STAGE_DBM), STAGE_CYCLES, STAGE_MEASURED)
+    sources = [pameas.source_peak_for(pin) for pin in stage["pin"]]
+    stage_p1db = pameas.p1db(stage["pin"], stage["pout"])[1]
+
+    model = run_model(folder, table, [0.0] + sources, "high")
+    reach = model["beyond_table"][1:] == 0
+    pin = stage["pin"][reach]
+    model_p1db = pameas.p1db(pin, model["pout_dbm"][1:][reach])[1]
+    report("stage_p1db_dbm", stage_p1db)
+    report("model_p1db_dbm", model_p1db)
+    report("p1db_error_db", abs(model_p1db - stage_p1db))
+    report("model_gain_db", model["gain_db"][1])
+    report("stage_gain_db", stage["pout"][0] - stage["pin"][0])
+    report("model_iq_ma", model["idd_ma"][0])
+    for index in range(len(pin)):
+        print(f"level {index}: pin {pin[index]:.2f} dBm, stage {stage['pout'][index]:.2f}, model {model['pout_dbm'][1 + index]:.2f} dBm")
+
+
+if __name__ == "__main__":
+    main()
