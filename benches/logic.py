@@ -1,0 +1,99 @@
+"""Icarus runs of pa_ctrl, on its RTL and on its synthesised sg13g2 cells."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from common import ROOT, report
+
+RTL = ROOT / "rtl" / "pa_ctrl.sv"
+NETLIST = "build/syn/pa_ctrl.v"
+RESET_BENCH = ROOT / "rtl" / "tb" / "pa_ctrl_reset_tb.sv"
+RESET_END = "reset test finished"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run_folder():
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def cell_models():
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    return [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+
+
+def gate_netlist(folder):
+    """The synthesised netlist that the analog benches also simulate, rebuilt if the RTL moved."""
+    with open(folder / "synthesis.log", "w") as log:
+        result = subprocess.run(["make", "--no-print-directory", NETLIST.replace(".v", ".json")],
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"synthesis failed (exit {result.returncode}), see {folder / 'synthesis.log'}")
+    return ROOT / NETLIST
+
+
+def icarus(name, top, sources, folder, end):
+    """Compile and run one testbench; its output up to the end marker, which must be there."""
+    log = folder / f"{name}.log"
+    program = folder / f"{name}.vvp"
+    with open(log, "w") as handle:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top, *map(str, sources)],
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed on {name} (exit {result.returncode}), see {log}")
+
+    result = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    with open(log, "a") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"vvp failed on {name} (exit {result.returncode}), see {log}")
+    lines = result.stdout.splitlines()
+    if end not in lines:
+        raise SimulationError(f"{name} stopped before its end marker, see {log}")
+    return lines[:lines.index(end)]
+
+
+def read_count(lines, name):
+    values = [line for line in lines if re.match(rf"{name}\s*=", line)]
+    if len(values) != 1:
+        raise SimulationError(f"expected one {name} line, found {len(values)}")
+    match = re.fullmatch(rf"{name}\s*=\s*(\d+)", values[0].strip())
+    if not match:
+        raise SimulationError(f"cannot read {values[0]!r}")
+    return int(match.group(1))
+
+
+def reset_test(folder):
+    """Unknown or floating outputs from power-up on, over the RTL and the cells."""
+    views = {"rtl": [RTL], "cells": [gate_netlist(folder), *cell_models()]}
+    unknown = 0
+    for view, sources in views.items():
+        lines = icarus(f"reset_{view}", "pa_ctrl_reset_tb", [RESET_BENCH, *sources], folder, RESET_END)
+        samples = read_count(lines, "samples")
+        if samples == 0:
+            raise SimulationError(f"reset test on the {view} took no samples")
+        count = read_count(lines, "unknown_outputs")
+        print(f"reset test, {view}: {count} of {samples} samples unknown")
+        unknown += count
+    return unknown
+
+
+def main():
+    folder = run_folder()
+    try:
+        unknown = reset_test(folder)
+    except SimulationError as error:
+        sys.exit(str(error))
+    report("unknown_outputs", unknown)
+
+
+if __name__ == "__main__":
+    main()
