@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png
+.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png logic flow
 
 all: netlists
 
@@ -74,6 +74,14 @@ signoff: netlists layout
 	done
 
 check: pytest signoff
+
+# the reset test on the RTL and the cells, in build/logic
+logic: $(BUILD)/syn/pa_ctrl.json
+	$(PYTHON) benches/logic.py
+
+# the OpenROAD flow and its post-route timing, in build/flow, about 90 s of cpu
+flow:
+	$(PYTHON) flow/flow.py
 
 # outside ci, about 30 minutes of cpu
 CROSSING_BENCHES := iq startup function gain_high stability_high stability_low stability_kick p1db_high
