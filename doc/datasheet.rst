@@ -177,12 +177,107 @@ devices) and keeps all 8.6 pF of wiring capacitance, and every bench runs
 on that netlist. Extraction gives no inductance, so the benches add 60 pH for
 the VSS sheet.
 
+Control logic
+-------------
+
+pa_ctrl decodes EN and RANGE into the segment enables of the two bias
+segments and their complements. It has no clock and no state, and runs from
+VDDB as four sg13g2 cells (``sg13g2_buf_1``, ``sg13g2_inv_1``,
+``sg13g2_and2_1`` and ``sg13g2_nand2_1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - RANGE
+     - ON0
+     - ON1
+     - OFF0
+     - OFF1
+     - Segments on
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - none
+   * - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - none
+   * - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0 (low range)
+   * - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0 and 1 (high range)
+
+The reset test runs in Icarus on the RTL and on the synthesised netlist with
+the kit's cell models. EN and RANGE are held at defined levels from time zero,
+as the bias-side resistors hold them, and step through every change between
+the four input states. The outputs are sampled every 10 ps and at every input
+change, 12,522 samples a run, and none is unknown or floating.
+
+The OpenROAD flow scripts place and route pa_ctrl on a 60 um square core,
+with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, which
+bracket the VDDB range and the temperature range. The routed database is
+timed by OpenSTA at each corner with the extracted parasitics and a 5% derate
+(0.95 early, 1.05 late), against a 20 ns virtual clock, the radio's 50 MHz
+register clock. Each input arrives 4 ns after the clock edge and each output
+must be ready 4 ns before the next one; the minimum delays are zero, so the
+hold slack is the logic's own shortest path. Every path from an input pin to
+an output pin is constrained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Worst
+     - Limit
+   * - Routing violations
+     -
+     -
+     - 0
+     - 0
+   * - Setup slack (ns)
+     - 11.36
+     - 11.73
+     - 11.36
+     - at least 0
+   * - Hold slack (ns)
+     - 0.415
+     - 0.172
+     - 0.172
+     - at least 0
+   * - Unknown outputs, reset test
+     -
+     -
+     - 0
+     - 0
+
+The figures come from ``signoff sim signoff/pa.toml logic flow -j 1`` on
+commit ``9c396e8``. The flow bench took 80 s of wall time and 87 s of CPU time
+(65 s user, 21 s system), on two cores at most.
+
 Not yet characterised
 ---------------------
 
-The behavioural model, the control logic's own bench, its reset test and its
-OpenROAD flow are not built yet; ``signoff/pending`` lists them with every
-row that is not met. The stability checks with the package varied and the
+The behavioural model and the control logic's own self-checking bench are not
+built yet; ``signoff/pending`` lists them with every row that is not met. The stability checks with the package varied and the
 kicked transient are described in the stability document, and the corner
 crossings, run outside CI on the schematic before the core was drawn, in the
 crossings document.

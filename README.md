@@ -51,7 +51,8 @@ folder) is the extracted pa_core.
 | Stability mu, low range, 0.1 to 10 GHz | at least 1 | 1.014 | 1.012 (slow_hot) | met |
 | Iq 10 us after a 1 us supply ramp | at least 10.8 mA | 16.15 mA | 15.06 mA (slow_cold) | met |
 | Model P1dB error | at most 1 dB | | | not built |
-| Control logic bench, reset, route and slack | | | | not built |
+| Control logic self-checking bench, `logic_bench` | no failure | | | not built |
+| Control logic unknown outputs, routing violations, setup and hold slack (slow and fast, 5% derate) | 0; 0; at least 0 ns | | 0; 0; 11.36 ns; 0.172 ns (fast) | met in `signoff sim`, not yet in a CI run |
 | PAE at P1dB (stretch) | at least 20 % | 23.0 % | 14.4 % (slow_hot) | printed |
 | Input S11 (stretch) | at most -10 dB | -15.6 dB | -14.0 dB (fast_cold) | printed, met |
 | Mu with the bonds halved and doubled, high range (project) | at least 1 | 0.92 doubled | 0.53 (fast_cold, doubled) | pending |
@@ -90,6 +91,8 @@ everything:
 | `make crossings` | Outside CI: the shortest benches at the corner crossings of `benches/crossings.toml`, logged to `build/crossings.log` |
 | `make layout` | Draws pa_core with Magic into `build/layout/` (GDS and the merged extracted netlist) |
 | `make layout_png` | Renders `doc/pa_core_layout.png` from the built GDS |
+| `make logic` | The Icarus reset test of pa_ctrl on its RTL and its cells, in `build/logic/` |
+| `make flow` | pa_ctrl through the OpenROAD flow scripts and OpenSTA at the slow and fast corners, in `build/flow/` |
 
 The project needs the `signoff` command, which judges every row of the
 specification over the corners. Its last line is the verdict, and only
@@ -103,7 +106,8 @@ which the run prints. While designing, one bench at one corner runs with
 | Path | Contents |
 |---|---|
 | `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref` and one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
-| `rtl/`, `syn/` | `pa_ctrl.sv` and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
+| `rtl/`, `syn/` | `pa_ctrl.sv`, its reset testbench (`rtl/tb/`) and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
+| `flow/` | The OpenROAD flow configuration of pa_ctrl, its constraints, and the post-route timing script |
 | `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
 | `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance |
@@ -122,6 +126,7 @@ which the run prints. While designing, one bench at one corner runs with
 ## Tools
 
 ngspice 45, xschem, Yosys with `read_slang`, Magic, Netgen and KLayout (the
-layout, its checks and its picture), Python 3 with numpy, pytest and
+layout, its checks and its picture), Icarus Verilog 13, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and
 matplotlib (plots only), and the IHP SG13G2 kit (`ihp-sg13g2`) with its
 standard cells.
