@@ -11,7 +11,7 @@ from stepped import REQUIRED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
 INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
-DRAIN_GRID = [0.05, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65]
+DRAIN_GRID = [0.05, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
 POINT_CYCLES = 6
 POINT_MEASURED = 4
 
@@ -54,7 +54,8 @@ def fixture_deck(phase, vdd, input_grid, drain_grid):
     def pwl(points):
         return "pwl(" + " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in points[1:]) + ")"
 
-    stop = step * POINT_CYCLES * period
+    # one more cycle, so that the last window ends inside the waveform
+    stop = (step * POINT_CYCLES + 1) * period
     body = re.sub(r"^vamp amp 0 .*$", f"vamp amp 0 {pwl(amplitude)}", body, flags=re.MULTILINE)
     body = re.sub(r"^vdrv drv 0 .*$", f"vdrv drv 0 {pwl(drain)}", body, flags=re.MULTILINE)
     body = re.sub(r"^\.param f0=2.44e9 phase=\S+$", f".param f0=2.44e9 phase={phase:.6g}", body, flags=re.MULTILINE)
@@ -156,6 +157,10 @@ def main():
     sources = [pameas.source_peak_for(pin) for pin in stage["pin"]]
     stage_p1db = pameas.p1db(stage["pin"], stage["pout"])[1]
 
+    # supply current at the lowest drive, where the stage is nearly at rest
+    window = pameas.cycle_window(data["time"], F0, STAGE_MEASURED, stop=STAGE_CYCLES / F0)
+    stage_idd = sum(pameas.window_mean(data["time"], data[name], window) for name in ("iboard", "ibias"))
+
     model = run_model(folder, table, [0.0] + sources, "high")
     reach = model["beyond_table"][1:] == 0
     pin = stage["pin"][reach]
@@ -166,6 +171,7 @@ def main():
     report("model_gain_db", model["gain_db"][1])
     report("stage_gain_db", stage["pout"][0] - stage["pin"][0])
     report("model_iq_ma", model["idd_ma"][0])
+    report("idd_error_pct", 100 * abs(model["idd_ma"][1] / (1e3 * stage_idd) - 1))
     for index in range(len(pin)):
         print(f"level {index}: pin {pin[index]:.2f} dBm, stage {stage['pout'][index]:.2f}, model {model['pout_dbm'][1 + index]:.2f} dBm")
 

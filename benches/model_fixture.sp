@@ -1,6 +1,5 @@
 gwalior-duo model, one segment swept in input and drain amplitude
 
-.include $ROOT/benches/model_fixture.spice
 .param f0=2.44e9 phase=2.36
 
 vdd vdd 0 {vdd}
@@ -28,7 +27,7 @@ vap drain_p ap 0
 van drain_n an 0
 vbp drain_p bp 0
 vbn drain_n bn 0
-xseg pinp pinn ap an bp bn vdd vddb 0 iref on off pa_segment_fixture
+xseg pinp pinn vdd vddb 0 iref on off ap an bp bn pa_segment
 
 .control
 set num_threads=1

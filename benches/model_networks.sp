@@ -3,7 +3,6 @@ gwalior-duo model, small-signal networks around the segments at 2.40 to 2.48 ghz
 .include $ROOT/circuits/pa_network.spice
 .include $ROOT/benches/package.spice
 .include $ROOT/circuits/gwalior_duo.spice
-.include $ROOT/benches/model_fixture.spice
 
 vrefsup refsup 0 {vdd_bias}
 von on 0 {vdd_bias}
@@ -70,7 +69,7 @@ vfap fdd fap 0
 vfan fdd fan 0
 vfbp fdd fbp 0
 vfbn fdd fbn 0
-xseg finp finn fap fan fbp fbn fdd fddb 0 firef on off pa_segment_fixture
+xseg finp finn fdd fddb 0 firef on off fap fan fbp fbn pa_segment
 
 .control
 set num_threads=1

@@ -106,16 +106,19 @@ module gwalior_duo_model #(
     return low;
   endfunction
 
-  function automatic real fraction(real value, int axis, int low);
-    real f = (value - grid(axis, low)) / (grid(axis, low + 1) - grid(axis, low));
+  function automatic real fraction(real value, int axis, int low, bit squared);
+    real x0 = grid(axis, low);
+    real x1 = grid(axis, low + 1);
+    real f = squared ? (value ** 2 - x0 ** 2) / (x1 ** 2 - x0 ** 2) : (value - x0) / (x1 - x0);
     return f < 0 ? 0 : (f > 1 ? 1 : f);
   endfunction
 
+  // the dc current rises with the square of a small drive, so it is interpolated in a squared
   function automatic real lookup(int which, real a, real d);
     int i = interval(a, 0);
     int k = interval(d, 1);
-    real fa = fraction(a, 0, i);
-    real fd = fraction(d, 1, k);
+    real fa = fraction(a, 0, i, which == 6);
+    real fd = fraction(d, 1, k, 0);
     return (1 - fa) * (1 - fd) * entry(which, i, k) + fa * (1 - fd) * entry(which, i + 1, k)
          + (1 - fa) * fd * entry(which, i, k + 1) + fa * fd * entry(which, i + 1, k + 1);
   endfunction
@@ -145,6 +148,7 @@ module gwalior_duo_model #(
   always @(on0, on1, source_amplitude, source_phase, loaded) begin
     int n, r;
     real low, high, middle, previous, target, s_re, s_im, i_re, i_im, p_load, p_source, p_dc, psi;
+    if ($isunknown({on0, on1})) $error("segment enables unknown: %b%b", on0, on1);
     n = on0 + on1;
     r = (n == 2) ? 1 : 0;
     clipped = 0;
