@@ -1,4 +1,4 @@
-"""Icarus runs of pa_ctrl, on its RTL and on its synthesised sg13g2 cells."""
+"""Icarus runs of pa_ctrl: the reset test on its RTL and its sg13g2 cells, and its RTL driving the envelope model."""
 import os
 import re
 import subprocess
@@ -6,11 +6,21 @@ import sys
 from pathlib import Path
 
 from common import ROOT, report
+from decks import prepare
+from model import build_table
 
 RTL = ROOT / "rtl" / "pa_ctrl.sv"
 NETLIST = "build/syn/pa_ctrl.v"
 RESET_BENCH = ROOT / "rtl" / "tb" / "pa_ctrl_reset_tb.sv"
 RESET_END = "reset test finished"
+MODEL = ROOT / "model" / "gwalior_duo.sv"
+MODEL_BENCH = ROOT / "rtl" / "tb" / "pa_ctrl_model_tb.sv"
+MODEL_END = "model bench finished"
+
+# a coarse table is enough, as the bench judges the small-signal gain and the currents
+INPUT_GRID = [0, 0.1, 0.3, 0.6]
+DRAIN_GRID = [0.05, 0.4, 0.8]
+SIGNOFF_SETTINGS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD_BIAS"]
 
 
 class SimulationError(Exception):
@@ -40,7 +50,7 @@ def gate_netlist(folder):
     return ROOT / NETLIST
 
 
-def icarus(name, top, sources, folder, end):
+def icarus(name, top, sources, folder, end, plusargs=()):
     """Compile and run one testbench; its output up to the end marker, which must be there."""
     log = folder / f"{name}.log"
     program = folder / f"{name}.vvp"
@@ -50,7 +60,7 @@ def icarus(name, top, sources, folder, end):
     if result.returncode != 0:
         raise SimulationError(f"iverilog failed on {name} (exit {result.returncode}), see {log}")
 
-    result = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
     with open(log, "a") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -86,13 +96,40 @@ def reset_test(folder):
     return unknown
 
 
+def bench_failures(lines):
+    """Failed checks of a finished model bench, which must have checked something."""
+    checks = read_count(lines, "checks")
+    if checks == 0:
+        raise SimulationError("the model bench made no checks")
+    failures = read_count(lines, "failures")
+    for line in lines:
+        if line.startswith(("failed", "model,")):
+            print(line)
+    print(f"model bench: {failures} of {checks} checks failed")
+    return failures
+
+
+def model_test(folder):
+    """The RTL driving the envelope model, with a table swept at the bench's corner."""
+    missing = [name for name in SIGNOFF_SETTINGS if name not in os.environ]
+    if missing:
+        raise SimulationError(f"the model bench runs under signoff sim, and {', '.join(missing)} is not set")
+    prepare(folder)
+    table = build_table(folder, INPUT_GRID, DRAIN_GRID)
+    lines = icarus("model_bench", "pa_ctrl_model_tb", [MODEL_BENCH, RTL, MODEL], folder, MODEL_END,
+                   [f"+table={table}"])
+    return bench_failures(lines)
+
+
 def main():
     folder = run_folder()
     try:
         unknown = reset_test(folder)
+        failures = model_test(folder)
     except SimulationError as error:
         sys.exit(str(error))
     report("unknown_outputs", unknown)
+    report("failures", failures)
 
 
 if __name__ == "__main__":
