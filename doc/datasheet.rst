@@ -9,8 +9,7 @@ high range (both segments) and a low range (segment 0) with the RANGE pin.
 Every figure below is from the extracted core unless it is marked otherwise:
 pa_core is drawn in Magic and every bench runs on its extracted netlist, with
 the control logic as synthesised sg13g2 cells. The run that made each table
-is named with it. No figure comes from the behavioural model, which is not
-built yet.
+is named with it. Figures from the behavioural model are marked as such.
 
 Pins
 ----
@@ -230,6 +229,35 @@ as the bias-side resistors hold them, and step through every change between
 the four input states. The outputs are sampled every 10 ps and at every input
 change, 12,522 samples a run, and none is unknown or floating.
 
+A self-checking testbench drives the RTL of pa_ctrl and, from its ON0 and
+ON1, the behavioural model of the stage at -15 dBm available. The logic bench
+sweeps the model's table from one schematic segment at tt in its own run
+folder, on a coarse grid, which is enough for small-signal gain and currents. EN and RANGE
+step through every change between the four input states, with both inputs
+changing in either order and at once, through repeated toggles and through
+long holds. After each change, and again before the next, the four enables
+must follow the truth table and the model must meet the checks below. A state
+that returns must give the same figures as at its first visit. Every failed
+check is counted, and a run that does not reach its end gives no figure. Of
+1,036 checks none fails, and with RANGE decoded inverted (the planted fault)
+348 fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs
+     - Model check
+     - Model at tt
+   * - EN = 0
+     - No output, supply current under 10 uA
+     - 0 V, 0 mA
+   * - EN = 1, RANGE = 1
+     - Gain at least 8 dB, current within the quiescent limits of 10.8 to 19.8 mA
+     - 10.14 dB, 18.16 mA
+   * - EN = 1, RANGE = 0
+     - Gain at least 3 dB below the high range, current 40 to 60% of the high range's
+     - 4.88 dB, 9.25 mA (51%)
+
 The OpenROAD flow scripts place and route pa_ctrl on a 60 um square core,
 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, which
 bracket the VDDB range and the temperature range. The routed database is
@@ -268,16 +296,26 @@ an output pin is constrained.
      -
      - 0
      - 0
+   * - Failed checks, model bench
+     -
+     -
+     - 0
+     - 0
 
 The figures come from ``signoff sim signoff/pa.toml logic flow -j 1`` on
 commit ``9c396e8``. The flow bench took 80 s of wall time and 87 s of CPU time
 (65 s user, 21 s system), on two cores at most.
+The model bench's figures come from ``signoff sim signoff/pa.toml logic -j 1``
+on commit ``6c747db``, which took 44 s of wall time and 44.5 s of CPU time
+(43.1 s user, 1.4 s system) on one core. The bench's own command used 17 s of
+that, 11 s in the two ngspice runs that make the table and 5 s in the Icarus
+run of the model bench.
 
 Not yet characterised
 ---------------------
 
-The behavioural model and the control logic's own self-checking bench are not
-built yet; ``signoff/pending`` lists them with every row that is not met. The stability checks with the package varied and the
+The behavioural model's comparison with the transistors is still pending, and
+``signoff/pending`` lists it with every row that is not met. The stability checks with the package varied and the
 kicked transient are described in the stability document, and the corner
 crossings, run outside CI on the schematic before the core was drawn, in the
 crossings document.
