@@ -75,9 +75,9 @@ signoff: netlists layout
 
 check: pytest signoff
 
-# the reset test on the RTL and the cells, in build/logic
-logic: $(BUILD)/syn/pa_ctrl.json
-	$(PYTHON) benches/logic.py
+# the reset test, and the model bench with its table swept at tt from the listed cells
+logic: netlists layout
+	signoff sim signoff/pa.toml logic -j 1
 
 # the OpenROAD flow and its post-route timing, in build/flow, about 90 s of cpu
 flow:

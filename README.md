@@ -51,7 +51,7 @@ folder) is the extracted pa_core.
 | Stability mu, low range, 0.1 to 10 GHz | at least 1 | 1.014 | 1.012 (slow_hot) | met |
 | Iq 10 us after a 1 us supply ramp | at least 10.8 mA | 16.15 mA | 15.06 mA (slow_cold) | met |
 | Model P1dB error | at most 1 dB | | | not built |
-| Control logic self-checking bench, `logic_bench` | no failure | | | not built |
+| Control logic self-checking bench around the model, `logic_bench` | no failure | 0 of 1,036 checks | | met in `signoff sim`, not yet in a CI run |
 | Control logic unknown outputs, routing violations, setup and hold slack (slow and fast, 5% derate) | 0; 0; at least 0 ns | | 0; 0; 11.36 ns; 0.172 ns (fast) | met in `signoff sim`, not yet in a CI run |
 | PAE at P1dB (stretch) | at least 20 % | 23.0 % | 14.4 % (slow_hot) | printed |
 | Input S11 (stretch) | at most -10 dB | -15.6 dB | -14.0 dB (fast_cold) | printed, met |
@@ -91,7 +91,7 @@ everything:
 | `make crossings` | Outside CI: the shortest benches at the corner crossings of `benches/crossings.toml`, logged to `build/crossings.log` |
 | `make layout` | Draws pa_core with Magic into `build/layout/` (GDS and the merged extracted netlist) |
 | `make layout_png` | Renders `doc/pa_core_layout.png` from the built GDS |
-| `make logic` | The Icarus reset test of pa_ctrl on its RTL and its cells, in `build/logic/` |
+| `make logic` | The logic bench through `signoff sim`: the Icarus reset test of pa_ctrl on its RTL and its cells, and its RTL around the model with a table swept at tt, in `build/signoff/pa.sim.logic/` |
 | `make flow` | pa_ctrl through the OpenROAD flow scripts and OpenSTA at the slow and fast corners, in `build/flow/` |
 
 The project needs the `signoff` command, which judges every row of the
