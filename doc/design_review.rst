@@ -105,10 +105,13 @@ still open, the row or part stands in ``signoff/pending``.
    * - Model tables from single segments into the stage load never clip, so the
        model's P1dB comes out high at low supply
      - serious
-     - Not built yet: each segment is to be swept into a load scaled by the
-       stage's current over the segment's at P1dB, with the other segments'
-       gate loading kept
-     - pending with the model
+     - One segment (pa_segment) is swept in input amplitude and in drain
+       amplitude, the drains held by bench sources, and the model solves
+       the shared drain voltage that the extracted load returns. The input
+       side is solved the same way, with every segment's gate current and
+       the extracted core's own input admittance. Model P1dB within 0.19 dB
+       of the transistors' at every corner
+     - ``model_p1db`` at every corner
 
 Review of the first cut
 -----------------------

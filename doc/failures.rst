@@ -211,3 +211,19 @@ unless the entry says extracted.
      - Gate resistors 15 to 22 ohm: mu 1.012 at fast_cold (0.996 with
        19 ohm), ``gain_high`` at slow_hot 7.96 to 7.76 dB. The gain at
        slow_hot stays open, because stability comes first
+   * - Model bench at fast_cold: the model's gain never fell 1 dB below
+       its small-signal gain, so no P1dB (``model``, fast_cold)
+     - The gain expands 2.7 dB there, and the drain swing reached the
+       table's last drain level, 1.65 times the supply, before the stage
+       compressed
+     - Drain levels up to 1.95 times the supply. Model P1dB 16.53 dBm
+       against the transistors' 16.34 dBm
+   * - The model's gain 0.7 dB above the transistors' at -4 dBm, high range,
+       tt, while P1dB agrees within 0.14 dB (``model``, tt)
+     - The segment is swept with an ideal VSS, and the stage's class B
+       second-harmonic current returns through the VSS bonds and the sheet
+       inductance, which degenerates the class B. The model has no memory
+       of that return
+     - 0.62 nH in the sweep's VSS return moved the expansion the right way
+       (0.4 dB less at -4 dBm) but the model then compressed past the
+       table. Not used; the mid-drive error is stated with the model
