@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png logic flow
+.PHONY: all netlists setup tt check pytest signoff crossings datasheet clean layout layout_png logic flow
 
 all: netlists
 
@@ -93,9 +93,17 @@ crossings: netlists
 	bash -o pipefail -c 'signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
 		--out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log'
 
-# needs a finished run of the p1db benches at tt
-plots:
-	$(PYTHON) doc/plots.py
+# tables, plots and the README table from a finished sign-off run; EXTRA names further run folders,
+# which give only the rows and corners that RUN lacks
+RUN ?= $(BUILD)/signoff/pa
+EXTRA ?=
+
+datasheet:
+	@test -f $(RUN)/spec/values.csv || { echo "no finished sign-off run in $(RUN)"; false; }
+	@test -f $(RUN)/cells/pa_core/flat.gds || { echo "no pa_core GDS in $(RUN)"; false; }
+	$(PYTHON) doc/results.py $(RUN) $(EXTRA)
+	$(PYTHON) doc/plots.py $(RUN) $(EXTRA)
+	klayout -zz -r doc/layout_png.py -rd gds=$(RUN)/cells/pa_core/flat.gds -rd png=doc/pa_core_layout.png
 
 clean:
 	rm -rf $(BUILD)
