@@ -6,10 +6,9 @@ GWALIOR-DUO is a differential parallel class A and class B driver stage for
 lattice balun, holds its bias from a 10 uA reference, and switches between a
 high range (both segments) and a low range (segment 0) with the RANGE pin.
 
-Every figure below is from the extracted core unless it is marked otherwise:
-pa_core is drawn in Magic and every bench runs on its extracted netlist, with
-the control logic as synthesised sg13g2 cells. The run that made each table
-is named with it. Figures from the behavioural model are marked as such.
+pa_core is drawn in Magic, and every bench of the stage runs on its extracted
+netlist with the control logic as synthesised sg13g2 cells. Each figure below
+is marked with the netlist that gave it and names the run that made it.
 
 Pins
 ----
@@ -121,60 +120,121 @@ Off-chip network
 Electrical characteristics
 --------------------------
 
-The figures come from the ``signoff run signoff/pa.toml`` made by ``.ci/run``
-on a clean clone of commit ``1066e10``, extracted (pa_core from its layout, with
-every wiring capacitance), with the package and the off-chip network above
-in every bench. Each cell is the worst figure at that corner: the least for a
-lower limit, the greatest for an upper one, and for the stability rows with
-the package varied the lesser of the halved and doubled bonds. IMD3 and the
-low range P1dB are specified on the schematic and are shown extracted here.
+Each row is judged at every corner of the operating conditions above unless
+it names its own, and at 20 fixed-seed mismatch samples at tt where it says
+so, with the package and the off-chip network in every bench. The worst
+figure of a row is the one with the least margin to its limit, which is the
+least for a lower limit and the greatest for an upper one. The netlist column
+gives what was simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Meaning
+   * - extracted
+     - The pa_core netlist from its layout, with merged fingers and every wiring
+       capacitance, and pa_ctrl as synthesised cells. For the logic rows, the
+       routed pa_ctrl with its extracted parasitics.
+   * - schematic
+     - The xschem netlists. For the logic rows, the RTL and the synthesised
+       cells in Icarus.
+   * - model
+     - The envelope model, with its tables swept at the same corner.
+
+IMD3 and the low range P1dB are specified on the schematic and are shown
+extracted. An unmet row is printed as unmet and is listed again, with the
+reason that the pending list gives, under open rows. A stretch row gates
+nothing.
 
 .. include:: results.rst
+   :start-after: .. results-runs
 
-Quiescent power at tt is 24.1 mW from both supplies, with the reference
-excluded. The quiescent current over the corners spans 0.93 to 1.10 times the
-typical 16.15 mA, and over the 20 mismatch samples at tt 15.94 to 17.00 mA.
-The stability rows give the least mu over 0.1 to 10 GHz of the differential
-and common modes.
+.. include:: results.rst
+   :start-after: .. results-locked
+   :end-before: .. results-project
 
-Compression
------------
+The project adds the rows below to the specification's own.
 
-.. image:: compression.png
+.. include:: results.rst
+   :start-after: .. results-project
+   :end-before: .. results-corners
 
-Output power, gain and PAE against the available input power, high range at
-tt and slow_hot and low range at tt, extracted, from the p1db benches of the
-same sign-off run (``make plots``).
+Figures by corner
+~~~~~~~~~~~~~~~~~
+
+Each cell is the worst figure at that corner. Rows that share a figure are
+shown once.
+
+.. include:: results.rst
+   :start-after: .. results-corners
+   :end-before: .. results-samples
+
+Mismatch
+~~~~~~~~
+
+.. include:: results.rst
+   :start-after: .. results-samples
+   :end-before: .. results-open
+
+Open rows
+~~~~~~~~~
+
+The rows below are unmet or were not run.
+
+.. include:: results.rst
+   :start-after: .. results-open
+   :end-before: .. results-safe
+
+Compression and gain
+--------------------
+
+The stepped drive of the p1db benches gives the output power, gain and PAE at
+each level, and the small-signal gain and input match come from an AC run
+over the band. Both are shown at tt and at slow_hot, the corner with the
+least margin.
+
+.. figure:: compression.png
+
+   |compression caption|
+
+.. figure:: gain_frequency.png
+
+   |gain frequency caption|
 
 Safe input power
 ----------------
 
-Every sg13_lv gate stays within 1.65 V, gate to source and gate to drain, up
-to an available input power of 4.18 dBm at every corner in both ranges; the
-least figure is the low range at slow_cold. The high range alone allows
-4.94 dBm (slow_cold). In the low range at every corner, and in the high range
-at tt, the gates pass 1.65 V before the gain falls 1 dB, so the input must
-stay below this power. The figure is ``pin_safe_dbm`` of the p1db benches of
-the same sign-off run, extracted.
+The table gives the available input power at which the first sg13_lv gate
+reaches 1.65 V, gate to source or gate to drain (``pin_safe_dbm`` of the p1db
+benches, extracted). Where a gate reaches 1.65 V before the gain falls 1 dB
+(``lv_vgs_high``, ``lv_vgs_low`` and ``lv_vgd_low`` above), the input must
+stay below the least figure of its range.
 
-Layout
-------
+.. include:: results.rst
+   :start-after: .. results-safe
+   :end-before: .. results-model
 
-.. image:: pa_core_layout.png
+Behavioural model
+-----------------
 
-pa_core is drawn by ``layout/pa_core.tcl`` from the kit's device generators.
-The P and N halves mirror about the centre line. In each half the four
-segments' common-source fingers interleave in a common-centroid order with
-dummies at both ends, each sg13_hv cascode sits above its common-source
-group, the drain bus runs in TopMetal1 and TopMetal2 (16 um) to the RFOUT
-pins, and VSS is a Metal4 sheet under the common-source rows. Every capacitor
-is an array of equal cap_cmim units. ``signoff run signoff/core.toml`` in the
-same CI run gives zero DRC errors, an LVS match and a core area of
-481,660 um2. Magic extracts every finger as its own device (2,362 devices);
-``layout/merge_fingers.py`` merges each schematic device's fingers (102
-devices) and keeps all 8.6 pF of wiring capacitance, and every bench runs
-on that netlist. Extraction gives no inductance, so the benches add 60 pH for
-the VSS sheet.
+The envelope model of the stage is written in SystemVerilog with real
+numbers. Its tables come from ngspice sweeps of one schematic segment
+(pa_segment) at the same corner, in input and in drain amplitude, with the
+networks around it taken from the extracted core. The model document gives
+its equations and the records made with it. The model bench drives the
+extracted stage with its own stepped drive (ten levels of 24 cycles) and the
+model with the same source amplitudes, and compares their high range P1dB.
+The Idd error is the model's supply current against the stage's at -20 dBm
+available.
+
+.. include:: results.rst
+   :start-after: .. results-model
+   :end-before: .. results-runs
+
+.. figure:: model_agreement.png
+
+   |model agreement caption|
 
 Control logic
 -------------
@@ -227,95 +287,75 @@ The reset test runs in Icarus on the RTL and on the synthesised netlist with
 the kit's cell models. EN and RANGE are held at defined levels from time zero,
 as the bias-side resistors hold them, and step through every change between
 the four input states. The outputs are sampled every 10 ps and at every input
-change, 12,522 samples a run, and none is unknown or floating.
+change, and any unknown or floating sample counts against ``logic_reset``.
 
-A self-checking testbench drives the RTL of pa_ctrl and, from its ON0 and
-ON1, the behavioural model of the stage at -15 dBm available. The logic bench
-sweeps the model's table from one schematic segment at tt in its own run
-folder, on a coarse grid, which is enough for small-signal gain and currents. EN and RANGE
-step through every change between the four input states, with both inputs
-changing in either order and at once, through repeated toggles and through
-long holds. After each change, and again before the next, the four enables
-must follow the truth table and the model must meet the checks below. A state
-that returns must give the same figures as at its first visit. Every failed
-check is counted, and a run that does not reach its end gives no figure. Of
-1,036 checks none fails, and with RANGE decoded inverted (the planted fault)
-348 fail.
+The self-checking testbench drives the RTL of pa_ctrl and, from its ON0 and
+ON1, the behavioural model at -15 dBm available, with a table swept at tt on a
+coarse grid, which is enough for small-signal gain and currents. EN and RANGE
+step through every change between the four input states, in either order and
+at once, through repeated toggles and long holds. After each change, and
+again before the next, the enables must follow the truth table and the model
+must meet the checks below. A state that returns must give the same figures
+as at its first visit. Every failed check counts against ``logic_bench``, and
+a run that does not reach its end gives no figure. With RANGE decoded
+inverted (the planted fault) the bench fails.
 
 .. list-table::
    :header-rows: 1
 
    * - Inputs
      - Model check
-     - Model at tt
    * - EN = 0
      - No output, supply current under 10 uA
-     - 0 V, 0 mA
    * - EN = 1, RANGE = 1
      - Gain at least 8 dB, current within the quiescent limits of 10.8 to 19.8 mA
-     - 10.14 dB, 18.16 mA
    * - EN = 1, RANGE = 0
      - Gain at least 3 dB below the high range, current 40 to 60% of the high range's
-     - 4.88 dB, 9.25 mA (51%)
 
-The OpenROAD flow scripts place and route pa_ctrl on a 60 um square core,
-with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, which
-bracket the VDDB range and the temperature range. The routed database is
-timed by OpenSTA at each corner with the extracted parasitics and a 5% derate
-(0.95 early, 1.05 late), against a 20 ns virtual clock, the radio's 50 MHz
-register clock. Each input arrives 4 ns after the clock edge and each output
-must be ready 4 ns before the next one; the minimum delays are zero, so the
-hold slack is the logic's own shortest path. Every path from an input pin to
-an output pin is constrained.
+The OpenROAD flow scripts place and route pa_ctrl on a 60 um square core with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, which
+bracket the VDDB range and the temperature range. OpenSTA times the routed
+database at each corner with the extracted parasitics and a 5% derate (0.95
+early, 1.05 late) against a 20 ns virtual clock, the radio's 50 MHz register
+clock. Each input arrives 4 ns after the clock edge and each output must be
+ready 4 ns before the next one. The minimum delays are zero, so the hold slack
+is the logic's own shortest path. Every path from an input pin to an output
+pin is constrained. The worst slack of the two corners is the figure of
+``logic_setup`` and ``logic_hold`` above.
 
-.. list-table::
-   :header-rows: 1
+Layout
+------
 
-   * - Figure
-     - slow
-     - fast
-     - Worst
-     - Limit
-   * - Routing violations
-     -
-     -
-     - 0
-     - 0
-   * - Setup slack (ns)
-     - 11.36
-     - 11.73
-     - 11.36
-     - at least 0
-   * - Hold slack (ns)
-     - 0.415
-     - 0.172
-     - 0.172
-     - at least 0
-   * - Unknown outputs, reset test
-     -
-     -
-     - 0
-     - 0
-   * - Failed checks, model bench
-     -
-     -
-     - 0
-     - 0
+.. figure:: pa_core_layout.png
 
-The figures come from ``signoff sim signoff/pa.toml logic flow -j 1`` on
-commit ``9c396e8``. The flow bench took 80 s of wall time and 87 s of CPU time
-(65 s user, 21 s system), on two cores at most.
-The model bench's figures come from ``signoff sim signoff/pa.toml logic -j 1``
-on commit ``6c747db``, which took 44 s of wall time and 44.5 s of CPU time
-(43.1 s user, 1.4 s system) on one core. The bench's own command used 17 s of
-that, 11 s in the two ngspice runs that make the table and 5 s in the Icarus
-run of the model bench.
+   |layout caption|
 
-Not yet characterised
----------------------
+pa_core is drawn by a Magic script from the kit's device generators. The P
+and N halves mirror about the centre line. In each half the four segments'
+common-source fingers interleave in a common-centroid order with dummies at
+both ends, each sg13_hv cascode sits above its common-source group, the drain
+bus runs in TopMetal1 and TopMetal2 (16 um) to the RFOUT pins, and VSS is a
+Metal4 sheet under the common-source rows. Every capacitor is an array of
+equal cap_cmim units. The core alone passes DRC and LVS in its own sign-off
+configuration, with an area of 481,660 um2. Magic extracts every finger as
+its own device (2,362 devices). The benches run on a netlist in which each
+schematic device's fingers are merged (102 devices) and all 8.6 pF of wiring
+capacitance is kept. Extraction gives no inductance, so the benches add 60 pH
+for the VSS sheet.
 
-The behavioural model's comparison with the transistors is still pending, and
-``signoff/pending`` lists it with every row that is not met. The stability checks with the package varied and the
-kicked transient are described in the stability document, and the corner
-crossings, run outside CI on the schematic before the core was drawn, in the
-crossings document.
+Not characterised
+-----------------
+
+The items below were not run for this datasheet:
+
+- Noise. ngspice devices are silent in transient, and no noise figure is
+  specified.
+- The corner crossings (slow and cold, fast and hot at low supply, passives
+  against transistors), which were run outside CI on the schematic before the
+  core was drawn. The corner crossings document gives their results.
+- The records too long for CI (back-off PAE sweep, range switching and the
+  multi-tone envelope record), which use the model and are in the model
+  document.
+- A capacitance-compensated class B gate, which is later work.
+
+.. include:: plots.rst
