@@ -118,7 +118,9 @@ def run_name(folder):
     try:
         commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], check=True,
                                 capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
+        # the documents, which this script rewrites, do not change a run
+        changed = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no", "--",
+                                  ":(top)", ":(top,exclude)doc", ":(top,exclude)README.md"],
                                  check=True, capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return kind
@@ -235,7 +237,7 @@ def judge(specs, runs, pending, name="pa"):
         if spec.get("stretch"):
             status = "stretch, met" if met else "stretch, unmet"
         else:
-            status = "met" if met else "unmet"
+            status = "met" if met else "unmet, pending" if result["reason"] else "unmet"
         result.update(status=status, worst=value, where=where, typical=typical[0] if typical else None,
                       netlist=netlist(spec, run, where), run=run.name)
         results.append(result)
@@ -297,7 +299,11 @@ def list_table(header, body, widths=None):
 def worst_text(result):
     if result["worst"] is None:
         return "not run"
-    unit = f" {result['spec']['unit']}" if result["spec"].get("unit") else ""
+    spec = result["spec"]
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    # a row held at one corner only names no place
+    if spec.get("corners") == [result["where"]]:
+        return f"{number(result['worst'])}{unit}"
     return f"{number(result['worst'])}{unit} ({place_text(result['where'])})"
 
 
@@ -366,7 +372,7 @@ def sampled_rst(results):
 def open_rst(results):
     body = []
     for result in results:
-        if result["status"] in ("unmet", "not run"):
+        if result["status"].startswith("unmet") or result["status"] == "not run":
             worst = worst_text(result) if result["worst"] is not None else "not run"
             body.append([f"``{result['spec']['name']}``", worst, result["reason"] or "not in the pending list"])
     return list_table(["Row", "Worst", "Reason"], body, [20, 20, 60]) if body else ["Every row is met.", ""]

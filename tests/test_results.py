@@ -36,6 +36,8 @@ def test_worst_in_either_order(tmp_path, cases, values):
     assert judged["p1db_high"]["worst"] == pytest.approx(10.9357)
     assert judged["p1db_high"]["typical"] == pytest.approx(14.7777)
     assert judged["p1db_high"]["status"] == "unmet"
+    (pending,) = results.judge([P1DB], [run], {"pa:spec:p1db_high": "three attempts recorded"})
+    assert pending["status"] == "unmet, pending"
     assert judged["p1db_high"]["netlist"] == "extracted"
     assert judged["iq_mismatch_max"]["where"] == "tt sample 18"
     assert judged["iq_mismatch_max"]["status"] == "met"
