@@ -191,8 +191,8 @@ Compression and gain
 
 The stepped drive of the p1db benches gives the output power, gain and PAE at
 each level, and the small-signal gain and input match come from an AC run
-over the band. Both are shown at tt and at slow_hot, the corner with the
-least margin.
+over the band. Both are shown at tt and at the corner of the least high range
+P1dB.
 
 .. figure:: compression.png
 

@@ -16,11 +16,21 @@ sys.path.insert(0, str(ROOT / "doc"))
 import model  # noqa: E402
 import stepped  # noqa: E402
 from common import pameas  # noqa: E402
-from results import CORNERS, Run, RunError, netlist_of, run_names  # noqa: E402
+from results import CORNERS, Run, RunError, netlist_of, run_names, spec_rows, worst  # noqa: E402
 
 COLORS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_hot": "tab:orange",
           "fast_cold": "tab:green"}
-SHOWN = ["tt", "slow_hot"]
+
+
+def shown_corners(runs):
+    """tt and the corner of the least high range P1dB."""
+    (row,) = [spec for spec in spec_rows() if spec["name"] == "p1db_high"]
+    samples = [(where, value) for run in runs for name, where, value in run.samples
+               if name == "p1db_high" and where in CORNERS]
+    if not samples:
+        raise RunError("no run has the p1db_high row")
+    corner = worst(row, samples)[0]
+    return ["tt"] if corner == "tt" else ["tt", corner]
 
 
 def find(runs, bench, corner, name):
@@ -54,10 +64,10 @@ def save(figure, path):
     plt.close(figure)
 
 
-def compression(runs, output):
+def compression(runs, shown, output):
     figure, axes = plt.subplots(1, 3, figsize=(9, 2.8))
     sources = []
-    for corner in SHOWN:
+    for corner in shown:
         path, run = find(runs, "p1db_high", corner, "p1db.txt")
         sources.append((path, run))
         table = stepped.levels(pameas.read_wrdata(path, stepped.REQUIRED))
@@ -70,13 +80,13 @@ def compression(runs, output):
     axes[0].legend(fontsize=8)
     save(figure, output)
     return (f"Output power, gain and PAE against the available input power, high range at "
-            f"{' and '.join(SHOWN)}, {marking(sources)}, from the p1db_high bench of the {names(sources)}.")
+            f"{listed(shown)}, {marking(sources)}, from the p1db_high bench of the {names(sources)}.")
 
 
-def gain_frequency(runs, output):
+def gain_frequency(runs, shown, output):
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
     sources = []
-    for corner in SHOWN:
+    for corner in shown:
         path, run = find(runs, "gain_high", corner, "gain.txt")
         sources.append((path, run))
         data = pameas.read_wrdata(path, ["vsource", "vinput", "iinput", "v(out)"])
@@ -94,7 +104,7 @@ def gain_frequency(runs, output):
     low, high = frequency.min(), frequency.max()
     save(figure, output)
     return (f"Small-signal power gain and input S11 from {low:.2f} to {high:.2f} GHz, high range at "
-            f"{' and '.join(SHOWN)}, {marking(sources)}, from the gain_high bench of the {names(sources)}.")
+            f"{listed(shown)}, {marking(sources)}, from the gain_high bench of the {names(sources)}.")
 
 
 def read_sweep(path, levels):
@@ -161,9 +171,10 @@ def main():
     doc = Path(args.doc)
     try:
         runs = [Run(folder) for folder in args.runs]
+        shown = shown_corners(runs)
         captions = {
-            "compression": compression(runs, doc / "compression.png"),
-            "gain frequency": gain_frequency(runs, doc / "gain_frequency.png"),
+            "compression": compression(runs, shown, doc / "compression.png"),
+            "gain frequency": gain_frequency(runs, shown, doc / "gain_frequency.png"),
             "model agreement": model_agreement(runs, doc / "model_agreement.png"),
             "layout": f"pa_core as drawn, rendered from the GDS that the {runs[0].name} judged.",
         }
