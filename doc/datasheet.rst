@@ -346,7 +346,8 @@ for the VSS sheet.
 Not characterised
 -----------------
 
-The items below were not run for this datasheet:
+Rows that the runs named above did not reach are listed as not run under
+open rows. The items below were not run for this datasheet:
 
 - Noise. ngspice devices are silent in transient, and no noise figure is
   specified.

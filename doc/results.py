@@ -134,6 +134,9 @@ class Run:
             raise RunError(f"{self.folder} is not a run folder")
         self.samples = read_values(self.folder / "spec" / "values.csv")
         self.name = name or run_name(self.folder)
+        # short label for the tables: the command's second word and the commit
+        words = self.name.split()
+        self.label = " ".join(words[1:2] + [word for word in words if re.fullmatch(r"[0-9a-f]{7,}", word)])
 
     def bench_folder(self, bench, where):
         return self.folder / "spec" / bench / folder_of(where)
@@ -239,7 +242,7 @@ def judge(specs, runs, pending, name="pa"):
         else:
             status = "met" if met else "unmet, pending" if result["reason"] else "unmet"
         result.update(status=status, worst=value, where=where, typical=typical[0] if typical else None,
-                      netlist=netlist(spec, run, where), run=run.name)
+                      netlist=netlist(spec, run, where), run=run.label)
         results.append(result)
     return results
 
@@ -268,7 +271,7 @@ def model_figures(runs):
     for corner in CORNERS:
         found = printed(runs, "model", corner, "command.log", MODEL_REQUIRED)
         if found:
-            figures[corner] = dict(found[0], run=found[1].name)
+            figures[corner] = dict(found[0], run=found[1].label)
     return figures
 
 
@@ -312,8 +315,8 @@ def run_names(runs):
 
 
 def runs_lines(runs):
-    lines = ["The figures come from these runs, each named by its command and the commit of its clone:", ""]
-    lines += [f"- {name}" for name in run_names(runs)]
+    lines = ["The figures come from these runs, each named in the tables by its label:", ""]
+    lines += list_table(["Label", "Run"], [list(pair) for pair in dict.fromkeys((run.label, run.name) for run in runs)])
     return lines + [""]
 
 
