@@ -57,7 +57,9 @@ def read_pending(path):
 def pending_reason(pending, name, row):
     for key, reason in pending.items():
         parts = key.split(":")
-        if len(parts) >= 3 and parts[1] == "spec" and fnmatch.fnmatch(name, parts[0]) and fnmatch.fnmatch(row, parts[2]):
+        if len(parts) < 3 or parts[1] != "spec":
+            continue
+        if fnmatch.fnmatch(name, parts[0]) and fnmatch.fnmatch(row, parts[2]):
             return reason
     return None
 

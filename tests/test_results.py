@@ -1,4 +1,4 @@
-"""The datasheet's reading of a sign-off run: worst figures, netlist marks, open rows and printed figures."""
+"""The datasheet's reading of sign-off runs."""
 import importlib.util
 import shutil
 from pathlib import Path
@@ -124,7 +124,10 @@ def test_printed_model_figures(tmp_path, cases):
     assert figures["slow_hot"]["stage_p1db_dbm"] == pytest.approx(10.8701)
 
 
-@pytest.mark.parametrize("log, message", [(None, "is missing"), ("model_command_cut.log", "does not print model_p1db_dbm")])
+@pytest.mark.parametrize("log, message", [
+    (None, "is missing"),
+    ("model_command_cut.log", "does not print model_p1db_dbm"),
+])
 def test_unfinished_model_folder_fails(tmp_path, cases, log, message):
     run = make_run(tmp_path, cases, "values_worst_first.csv")
     folder = run.folder / "spec" / "model" / "tt"
