@@ -145,7 +145,7 @@ which the run prints. While designing, one bench at one corner runs with
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance |
 | `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, `core.toml` (kind analog: DRC, LVS and the quiescent current of the drawn pa_core), and `pending` |
 | `tests/` | pytest tests of the measurement code and the build, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, design failures, the plot script and the layout picture |
+| `doc/` | Datasheet, design review, design failures, the scripts that write the datasheet's tables and plots from a run, and the plots |
 
 ## Documents
 
