@@ -20,6 +20,8 @@ replica-biased mirror sets every bias from a 10 uA reference.
                                      +-- cmim, 22 ohm --+-- B1 ...                                   |    common-mode damper
  IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
  EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
+
+ pa_segment 0/1: the gate feeds, class A, class B and pa_bias_seg of one segment
 ```
 
 ## Results
