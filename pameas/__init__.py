@@ -2,6 +2,7 @@ from .balance import imbalance_pct, peak_swing
 from .compression import gain_expansion, p1db, pin_at_pout, pin_within, value_at_backoff, value_at_pin
 from .errors import MeasurementError, WrdataError
 from .imd import imd3_dbc, two_tone
+from .ofdm import adjacent_channel, band_power, evm, ofdm_demodulate, ofdm_signal, spectrum
 from .power import (available_power_dbm, dbm_to_watts, dc_power, gain_db, pae_pct,
                     source_peak_for, tone_power_dbm, watts_to_dbm)
 from .ringdown import Decay, ring_decay
@@ -11,9 +12,10 @@ from .wrdata import Vectors, read_wrdata, s_matrix
 
 __all__ = [
     "Decay", "MeasurementError", "MuMinimum", "Vectors", "Window", "WrdataError",
-    "available_power_dbm", "common_period", "cycle_window", "dbm_to_watts", "dc_power",
-    "gain_db", "gain_expansion", "imbalance_pct", "imd3_dbc", "mixed_mode", "mu", "mu_min", "p1db",
-    "pae_pct", "peak_swing", "pin_at_pout", "pin_within", "read_wrdata", "resample", "ring_decay",
-    "s_matrix", "source_peak_for", "tone_phasor", "tone_power_dbm", "two_tone", "value_at_backoff",
-    "value_at_pin", "watts_to_dbm", "window_mean",
+    "adjacent_channel", "available_power_dbm", "band_power", "common_period", "cycle_window",
+    "dbm_to_watts", "dc_power", "evm", "gain_db", "gain_expansion", "imbalance_pct", "imd3_dbc",
+    "mixed_mode", "mu", "mu_min", "ofdm_demodulate", "ofdm_signal", "p1db", "pae_pct", "peak_swing",
+    "pin_at_pout", "pin_within", "read_wrdata", "resample", "ring_decay", "s_matrix", "source_peak_for",
+    "spectrum", "tone_phasor", "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin",
+    "watts_to_dbm", "window_mean",
 ]
