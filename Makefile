@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png logic flow
+.PHONY: all netlists setup tt check pytest signoff crossings plots clean layout layout_png logic flow model_records
 
 all: netlists
 
@@ -96,6 +96,27 @@ crossings: netlists
 # needs a finished run of the p1db benches at tt
 plots:
 	$(PYTHON) doc/plots.py
+
+# outside ci: fresh model tables at each corner, then the back-off, switching and ofdm records on them,
+# in build/records. Every signoff sim empties the bench's run folder, so each table is copied out first.
+RECORD_CORNERS := tt slow_hot
+MODEL_RUN := $(BUILD)/signoff/pa.sim.model/spec/model
+
+model_records: netlists layout
+	@mkdir -p $(BUILD)/records
+	@status=0; \
+	for corner in $(RECORD_CORNERS); do \
+		mkdir -p $(BUILD)/records/$$corner; rm -f $(BUILD)/records/$$corner/model_table.txt; \
+		touch $(BUILD)/records/$$corner.start; \
+		bash -o pipefail -c "signoff sim signoff/pa.toml model --corner $$corner -j 1 2>&1 | tee $(BUILD)/records/model_$$corner.log" || status=1; \
+		if [ $(MODEL_RUN)/$$corner/model_table.txt -nt $(BUILD)/records/$$corner.start ]; then \
+			cp -p $(MODEL_RUN)/$$corner/model_table.txt $(BUILD)/records/$$corner/; fi; \
+	done; \
+	for corner in $(RECORD_CORNERS); do \
+		for record in backoff switching ofdm; do $(PYTHON) model/$${record}_record.py $$corner || status=1; done; \
+	done; \
+	$(PYTHON) doc/model_plots.py || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
