@@ -17,7 +17,7 @@ def at_output(data, target, name):
 
 
 def backoff(run):
-    lines = run.header("Back-off sweep of the envelope model")
+    sweeps = []
     summary = []
     for span in ("high", "low"):
         pin_1db, pout_1db, _ = run.p1db(span)
@@ -31,15 +31,14 @@ def backoff(run):
         keep = np.arange(below[-1], data["pin_dbm"].size)
         within = data["beyond_table"] == 0
         reach = within[keep]
-        last = keep[reach][-1]
-        if not np.all(reach[:np.nonzero(keep == last)[0][0] + 1]):
-            raise records.RecordError(f"the {span} range leaves the table below its highest table level")
+        if not reach[0] or np.any(~reach[:-1] & reach[1:]):
+            raise records.RecordError(f"the {span} range sweep leaves the tables below its top")
         inside = {name: data[name][keep[reach]] for name in data}
 
         figures = {}
         for backoff_db in BACKOFFS_DB:
             target = pout_1db - backoff_db
-            figures[backoff_db] = {name: at_output(inside, target, name) for name in ("pin_dbm", "pae_pct", "idd_ma", "gain_db")}
+            figures[backoff_db] = {name: at_output(inside, target, name) for name in ("pae_pct", "idd_ma")}
         summary.append([span, f"{pin_1db:.2f}", f"{pout_1db:.2f}",
                         *(f"{figures[b]['pae_pct']:.2f}" for b in BACKOFFS_DB),
                         *(f"{figures[b]['idd_ma']:.2f}" for b in BACKOFFS_DB),
@@ -49,20 +48,20 @@ def backoff(run):
                  f"{data['pae_pct'][i]:.2f}", f"{data['idd_ma'][i]:.2f}", f"{data['phase_deg'][i]:.1f}",
                  f"{data['input_v'][i]:.3f}", f"{data['drain_v'][i]:.3f}", "yes" if data["beyond_table"][i] else ""]
                 for i in keep[::-1]]
-        lines += [f"{span} range, {len(keep)} levels in {STEP_DB} dB steps", ""]
-        lines += records.table(["pin dBm", "pout dBm", "gain dB", "PAE %", "IDD mA", "phase deg", "core in V",
+        sweeps += [f"{span} range, {len(keep)} levels in {STEP_DB} dB steps", ""]
+        sweeps += records.table(["pin dBm", "pout dBm", "gain dB", "PAE %", "IDD mA", "phase deg", "core in V",
                                 "drain V", "beyond"], rows)
-        lines.append("")
+        sweeps.append("")
         np.savetxt(run.folder / f"backoff_{span}_record.dat",
                    np.column_stack([data[name][keep] for name in ("pin_dbm", "pout_dbm", "gain_db", "pae_pct", "idd_ma",
                                                                   "phase_deg", "beyond_table")]),
                    header="pin_dbm pout_dbm gain_db pae_pct idd_ma phase_deg beyond_table", comments="", fmt="%.6g")
 
-    lines[len(run.header("")):len(run.header(""))] = [
+    lines = run.header("Back-off sweep of the envelope model") + [
         "P1dB against the gain at -20 dBm in; PAE and supply current at P1dB and 6 and 12 dB below its output;",
-        "the last column is how far below the sweep's top the table ends (0 when it holds the whole sweep)", "",
+        "the last column is how far below the sweep's top the tables end (0 when they hold the whole sweep)", "",
         *records.table(["range", "P1dB in dBm", "P1dB out dBm", "PAE P1dB %", "PAE -6 %", "PAE -12 %",
-                        "IDD P1dB mA", "IDD -6 mA", "IDD -12 mA", "table ends dB"], summary), ""]
+                        "IDD P1dB mA", "IDD -6 mA", "IDD -12 mA", "tables end dB"], summary), ""] + sweeps
     records.write(run.folder / "backoff.txt", lines)
 
 

@@ -73,8 +73,9 @@ def ofdm(run):
     frequency, density = pameas.spectrum(envelope, RATE)
     input_channel = pameas.adjacent_channel(frequency, density)
     spectra = {"frequency_hz": frequency, "input_dbr": density}
+    input_evm = pameas.evm(data, pameas.ofdm_demodulate(envelope, SYMBOLS, OVERSAMPLE))
     rows = [["input", "", "", "", f"{papr_db(envelope):.2f}", "", f"{input_channel['lower_dbc']:.1f}",
-             f"{input_channel['upper_dbc']:.1f}", f"{100 * pameas.evm(data, pameas.ofdm_demodulate(envelope, SYMBOLS, OVERSAMPLE)):.2f}", ""]]
+             f"{input_channel['upper_dbc']:.1f}", f"{100 * input_evm:.2f}", "", ""]]
     runs_made = []
 
     for backoff_db in BACKOFFS_DB:
@@ -103,7 +104,7 @@ def ofdm(run):
         rows.append([f"{backoff_db:.0f} dB back-off", f"{mean_dbm(source, 4 * SOURCE_OHM):.2f}", f"{reached:.2f}",
                      f"{reached - mean_dbm(source, 4 * SOURCE_OHM):.2f}", f"{papr_db(source):.2f}",
                      f"{papr_db(load):.2f}", f"{channel['lower_dbc']:.1f}", f"{channel['upper_dbc']:.1f}",
-                     f"{100 * error:.2f}", f"{beyond}"])
+                     f"{100 * error:.2f}", f"{20 * np.log10(error):.1f}", f"{beyond}"])
 
     # densities relative to the input's mean density in its channel
     inside = np.abs(spectra["frequency_hz"]) <= 8.125e6
@@ -123,7 +124,7 @@ def ofdm(run):
              "spectrum: Hann-windowed 256-sample segments overlapping by half, 312.5 kHz bins; channel -9 to +9 MHz, "
              "adjacent bands 11 to 30 MHz either side; EVM after one complex gain, over every used subcarrier", ""]
     text += records.table(["signal", "mean pin dBm", "mean pout dBm", "mean gain dB", "PAPR in dB", "PAPR out dB",
-                           "lower dBc", "upper dBc", "EVM %", "beyond table"], rows)
+                           "lower dBc", "upper dBc", "EVM %", "EVM dB", "beyond table"], rows)
     records.write(run.folder / "ofdm.txt", text)
 
 
