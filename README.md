@@ -93,6 +93,7 @@ everything:
 | `make layout_png` | Renders `doc/pa_core_layout.png` from the built GDS |
 | `make logic` | The Icarus reset test of pa_ctrl on its RTL and its cells, in `build/logic/` |
 | `make flow` | pa_ctrl through the OpenROAD flow scripts and OpenSTA at the slow and fast corners, in `build/flow/` |
+| `make model_records` | Outside CI: the model bench at tt and slow_hot, then the envelope model's back-off, range-switching and OFDM records on each table, in `build/records/`, and their plots in `doc/` |
 
 The project needs the `signoff` command, which judges every row of the
 specification over the corners. Its last line is the verdict, and only
@@ -110,7 +111,8 @@ which the run prints. While designing, one bench at one corner runs with
 | `flow/` | The OpenROAD flow configuration of pa_ctrl, its constraints, and the post-route timing script |
 | `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
 | `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
-| `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance |
+| `model/` | The envelope model `gwalior_duo.sv`, its sweep testbench, and the testbenches and scripts of its records |
+| `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance, and the OFDM envelope with its spectrum, adjacent-channel power and EVM |
 | `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, `core.toml` (kind analog: DRC, LVS and the quiescent current of the drawn pa_core), and `pending` |
 | `tests/` | pytest tests of the measurement code and the build, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, the plot script and the layout picture |
@@ -122,6 +124,7 @@ which the run prints. While designing, one bench at one corner runs with
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/stability.rst`: the package model, mu with the package varied, and the kicked transient.
 - `doc/crossings.rst`: the shortest benches at the corner crossings, run outside CI.
+- `doc/model.rst`: the envelope model, its tables, and its back-off, range-switching and OFDM records.
 
 ## Tools
 
