@@ -125,10 +125,11 @@ Records
 each table. Each record is an Icarus testbench under ``model/`` with a script
 that writes its figures to ``build/records/CORNER/RECORD.txt``, headed by the
 date, the commit, the table and the model bench's own figures. The whole
-target took 11 min 31 s of wall time and 14 min of CPU time, of which the two
-model benches take 6.5 min.
+target took 10 min 46 s of wall time and 13.4 min of CPU time, of which the
+two model benches take about 6 min of wall time and the records about 2 min
+a corner.
 
-The figures below come from the run at commit ``d40489e`` on 2026-12-21, with
+The figures below come from the run at commit ``ffffc47`` on 2026-12-21, with
 the tables that its own model benches made. The model bench gave these
 figures at the two corners:
 
