@@ -11,7 +11,7 @@ from stepped import REQUIRED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
 INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
-DRAIN_GRID = [0.05, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
+DRAIN_GRID = [0, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
 POINT_CYCLES = 6
 POINT_MEASURED = 4
 
@@ -81,17 +81,18 @@ def tables(folder, vdd, input_grid, drain_grid):
                 result[name][i, k] = pameas.tone_phasor(time, data[name], window, F0) / REFERENCE
             for name in ("idc", "ivdd", "ivddb"):
                 result[name][i, k] = pameas.window_mean(time, data[name], window)
-            if abs(abs(result["vin"][i, k]) - a) > 0.01 * a + 1e-3 or abs(abs(result["vdrain"][i, k]) - d * vdd) > 0.01 * d * vdd:
+            if abs(abs(result["vin"][i, k]) - a) > 0.01 * a + 1e-3 or abs(abs(result["vdrain"][i, k]) - d * vdd) > 0.01 * d * vdd + 1e-3:
                 raise SystemExit(f"fixture point {a} V in, {d * vdd:.3f} V drain was not held")
             step += 1
     return result
 
 
 def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
-    # the drains' linear admittance at rest is already in the measured load, so only what the drive adds is kept
-    rest = fixture["vdrain"][0, 0]
-    out_a = fixture["ia"] - fixture["ia"][0, 0] / rest * fixture["vdrain"]
-    out_b = fixture["ib"] - fixture["ib"][0, 0] / rest * fixture["vdrain"]
+    # the drains' linear admittance at rest is already in the measured load, so only what the drive adds is
+    # kept; the first drain level is zero, so the admittance is read at the second
+    rest = fixture["vdrain"][0, 1]
+    out_a = fixture["ia"] - fixture["ia"][0, 1] / rest * fixture["vdrain"]
+    out_b = fixture["ib"] - fixture["ib"][0, 1] / rest * fixture["vdrain"]
     feed = net["zsource"] * fixture["iin"]
     lines = [f"{len(input_grid)} {len(drain_grid)}",
              " ".join(f"{a:.6g}" for a in input_grid),

@@ -11,7 +11,7 @@ import model  # noqa: E402
 from common import F0  # noqa: E402
 
 INPUTS = [0.0, 0.5, 1.0]
-DRAINS = [0.1, 0.6]
+DRAINS = [0.0, 0.6]
 VDD = 1.5
 PHASE = 2.3
 GAIN_A = 0.02 * np.exp(-0.4j)
