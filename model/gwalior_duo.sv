@@ -128,12 +128,13 @@ module gwalior_duo_model #(
 
   // input: |a K + n U(a, d)| = |H_in| s, which rises with a
   function automatic real input_error(real a_try, int n, int r, real target);
-    real re = a_try * k_re[r] + n * lookup(4, a_try, d_eff);
-    real im = a_try * k_im[r] + n * lookup(5, a_try, d_eff);
+    real re = a_try * k_re[r] + n * lookup(4, a_try, d);
+    real im = a_try * k_im[r] + n * lookup(5, a_try, d);
     return $sqrt(re * re + im * im) - target;
   endfunction
 
-  // drain: d = |Z_L| n |T_A + T_B| at the drain swing less the dc drop, which falls with d
+  // drain: d = |Z_L| n |T_A + T_B|, falling with d; the dc drop on the drains brings the knee closer,
+  // so the output tables are read at the swing plus twice that drop
   function automatic real drain_error(real d_try, int n, int r);
     real swing = d_try + 2 * r_dc * idc;
     real re = lookup(0, a, swing) + lookup(2, a, swing);
@@ -183,8 +184,8 @@ module gwalior_duo_model #(
       if (d_eff > drain_grid[drain_levels - 1]) clipped = 1;
 
       // phases: input against the source, drain against the input, load against the drain
-      s_re = a * k_re[r] + n * lookup(4, a, d_eff);
-      s_im = a * k_im[r] + n * lookup(5, a, d_eff);
+      s_re = a * k_re[r] + n * lookup(4, a, d);
+      s_im = a * k_im[r] + n * lookup(5, a, d);
       psi = source_phase + angle(hin_re, hin_im) - angle(s_re, s_im);
       i_re = lookup(0, a, d_eff) + lookup(2, a, d_eff);
       i_im = lookup(1, a, d_eff) + lookup(3, a, d_eff);
