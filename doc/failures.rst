@@ -227,3 +227,11 @@ unless the entry says extracted.
      - 0.62 nH in the sweep's VSS return moved the expansion the right way
        (0.4 dB less at -4 dBm) but the model then compressed past the
        table. Not used; the mid-drive error is stated with the model
+   * - The model's gain fell below -30 dBm of input (8.6 dB and 18 degrees
+       more phase at -40 dBm, no output at -60 dBm, tt)
+     - The input-current table was read at the drain swing plus twice the
+       DC drop (23 mV at rest), where the drain's feedback into the input is
+       not zero, and the first drain level was 0.05 times VDD, so a constant
+       input current stayed at zero drive
+     - A drain level at zero, and the input table read at the swing itself.
+       Gain flat at 9.77 dB from -60 to -30 dBm, P1dB unchanged

@@ -57,7 +57,7 @@ Tables
 ------
 
 Each table is swept over 13 input levels (0 to 4.4 V differential peak at the
-core's pins) and 9 drain levels (0.05 to 1.65 times VDD, differential peak),
+core's pins) and 11 drain levels (0 to 1.95 times VDD, differential peak),
 with the drain held at the small-signal phase of the load against the input.
 The file holds, in this order:
 
@@ -91,9 +91,11 @@ Equations
 With n segments enabled, s the source amplitude and a, d the amplitudes at
 the core's pins and at the drains, the model solves:
 
-- input, for a: \|a K + n U(a, d') \| = \|H\ :sub:`in`\| s
+- input, for a: \|a K + n U(a, d) \| = \|H\ :sub:`in`\| s
 - drains, for d: d = \|Z\ :sub:`L`\| n \|T\ :sub:`A`\(a, d') + T\ :sub:`B`\(a, d')\|,
-  with d' = d + 2 r\ :sub:`DC` I and I = n I\ :sub:`DC`\(a, d'), iterated to a fixed point
+  with d' = d + 2 r\ :sub:`DC` I and I = n I\ :sub:`DC`\(a, d'), iterated to a fixed point;
+  the DC drop on the drains brings the knee closer, so only the output and DC
+  tables are read at d'
 - load: amplitude \|H\ :sub:`out`\| d, phase equal to the source phase plus
   the phases of H\ :sub:`in`, Z\ :sub:`L`, T\ :sub:`A` + T\ :sub:`B` and
   H\ :sub:`out`, less that of a K + n U, plus 180 degrees
@@ -101,7 +103,9 @@ the core's pins and at the drains, the model solves:
   P\ :sub:`DC` = VDD (I + n I\ :sub:`bias,VDD`) + VDDB n I\ :sub:`bias,VDDB`,
   PAE = (P\ :sub:`load` - P\ :sub:`in`) / P\ :sub:`DC`
 
-Every table is interpolated bilinearly and clamped at its edges.
+Every table is interpolated bilinearly and clamped at its edges. The DC
+current is interpolated in the square of the input amplitude, because the
+class B pair's rectified current rises with the square of a small drive.
 
 What it leaves out
 ------------------
@@ -242,12 +246,15 @@ which the high range lies 6 dB below its P1dB output (-3.02 dBm at tt,
      - 27.18, 15.11
 
 EN going low takes the current from the values above to 0 in either range,
-and EN going high restores them exactly, because the model has no state. The
-transistors' function bench at -15 dBm gives a gain step of 6.74 dB (tt) and
-6.50 dB (slow_hot) and a low range current of 7.46 and 7.15 mA. The model's
-low range is therefore 1.2 to 1.5 dB too strong and draws 1.4 to 1.8 mA too
-much. The row ``model_p1db`` compares the high range alone, so nothing in CI
-catches this.
+and EN going high restores them exactly, because the model has no state.
+
+The transistors' function bench reads the low range 89 ns after RANGE falls
+(6.74 dB of step and 7.46 mA at tt), while the stage is still settling: its
+low range gain there rises by 0.1 dB and its current by 0.1 mA every 10 ns.
+Settled, in the low range stepped drive at tt, the stage gives 4.28 dB and
+8.38 mA at -20 dBm and 9.25 mA at -14 dBm, against the model's 4.50 dB,
+8.38 mA and 9.03 mA at -20 and -15 dBm. The model has no memory, so it gives
+the settled step.
 
 OFDM envelope
 ~~~~~~~~~~~~~
@@ -320,13 +327,4 @@ bilinear tables.
 Limits of the model met in the records
 --------------------------------------
 
-- Below about -30 dBm of available input the model's gain falls and its
-  phase turns (8.6 dB and -97 degrees at -40 dBm against 9.8 dB and
-  -79 degrees at -20 dBm), and at -50 dBm its output is zero. The input
-  current table is not zero at zero input, because the fixture drives the
-  drains at every level, and the drain lookups never fall below the first
-  drain level. The OFDM figures do not change when the transfer below
-  -20 dBm is held at its value there.
-- The low range disagrees with the transistors by 1.2 to 1.5 dB in gain and
-  1.4 to 1.8 mA in current, as above.
 - The top of the back-off sweep at tt lies beyond the tables in both ranges.
