@@ -52,12 +52,10 @@ circuit with the control logic), ``gain_high``, ``stability_high``,
 Results
 -------
 
-The figures below come from ``signoff sim benches/crossings.toml`` runs of
-every bench at commit ``5ddad00``, schematic, with class B at four times
-class A and with the package and the estimated on-chip VSS sheet inductance in
-every bench. A miss is marked with an asterisk. These runs came before the
-extracted core and its stability fix (gate resistors, drain damper and chokes),
-and the crossings were not run again on the final extracted design.
+The figures below come from one ``make crossings`` run (``signoff sim benches/crossings.toml``) at
+commit ``4807f6b``, on the extracted core with the control logic as synthesised cells. The circuit and
+layout there are those of the final design. The run took 2,727 s of CPU time on three cores. A miss
+is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +78,7 @@ and the crossings were not run again on the final extracted design.
      - 0.41
      - 0.76
      - at least 0.2
-   * - ``output_pin_p``, ``output_pin_n`` (V)
+   * - ``output_pin_p`` (V)
      - 1.64
      - 1.34
      - 1.34
@@ -93,127 +91,129 @@ and the crossings were not run again on the final extracted design.
      - 17.16
      - at least 10.8
    * - ``function`` (dB)
-     - 10.52
-     - 9.00
-     - 8.29
-     - 11.02
+     - 10.23
+     - 9.11
+     - 8.32
+     - 10.77
      - at least 8
    * - ``range_step`` (dB)
-     - 5.51
-     - 6.05
-     - 5.90
-     - 5.37
+     - 6.40
+     - 6.90
+     - 6.65
+     - 6.35
      - at least 3
    * - ``range_low_current`` (mA)
-     - 8.18
-     - 7.51
-     - 7.29
-     - 8.68
+     - 7.75
+     - 7.28
+     - 7.05
+     - 8.26
      - at most 10
    * - ``disabled_current`` (uA)
-     - 5.4
-     - 7.0
-     - 6.6
-     - 0.9
+     - 7.39
+     - 9.06
+     - 7.71
+     - 1.30
      - at most 10
    * - ``gain_high`` (dB)
-     - 10.19
-     - 8.96
-     - 8.34
-     - 10.62
+     - 9.99
+     - 9.07
+     - 8.43
+     - 10.46
      - at least 8
-   * - ``s11_high`` (dB, stretch)
-     - -15.1
-     - -13.2
-     - -11.0
-     - -19.4
-     - at most -10
+   * - ``s11_high`` (dB)
+     - -17.7
+     - -13.9
+     - -12.5
+     - -20.5
+     - at most -10, stretch
    * - ``stability_high``
-     - 1.033
-     - 1.044
-     - 1.042
-     - 1.035
+     - 1.014
+     - 1.018
+     - 1.017
+     - 1.015
      - at least 1
    * - ``stability_low``
-     - 1.029
-     - 1.040
-     - 1.038
-     - 1.030
+     - 1.012
+     - 1.016
+     - 1.016
+     - 1.012
      - at least 1
    * - ``kick_diff_high``
-     - 0.0027
-     - 0.0020
-     - 0.0021
-     - 0.0024
+     - 0.0010
+     - 0.0008
+     - 0.0008
+     - 0.0010
      - at most 0.1
    * - ``kick_common_high``
-     - 0.0017
-     - 0.0019
-     - 0.0013
-     - 0.0020
+     - 0.0006
+     - 0.0009
+     - 0.0008
+     - 0.0008
      - at most 0.1
    * - ``kick_diff_low``
-     - 0.0031
-     - 0.0022
-     - 0.0023
-     - 0.0030
+     - 0.0012
+     - 0.0009
+     - 0.0009
+     - 0.0011
      - at most 0.1
    * - ``kick_common_low``
-     - 0.0014
-     - 0.0014
-     - 0.0011
-     - 0.0015
+     - 0.0005
+     - 0.0006
+     - 0.0005
+     - 0.0006
      - at most 0.1
    * - ``p1db_high`` (dBm)
-     - 17.28
-     - 13.21
-     - 11.62 *
-     - 17.44
+     - 16.58
+     - 12.61
+     - 10.96 *
+     - 16.81
      - at least 12
    * - ``pae_backoff_high`` (%)
-     - 16.2
-     - 10.7
-     - 8.3
-     - 16.4
+     - 14.5
+     - 10.0
+     - 7.6
+     - 14.9
      - at least 7
-   * - ``pae_p1db_high`` (%, stretch)
-     - 28.3
-     - 20.5
-     - 16.8 *
-     - 27.9
-     - at least 20
+   * - ``pae_p1db_high`` (%)
+     - 25.4
+     - 19.6 *
+     - 16.0 *
+     - 25.3
+     - at least 20, stretch
    * - ``drain_balance_high`` (%)
-     - 3.7
-     - 0.1
-     - 0.7
-     - 0.7
+     - 5.4
+     - 1.2
+     - 0.9
+     - 3.6
      - at most 10
    * - ``lv_vgs_high`` (V)
-     - 2.04 *
-     - 1.52
-     - 1.59
-     - 1.79 *
+     - 1.90 *
+     - 1.42
+     - 1.50
+     - 1.68 *
      - at most 1.65
    * - ``lv_vgd_high`` (V)
-     - 1.92 *
-     - 1.37
-     - 1.47
-     - 1.65
+     - 1.76 *
+     - 1.27
+     - 1.38
+     - 1.51
      - at most 1.65
    * - ``hv_vdg_high`` (V)
-     - 1.55
-     - 1.04
-     - 0.84
-     - 1.63
+     - 1.35
+     - 0.93
+     - 0.75
+     - 1.44
      - at most 3.3
 
 
 Misses
 ------
 
-The P1dB at slow_hot_bcs (11.62 dBm) follows that of the sign-off corner
-slow_hot, which the pending list already carries, and so does the PAE at P1dB,
-a stretch row. The sg13_lv gates exceed 1.65 V at P1dB at slow_cold_high
-(2.04 V gate to source, 1.92 V gate to drain) and at fast_cold_wcs (1.79 V),
-as at tt and the fast sign-off corners. Every miss of a binding or project row
-stands in ``signoff/pending`` under a ``crossing_`` key.
+The P1dB at slow_hot_bcs (10.96 dBm) follows that of the sign-off corner
+slow_hot (10.94 dBm), which the pending list already carries, and so does the
+PAE at P1dB there, a stretch row. The gain at slow_hot_bcs (8.43 dB) is met,
+while slow_hot with worst-case passives misses it (7.76 dB). The sg13_lv gates exceed
+1.65 V at P1dB at slow_cold_high (1.90 V gate to source, 1.76 V gate to
+drain) and at fast_cold_wcs (1.68 V), as at tt and the fast sign-off corners.
+Every miss of a binding or project row stands in ``signoff/pending`` under a
+``crossing_`` key.

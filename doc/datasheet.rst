@@ -352,8 +352,13 @@ open rows. The items below were not run for this datasheet:
 - Noise. ngspice devices are silent in transient, and no noise figure is
   specified.
 - The corner crossings (slow and cold, fast and hot at low supply, passives
-  against transistors), which were run outside CI on the schematic before the
-  core was drawn. The corner crossings document gives their results.
+  against transistors), which run outside CI on the extracted core with
+  ``make crossings``. The corner crossings document gives their results.
+- Settling after a RANGE change. The function bench reads the low range
+  89 ns after RANGE falls, while its gain and current are still rising
+  (3.0 dB and 7.5 mA there at tt, against 4.3 dB and 8.4 mA in the settled
+  low range stepped drive at -20 dBm). No settling time is specified, and
+  none was measured.
 - The records too long for CI (back-off PAE sweep, range switching and the
   multi-tone envelope record), which use the model and are in the model
   document.
