@@ -129,11 +129,11 @@ Records
 each table. Each record is an Icarus testbench under ``model/`` with a script
 that writes its figures to ``build/records/CORNER/RECORD.txt``, headed by the
 date, the commit, the table and the model bench's own figures. The whole
-target took 10 min 46 s of wall time and 13.4 min of CPU time, of which the
+target took 11 min 31 s of wall time and 14.8 min of CPU time, of which the
 two model benches take about 6 min of wall time and the records about 2 min
 a corner.
 
-The figures below come from the run at commit ``ffffc47`` on 2026-12-21, with
+The figures below come from the run at commit ``a05ccce`` on 2026-12-21, with
 the tables that its own model benches made. The model bench gave these
 figures at the two corners:
 
@@ -147,14 +147,14 @@ figures at the two corners:
      - Stage and model gain (dB)
    * - tt
      - 14.75
-     - 14.89
-     - 0.14, met
-     - 9.81, 9.81
+     - 14.90
+     - 0.15, met
+     - 9.81, 9.82
    * - slow_hot
      - 10.87
-     - 10.74
-     - 0.13, met
-     - 7.85, 7.83
+     - 10.73
+     - 0.14, met
+     - 7.85, 7.85
 
 Back-off sweep
 ~~~~~~~~~~~~~~
@@ -176,34 +176,33 @@ and 12 dB below its output.
      - PAE at P1dB, -6 dB, -12 dB (%)
      - Current at P1dB, -6 dB, -12 dB (mA)
    * - tt, high
-     - 6.08
-     - 14.89
-     - 25.2, 13.4, 5.0
-     - 70.9, 36.1, 23.8
+     - 6.07
+     - 14.90
+     - 25.3, 13.5, 5.1
+     - 70.8, 36.0, 23.4
    * - tt, low
-     - 8.42
-     - 11.93
-     - 12.1, 9.1, 3.5
-     - 47.7, 24.0, 14.5
+     - 8.45
+     - 11.95
+     - 12.1, 9.1, 3.6
+     - 47.6, 23.9, 14.4
    * - slow_hot, high
-     - 3.92
+     - 3.89
      - 10.75
-     - 15.0, 7.1, 2.4
-     - 46.6, 27.2, 19.6
+     - 15.1, 7.1, 2.4
+     - 46.5, 27.0, 19.4
    * - slow_hot, low
      - 5.01
-     - 6.43
+     - 6.44
      - 3.3, 3.3, 1.0
-     - 27.9, 15.5, 10.6
+     - 27.8, 15.5, 10.5
 
-At tt the top of each sweep runs past the tables: the high range's drain
-amplitude passes the last drain level from 2.5 dB over the P1dB input, and
-the low range's input passes 4.4 V from 3 dB over it. Those levels are
-marked in the record and in the plot, and are left out of the interpolation.
-At slow_hot every level lies within the tables. The gain expands on the way
-to compression: in the high range at tt it rises from 9.81 dB at -20 dBm to
-12.06 dB at -1.4 dBm, and in the low range at slow_hot from 2.43 dB to
-4.28 dB, so the low range's output P1dB lies only 1.4 dB above its input
+At tt the low range's input passes 4.4 V, the last input level, 1.5 dB below
+the top of its sweep. Those levels are marked in the record and in the plot,
+and are left out of the interpolation. The high range at tt and both ranges
+at slow_hot lie within the tables. The gain expands on the way to
+compression: in the high range at tt it rises from 9.82 dB at -20 dBm to
+12.07 dB at -1.4 dBm, and in the low range at slow_hot from 2.43 dB to
+4.27 dB, so the low range's output P1dB lies only 1.4 dB above its input
 P1dB there.
 
 .. image:: model_backoff.png
@@ -219,7 +218,7 @@ range. At each step it checks that ON0, ON1, OFF0 and OFF1 are known and
 decoded from EN and RANGE, and that the model draws nothing when EN is low.
 Both corners ran with no failure. The drives are -15 dBm and the input at
 which the high range lies 6 dB below its P1dB output (-3.02 dBm at tt,
--4.02 dBm at slow_hot).
+-4.04 dBm at slow_hot).
 
 .. list-table::
    :header-rows: 1
@@ -229,21 +228,21 @@ which the high range lies 6 dB below its P1dB output (-3.02 dBm at tt,
      - Gain step high to low, low to high (dB)
      - Current high, low (mA)
    * - tt, -15 dBm
-     - 10.14, 4.89
-     - -5.25, +5.25
-     - 18.17, 9.25
+     - 10.15, 4.88
+     - -5.27, +5.27
+     - 17.74, 9.03
    * - tt, -3.02 dBm
-     - 11.91, 7.55
-     - -4.35, +4.35
-     - 36.08, 21.02
+     - 11.91, 7.53
+     - -4.38, +4.38
+     - 35.95, 20.84
    * - slow_hot, -15 dBm
-     - 7.88, 2.56
-     - -5.32, +5.32
-     - 16.87, 8.55
-   * - slow_hot, -4.02 dBm
-     - 8.78, 4.12
-     - -4.65, +4.65
-     - 27.18, 15.11
+     - 7.89, 2.56
+     - -5.33, +5.33
+     - 16.57, 8.40
+   * - slow_hot, -4.04 dBm
+     - 8.78, 4.11
+     - -4.67, +4.67
+     - 27.00, 15.03
 
 EN going low takes the current from the values above to 0 in either range,
 and EN going high restores them exactly, because the model has no state.
@@ -292,31 +291,32 @@ complex gain is removed.
      - -44.9, -44.6
      - 0
    * - tt, 6 dB
-     - -2.62, 8.89
-     - 6.04
+     - -2.62, 8.90
+     - 6.05
      - -30.4, -30.3
      - 5.89, -24.6
    * - tt, 9 dB
-     - -5.68, 5.89
-     - 8.03
-     - -31.1, -31.3
-     - 5.10, -25.8
+     - -5.68, 5.90
+     - 8.04
+     - -31.0, -31.3
+     - 5.15, -25.8
    * - slow_hot, 6 dB
-     - -3.68, 4.76
-     - 6.51
+     - -3.70, 4.75
+     - 6.52
      - -31.0, -31.0
-     - 5.48, -25.2
+     - 5.49, -25.2
    * - slow_hot, 9 dB
-     - -6.78, 1.76
+     - -6.79, 1.75
      - 8.16
-     - -31.3, -31.5
-     - 5.33, -25.5
+     - -31.2, -31.5
+     - 5.38, -25.4
 
 No sample lies beyond the tables. Backing off from 6 to 9 dB gains less than
 1 dB, because the distortion at these levels comes mostly from the gain
 expansion of the class B pair and not from compression: the mean gain is
-11.5 dB against 9.8 dB at small signal. Applied separately, AM-AM alone gives
--31.0 dBc and 5.6% at tt and 6 dB, and AM-PM alone -37.6 dBc and 1.9%. A
+11.5 dB against 9.8 dB at small signal. Applied separately, in a run at
+commit ``ffffc47``, before the small-signal fix and with 9 drain levels, AM-AM alone
+gave -31.0 dBc and 5.6% at tt and 6 dB, and AM-PM alone -37.6 dBc and 1.9%. A
 smooth polynomial fitted to the same transfer changes the adjacent-channel
 figures by less than 0.5 dB, so they do not come from the corners of the
 bilinear tables.
@@ -327,4 +327,4 @@ bilinear tables.
 Limits of the model met in the records
 --------------------------------------
 
-- The top of the back-off sweep at tt lies beyond the tables in both ranges.
+- The top of the low range's back-off sweep at tt lies beyond the tables.
