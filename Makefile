@@ -28,12 +28,14 @@ $(NETLIST)/%.spice: circuits/%.sch circuits/%.sym
 	$(XSCHEM) -o $(abspath $(NETLIST)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; false; }
 
-# the leaves come from their own netlists, so only the pa_core block is kept
-$(NETLIST)/pa_core.spice: $(SCHEMATICS:%=circuits/%.sch) $(SCHEMATICS:%=circuits/%.sym)
-	@mkdir -p $(BUILD)/hier $(BUILD)/home/.xschem
-	$(XSCHEM) -o $(abspath $(BUILD))/hier circuits/pa_core.sch
-	awk '/^\.subckt /{keep = ($$2 == "pa_core")} keep {print} /^\.ends/{keep = 0}' $(BUILD)/hier/pa_core.spice > $@
-	@grep -q '^\.subckt pa_core' $@ || { echo "no subcircuit pa_core in $@"; rm -f $@; false; }
+# sheets with blocks below them keep only their own subcircuit, because the leaves
+# come from their own netlists and a stale copy would clash with them
+HIERARCHY := pa_segment pa_core
+$(HIERARCHY:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS:%=circuits/%.sch) $(SCHEMATICS:%=circuits/%.sym)
+	@mkdir -p $(NETLIST) $(BUILD)/hier $(BUILD)/home/.xschem
+	$(XSCHEM) -o $(abspath $(BUILD))/hier circuits/$*.sch
+	awk '/^\.subckt /{keep = ($$2 == "$*")} keep {print} /^\.ends/{keep = 0}' $(BUILD)/hier/$*.spice > $@
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; false; }
 
 $(BUILD)/syn/pa_ctrl.json: rtl/pa_ctrl.sv syn/synth.tcl
 	@mkdir -p $(BUILD)/syn

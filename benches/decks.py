@@ -57,7 +57,8 @@ def simulate(name, text, folder):
 def stepped_search(span, levels_dbm, cycles, f0):
     """The stepped-drive deck of one range, cut to a shorter drive of `levels_dbm` held `cycles` each."""
     title, body = split(ROOT / "benches" / f"p1db_{span}.sp")
-    stop = len(levels_dbm) * cycles / f0
+    # one more cycle, so that the last window ends inside the waveform
+    stop = (len(levels_dbm) * cycles + 1) / f0
     search = re.sub(r"^vamp .*\n(\+.*\n)*", f"vamp amp 0 {drive_pwl(levels_dbm, cycles)}\n", body, flags=re.MULTILINE)
     search = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", search, flags=re.MULTILINE)
     if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:

@@ -26,7 +26,7 @@ xh inp inn out vboard vbias irefsrc en range 0 pa_harness
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25.6p 1.2u 0 25.6p
+tran 25.6p 1.2u 0 102.4p
 let iboard = -i(vboard)
 let ibias = -i(vbias)
 let vsource = v(sp)-v(sn)

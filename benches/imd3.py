@@ -12,7 +12,7 @@ F1, F2 = 2.43e9, 2.45e9
 SETTLE = 20e-9
 
 # a shorter drive than the p1db benches', which only places the two tones
-SEARCH_DBM = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
 SEARCH_CYCLES = 24
 SEARCH_MEASURED = 16
 

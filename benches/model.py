@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -16,7 +17,7 @@ POINT_CYCLES = 6
 POINT_MEASURED = 4
 
 # the stage's own drive, as the imd3 benches place their tones
-STAGE_DBM = [-20, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+STAGE_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
 STAGE_CYCLES = 24
 STAGE_MEASURED = 16
 
@@ -177,5 +178,14 @@ def main():
         print(f"level {index}: pin {pin[index]:.2f} dBm, stage {stage['pout'][index]:.2f}, model {model['pout_dbm'][1 + index]:.2f} dBm")
 
 
+def quiescent():
+    """The model's quiescent current from a table of the first input and drain levels alone."""
+    folder = run_dir()
+    prepare(folder)
+    table = build_table(folder, INPUT_GRID[:2], DRAIN_GRID[:2])
+    model = run_model(folder, table, [0.0], "high")
+    report("iq_ma", model["idd_ma"][0])
+
+
 if __name__ == "__main__":
-    main()
+    quiescent() if sys.argv[1:] == ["quiescent"] else main()

@@ -1,9 +1,9 @@
-"""Per-level figures of the stepped-drive transient (stepped_drive.spice): thirteen levels of 40 cycles, the last 30 measured."""
+"""Per-level figures of the stepped-drive transient (stepped_drive.spice): eleven levels of 40 cycles, the last 30 measured."""
 import numpy as np
 
 from common import F0, pameas
 
-LEVELS = 13
+LEVELS = 11
 CYCLES = 40
 MEASURED = 30
 CORE = "xh.xdut.xcore."

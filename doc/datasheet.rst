@@ -223,7 +223,7 @@ numbers. Its tables come from ngspice sweeps of one schematic segment
 (pa_segment) at the same corner, in input and in drain amplitude, with the
 networks around it taken from the extracted core. The model document gives
 its equations and the records made with it. The model bench drives the
-extracted stage with its own stepped drive (ten levels of 24 cycles) and the
+extracted stage with its own stepped drive (eight levels of 24 cycles) and the
 model with the same source amplitudes, and compares their high range P1dB.
 The Idd error is the model's supply current against the stage's at -20 dBm
 available.

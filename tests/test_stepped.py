@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import stepped  # noqa: E402
 from common import F0, pameas  # noqa: E402
 
-LEVELS_DBM = [-20, -14, -10, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
 GAIN = 10 ** (10 / 20)
 SATURATION = 3.6
 SMOOTHNESS = 2.0
