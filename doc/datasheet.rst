@@ -226,7 +226,12 @@ its equations and the records made with it. The model bench drives the
 extracted stage with its own stepped drive (eight levels of 24 cycles) and the
 model with the same source amplitudes, and compares their high range P1dB.
 The Idd error is the model's supply current against the stage's at -20 dBm
-available.
+available. At P1dB the two agree within 0.21 dB at every corner. Below
+compression the model's gain expands more than the stage's, by up to 0.7 dB
+at -2 dBm in at tt and 1.0 dB at fast_cold. The segment sweep returns the
+class B second-harmonic current through an ideal VSS while the stage returns
+it through the VSS bonds, and adding the bonds' inductance to the sweep moved
+this error 0.4 dB the right way (design failures).
 
 .. include:: results.rst
    :start-after: .. results-model
