@@ -159,8 +159,8 @@ figures at the two corners:
 Back-off sweep
 ~~~~~~~~~~~~~~
 
-``model/backoff_tb.sv`` runs the model at each available input power of a
-list, in one range. The script first places the model's P1dB in each range,
+``model/sweep_tb.sv``, the model bench's own sweep, runs the model at each
+available input power of a list, in one range. The script first places the model's P1dB in each range,
 against its gain at -20 dBm of input (the model bench's reference), by a sweep
 in 0.5 dB steps and a second in 0.05 dB steps across the crossing. It then
 sweeps from 4 dB above the P1dB input down to the first level 12 dB below the

@@ -62,16 +62,17 @@ class Run:
         return icarus(name, top, sources, self.folder, [f"+table={self.table}", *arguments], end)
 
     def sweep(self, name, span, drive_dbm):
-        """The model at each available input power, in the high or low range."""
+        """The model at each available input power, in the high or low range, through the model bench's sweep."""
         drive = self.folder / f"{name}_drive.txt"
-        drive.write_text("".join(f"{value:.4f}\n" for value in drive_dbm))
+        drive.write_text("".join(f"{pameas.source_peak_for(value):.8g}\n" for value in drive_dbm))
         out = self.folder / f"{name}.dat"
-        lines = self.icarus(name, "backoff_tb", [MODEL, ROOT / "model" / "backoff_tb.sv"],
-                            [f"+drive={drive}", f"+out={out}", f"+range={span}"], "backoff done")
-        data = pameas.read_wrdata(out, ["pout_dbm", "gain_db", "pae_pct", "idd_ma", "phase_deg", "beyond_table"])
-        if read_count(lines, "rows") != len(drive_dbm) or len(data["pin_dbm"]) != len(drive_dbm):
-            raise RecordError(f"{name} gave {len(data['pin_dbm'])} rows for {len(drive_dbm)} drive levels")
-        data["phase_deg"] = (data["phase_deg"] + 180) % 360 - 180
+        self.icarus(name, "sweep_tb", [MODEL, ROOT / "model" / "sweep_tb.sv"],
+                    [f"+drive={drive}", f"+out={out}", f"+range={span}"], "sweep done")
+        data = pameas.read_wrdata(out, ["pout_dbm", "gain_db", "pae_pct", "idd_ma", "load_phase", "beyond_table"])
+        if len(data["source_v"]) != len(drive_dbm):
+            raise RecordError(f"{name} gave {len(data['source_v'])} rows for {len(drive_dbm)} drive levels")
+        data["pin_dbm"] = np.asarray(drive_dbm, dtype=float)
+        data["phase_deg"] = (np.degrees(data["load_phase"]) + 180) % 360 - 180
         return data
 
     def p1db(self, span):

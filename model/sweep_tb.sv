@@ -17,6 +17,7 @@ module sweep_tb;
     if (!$value$plusargs("drive=%s", drive_path) || !$value$plusargs("out=%s", out_path)
         || !$value$plusargs("range=%s", span))
       $fatal(1, "sweep needs +drive=, +out= and +range=");
+    if (span != "high" && span != "low") $fatal(1, "range %0s is neither high nor low", span);
     on0 = 1;
     on1 = (span == "high");
     source_phase = 0;
