@@ -64,3 +64,36 @@ def stepped_search(span, levels_dbm, cycles, f0):
     if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:
         raise SystemExit("the search deck could not be made from the stepped-drive deck")
     return title, body, search
+
+
+class SimulationError(Exception):
+    pass
+
+
+def icarus(name, top, sources, folder, end, plusargs=()):
+    """Compile and run one testbench; its output up to the end marker, which must be there."""
+    log = folder / f"{name}.log"
+    program = folder / f"{name}.vvp"
+    with open(log, "w") as handle:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top, *map(str, sources)],
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed on {name} (exit {result.returncode}), see {log}")
+
+    result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
+    with open(log, "a") as handle:
+        handle.write(result.stdout + result.stderr)
+    lines = result.stdout.splitlines()
+    if result.returncode != 0 or end not in lines:
+        raise SimulationError(f"{name} stopped before its end marker (exit {result.returncode}), see {log}")
+    return lines[:lines.index(end)]
+
+
+def read_count(lines, name):
+    values = [line for line in lines if re.match(rf"{name}\s*=", line)]
+    if len(values) != 1:
+        raise SimulationError(f"expected one {name} line, found {len(values)}")
+    match = re.fullmatch(rf"{name}\s*=\s*(\d+)", values[0].strip())
+    if not match:
+        raise SimulationError(f"cannot read {values[0]!r}")
+    return int(match.group(1))

@@ -1,12 +1,11 @@
 """Icarus runs of pa_ctrl: the reset test on its RTL and its sg13g2 cells, and its RTL driving the envelope model."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from common import ROOT, report
-from decks import prepare
+from decks import SimulationError, icarus, prepare, read_count
 from model import build_table
 
 RTL = ROOT / "rtl" / "pa_ctrl.sv"
@@ -19,12 +18,8 @@ MODEL_END = "model bench finished"
 
 # a coarse table is enough, as the bench judges the small-signal gain and the currents
 INPUT_GRID = [0, 0.1, 0.3, 0.6]
-DRAIN_GRID = [0.05, 0.4, 0.8]
+DRAIN_GRID = [0, 0.4, 0.8]
 SIGNOFF_SETTINGS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD_BIAS"]
-
-
-class SimulationError(Exception):
-    pass
 
 
 def run_folder():
@@ -48,37 +43,6 @@ def gate_netlist(folder):
     if result.returncode != 0:
         raise SimulationError(f"synthesis failed (exit {result.returncode}), see {folder / 'synthesis.log'}")
     return ROOT / NETLIST
-
-
-def icarus(name, top, sources, folder, end, plusargs=()):
-    """Compile and run one testbench; its output up to the end marker, which must be there."""
-    log = folder / f"{name}.log"
-    program = folder / f"{name}.vvp"
-    with open(log, "w") as handle:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top, *map(str, sources)],
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SimulationError(f"iverilog failed on {name} (exit {result.returncode}), see {log}")
-
-    result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
-    with open(log, "a") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"vvp failed on {name} (exit {result.returncode}), see {log}")
-    lines = result.stdout.splitlines()
-    if end not in lines:
-        raise SimulationError(f"{name} stopped before its end marker, see {log}")
-    return lines[:lines.index(end)]
-
-
-def read_count(lines, name):
-    values = [line for line in lines if re.match(rf"{name}\s*=", line)]
-    if len(values) != 1:
-        raise SimulationError(f"expected one {name} line, found {len(values)}")
-    match = re.fullmatch(rf"{name}\s*=\s*(\d+)", values[0].strip())
-    if not match:
-        raise SimulationError(f"cannot read {values[0]!r}")
-    return int(match.group(1))
 
 
 def reset_test(folder):

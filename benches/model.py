@@ -1,13 +1,12 @@
 """Segment tables at the corner, the envelope model over the stage's own drive, and the stage's P1dB."""
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from common import F0, ROOT, pameas, report, run_dir
-from decks import finish, head, prepare, simulate, split, start, stepped_search
+from decks import SimulationError, finish, head, icarus, prepare, simulate, split, start, stepped_search
 from stepped import REQUIRED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
@@ -115,16 +114,12 @@ def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
 def run_model(folder, table, sources, span):
     """The model's output power and supply current at each source amplitude, from Icarus."""
     (folder / "model_drive.txt").write_text("".join(f"{abs(v):.8g}\n" for v in sources))
-    build = folder / "model_sweep.vvp"
-    sources_sv = [ROOT / "model" / "gwalior_duo.sv", ROOT / "model" / "sweep_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(s) for s in sources_sv], check=True)
-    with open(folder / "model_sweep.log", "w") as log:
-        code = subprocess.run(["vvp", "-n", str(build), f"+table={table}", f"+drive={folder / 'model_drive.txt'}",
-                               f"+range={span}", f"+out={folder / 'model_sweep.txt'}"],
-                              cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    log_text = (folder / "model_sweep.log").read_text()
-    if code != 0 or "sweep done" not in log_text:
-        raise SystemExit(f"the model run failed (exit {code}), see model_sweep.log")
+    try:
+        icarus("model_sweep", "sweep_tb", [ROOT / "model" / "gwalior_duo.sv", ROOT / "model" / "sweep_tb.sv"], folder,
+               "sweep done", [f"+table={table}", f"+drive={folder / 'model_drive.txt'}", f"+range={span}",
+                              f"+out={folder / 'model_sweep.txt'}"])
+    except SimulationError as error:
+        raise SystemExit(f"the model run failed: {error}")
     rows = [line.split() for line in (folder / "model_sweep.txt").read_text().splitlines() if line.strip()]
     if len(rows) != len(sources) + 1:
         raise SystemExit(f"the model gave {len(rows) - 1} rows for {len(sources)} drive levels")

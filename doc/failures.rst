@@ -235,3 +235,18 @@ unless the entry says extracted.
        input current stayed at zero drive
      - A drain level at zero, and the input table read at the swing itself.
        Gain flat at 9.77 dB from -60 to -30 dBm, P1dB unchanged
+   * - The class A replica fault could not run in the sign-off: pa_bias_seg
+       defined twice, in different ways, in the LVS netlist
+     - xschem writes a sheet with blocks below it together with copies of
+       its leaves, and pa_segment's netlist was not rebuilt when the patch
+       changed pa_bias_seg
+     - Sheets with blocks below them keep only their own subcircuit and are
+       rebuilt from every sheet
+   * - The whole of ``.ci/run`` took 216 min of CPU with the model bench in
+       it, against 200
+     - The model bench at five corners and the class B fault's rerun of it,
+       with every stepped drive at 13 levels
+     - A small bench of the model's dc table for the fault, stepped drives at
+       11 levels and the P1dB searches at 8, and a longer largest step while
+       the function bench has no drive. p1db_high at tt moved by 0.001 dB and
+       the function bench's figures not at all. 193 min

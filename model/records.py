@@ -8,8 +8,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import pameas  # noqa: E402
+from decks import SimulationError as RecordError, icarus, read_count  # noqa: E402
 
 BUILD = ROOT / "build"
 RECORDS = BUILD / "records"
@@ -19,10 +21,6 @@ CONTROL = ROOT / "rtl" / "pa_ctrl.sv"
 # the model bench's reference drive for the gain, as its stepped drive starts
 REFERENCE_DBM = -20.0
 SEARCH_TOP_DBM = 12.0
-
-
-class RecordError(Exception):
-    pass
 
 
 class Run:
@@ -59,7 +57,7 @@ class Run:
                 *(f"model bench: {line}" for line in self.bench), ""]
 
     def icarus(self, name, top, sources, arguments, end):
-        return icarus(name, top, sources, self.folder, [f"+table={self.table}", *arguments], end)
+        return icarus(name, top, sources, self.folder, end, [f"+table={self.table}", *arguments])
 
     def sweep(self, name, span, drive_dbm):
         """The model at each available input power, in the high or low range, through the model bench's sweep."""
@@ -94,36 +92,11 @@ class Run:
         return pin_1db, pout_1db, coarse
 
 
-def icarus(name, top, sources, folder, arguments, end):
-    """Compile and run one testbench; its printed lines up to the end marker."""
-    program = folder / f"{name}.vvp"
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        built = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top, *map(str, sources)],
-                               stdout=handle, stderr=subprocess.STDOUT)
-    if built.returncode != 0:
-        raise RecordError(f"iverilog failed on {name}, see {log}")
-    result = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
-    with open(log, "a") as handle:
-        handle.write(result.stdout + result.stderr)
-    lines = result.stdout.splitlines()
-    if result.returncode != 0 or end not in lines:
-        raise RecordError(f"{name} stopped before its end marker (exit {result.returncode}), see {log}")
-    return lines[:lines.index(end)]
-
-
 def git(*arguments):
     result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
     return result.stdout.strip()
-
-
-def read_count(lines, name):
-    values = [line.split("=", 1)[1].strip() for line in lines if line.split("=", 1)[0].strip() == name]
-    if len(values) != 1 or not values[0].isdigit():
-        raise RecordError(f"expected one whole {name} line, found {values}")
-    return int(values[0])
 
 
 def table(columns, rows):

@@ -26,9 +26,9 @@ def expected(source):
 def run(cases, folder, samples, points=4):
     path = folder / "samples.txt"
     path.write_text(samples)
-    lines = records.icarus("ofdm", "ofdm_tb", BENCH, folder,
+    lines = records.icarus("ofdm", "ofdm_tb", BENCH, folder, "ofdm done",
                            [f"+table={cases / 'model_table_known.txt'}", f"+samples={path}", f"+out={folder / 'out.dat'}",
-                            f"+curve={folder / 'curve.dat'}", "+range=high", f"+points={points}"], "ofdm done")
+                            f"+curve={folder / 'curve.dat'}", "+range=high", f"+points={points}"])
     return lines, records.pameas.read_wrdata(folder / "out.dat", ["load_re", "load_im", "beyond_table"])
 
 
