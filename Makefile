@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 .DELETE_ON_ERROR:
 .PHONY: all netlists setup tt check pytest signoff crossings datasheet clean layout layout_png logic flow model_records
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) $(NETLIST)/pa_core_lvs.spice
 
@@ -62,7 +62,7 @@ $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-tt: netlists
+tt: netlists layout
 	signoff sim signoff/pa.toml function --corner tt
 
 pytest: netlists

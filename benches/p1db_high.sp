@@ -11,9 +11,13 @@ tran 6.4p 180.328n 0 6.4p
 let iboard = -i(vboard)
 let ibias = -i(vbias)
 let vsource = v(sp)-v(sn)
-wrdata p1db.txt vsource v(out) iboard ibias v(vboard) v(vbias) v(xh.rfoutp) v(xh.rfoutn)
+wrdata p1db.txt vsource v(out) iboard ibias v(vboard) v(vbias) i(v.xh.vpinp) i(v.xh.vpinn)
++ v(xh.rfoutp) v(xh.rfoutn) v(xh.netp) v(xh.netn) v(xh.vss)
 + v(xh.xdut.xcore.ga0p) v(xh.xdut.xcore.ga0n) v(xh.xdut.xcore.gb0p) v(xh.xdut.xcore.gb0n)
 + v(xh.xdut.xcore.xa0.dp) v(xh.xdut.xcore.xa0.dn) v(xh.xdut.xcore.xb0.dp) v(xh.xdut.xcore.xb0.dn)
-+ v(xh.vss) v(xh.xdut.xcore.vcas0)
++ v(xh.xdut.xcore.xa1.dp) v(xh.xdut.xcore.xa1.dn) v(xh.xdut.xcore.xb1.dp) v(xh.xdut.xcore.xb1.dn)
++ v(xh.xdut.xcore.vcas0) v(xh.xdut.xcore.vcas1)
++ v(xh.xnet.xchokes.xchokep.m) v(xh.xnet.xchokes.xchoken.m) v(xh.xnet.xbalp.m) v(xh.xnet.balp)
++ v(xh.xnet.xbaln.m) v(xh.xnet.baln)
 .endc
 .end

@@ -1,22 +1,49 @@
 """Per-level figures of the stepped-drive transient (stepped_drive.spice): eleven levels of 40 cycles, the last 30 measured."""
+import re
+
 import numpy as np
 
-from common import F0, pameas
+from common import F0, ROOT, pameas
 
 LEVELS = 11
 CYCLES = 40
 MEASURED = 30
 CORE = "xh.xdut.xcore."
+NET = "xh.xnet."
 GATES = [CORE + "ga0p", CORE + "ga0n", CORE + "gb0p", CORE + "gb0n"]
 DRAINS = [CORE + "xa0.dp", CORE + "xa0.dn", CORE + "xb0.dp", CORE + "xb0.dn"]
-REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "v(xh.rfoutp)",
-            "v(xh.rfoutn)", "v(xh.vss)", f"v({CORE}vcas0)"] + [f"v({n})" for n in GATES + DRAINS]
+SOURCES = {segment: [CORE + f"x{kind}{segment}.d{side}" for kind in "ab" for side in "pn"] for segment in "01"}
+CASCODE_GATES = {segment: CORE + f"vcas{segment}" for segment in "01"}
+OUTPUTS = ["xh.rfoutp", "xh.rfoutn"]
+
+
+
+def inductance(name):
+    """Inductance of one pa_ind instance of the output network, in henries."""
+    found = re.findall(rf"^{name}\s.*\spa_ind\s+l=([0-9.]+)n\s*$", (ROOT / "circuits" / "pa_network.spice").read_text(),
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"no single inductor {name} in the output network")
+    return float(found[0]) * 1e-9
+
+
+# q = 10 inductors of the output network: (mid node, far node, inductance); the loss is in r = w l / 10
+INDUCTORS = {
+    "choke": [(NET + f"xchokes.xchoke{side}.m", f"xh.net{side}", inductance(f"xchoke{side}")) for side in "pn"],
+    "balun": [(NET + f"xbal{side}.m", NET + f"bal{side}", inductance(f"xbal{side}")) for side in "pn"],
+}
+PROBES = sorted(set(GATES + DRAINS + SOURCES["1"] + list(CASCODE_GATES.values()) + OUTPUTS + ["xh.vss"]
+                    + [node for group in INDUCTORS.values() for mid, far, _ in group for node in (mid, far)]))
+REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "i(v.xh.vpinp)", "i(v.xh.vpinn)"] + \
+    [f"v({node})" for node in PROBES]
+BUDGET = ("drain_mw", "choke_mw", "balun_mw", "load_mw")
 
 
 def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
     time = data["time"]
     period = 1 / F0
-    names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b")
+    names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b", "vds", "hv_gate",
+             "vcas") + BUDGET
     table = {name: [] for name in names}
     for level in range(count):
         window = pameas.cycle_window(time, F0, measured, stop=(level + 1) * cycles * period)
@@ -28,8 +55,11 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
         def part(name):
             return data[f"v({name})"][inside]
 
-        source = abs(pameas.tone_phasor(time, data["vsource"], window, F0))
-        output = abs(pameas.tone_phasor(time, data["v(out)"], window, F0))
+        def tone(name):
+            return pameas.tone_phasor(time, data[name], window, F0)
+
+        source = abs(tone("vsource"))
+        output = abs(tone("v(out)"))
         pin = pameas.available_power_dbm(source)
         pout = pameas.tone_power_dbm(output, 50.0)
         supplies = [(mean("v(vboard)"), mean("iboard")), (mean("v(vbias)"), mean("ibias"))]
@@ -46,8 +76,27 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
         table["vgd"].append(max((part(gate) - part(drain)).max() for gate, drain in zip(GATES, DRAINS)))
         for name, drains in (("vcs_a", DRAINS[:2]), ("vcs_b", DRAINS[2:])):
             table[name].append(min((part(drain) - vss).min() for drain in drains))
-        cascode_gate = part(CORE + "vcas0")
-        table["vdg"].append(max((part(f"xh.rfout{side}") - cascode_gate).max() for side in "pn"))
+        sources = [node for segment in "01" for node in SOURCES[segment]]
+        table["vds"].append(max((part(node) - vss).max() for node in sources))
+
+        # every cascode against its own gate
+        vdg, hv_gate = [], []
+        for segment, gate in CASCODE_GATES.items():
+            vdg += [(part(drain) - part(gate)).max() for drain in OUTPUTS]
+            hv_gate += [np.abs(part(gate) - part(node)).max() for node in SOURCES[segment]]
+        table["vdg"].append(max(vdg))
+        table["hv_gate"].append(max(vdg + hv_gate))
+        table["vcas"].append(mean(f"v({CASCODE_GATES['0']})"))
+
+        # output network at the fundamental: what the pins give, what the inductors and the load take
+        pins = zip(OUTPUTS, ("i(v.xh.vpinp)", "i(v.xh.vpinn)"))
+        table["drain_mw"].append(1e3 * sum(pameas.port_power_w(time, data[f"v({node})"], data[current], window, F0)
+                                           for node, current in pins))
+        for group in ("choke", "balun"):
+            table[f"{group}_mw"].append(1e3 * sum(
+                pameas.resistor_loss_w(time, data[f"v({mid})"] - data[f"v({far})"], 2 * np.pi * F0 * henry / 10,
+                                       window, F0) for mid, far, henry in INDUCTORS[group]))
+        table["load_mw"].append(1e3 * output ** 2 / (2 * 50.0))
     return {name: np.array(values) for name, values in table.items()}
 
 

@@ -47,8 +47,19 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
         "v(xh.rfoutp)": 1.5 + (0.8 if swap else 0.6) * np.sin(phase),
         "v(xh.rfoutn)": 1.5 - (0.6 if swap else 0.8) * np.sin(phase),
         "v(xh.vss)": np.zeros_like(time),
-        f"v({stepped.CORE}vcas0)": np.full_like(time, 1.4),
+        f"v({stepped.CORE}vcas0)": np.full_like(time, 2.0),
+        f"v({stepped.CORE}vcas1)": np.full_like(time, 1.0),
+        "v(xh.netp)": 1.5 + (0.8 if swap else 0.6) * np.sin(phase),
+        "v(xh.netn)": 1.5 - (0.6 if swap else 0.8) * np.sin(phase),
+        # 50 ma peak out of each pin, in phase with its own swing
+        "i(v.xh.vpinp)": 0.05 * np.sin(phase),
+        "i(v.xh.vpinn)": -0.05 * np.sin(phase),
     }
+    # 0.1 v peak across each choke's loss, 0.2 v across each balun arm's
+    for group, across in (("choke", 0.1), ("balun", 0.2)):
+        for mid, far, _ in stepped.INDUCTORS[group]:
+            columns.setdefault(f"v({far})", np.full_like(time, 1.0))
+            columns[f"v({mid})"] = columns[f"v({far})"] + across * np.sin(phase)
     for name in stepped.GATES:
         columns[f"v({name})"] = 0.8 + 0.5 * np.sin(phase)
     # class a cascode sources dip to 0.3 v, class b to 0.15 v
@@ -56,6 +67,9 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
         columns[f"v({name})"] = 0.4 - 0.1 * np.sin(phase)
     for name in stepped.DRAINS[2:]:
         columns[f"v({name})"] = 0.25 - 0.1 * np.sin(phase)
+    # segment 1's cascode sources reach 0.6 v
+    for name in stepped.SOURCES["1"]:
+        columns[f"v({name})"] = 0.5 - 0.1 * np.sin(phase)
     names = ["time"] + list(columns)
     table = np.column_stack([time] + list(columns.values()))
     np.savetxt(path, table, header=" ".join(names), comments="")
@@ -86,9 +100,28 @@ def test_swings_and_device_voltages(tmp_path, swap):
     assert table[smaller] == pytest.approx(0.6, rel=0.01)
     assert table["vgs"] == pytest.approx(1.3, abs=0.01)
     assert table["vgd"] == pytest.approx(1.15, abs=0.01)
-    assert table["vdg"] == pytest.approx(0.9, abs=0.01)
     assert table["vcs_a"] == pytest.approx(0.3, abs=0.01)
     assert table["vcs_b"] == pytest.approx(0.15, abs=0.01)
+
+    # each cascode against its own gate: segment 1's gate at 1.0 v under a 2.3 v crest
+    assert table["vdg"] == pytest.approx(1.3, abs=0.01)
+    assert table["vds"] == pytest.approx(0.6, abs=0.01)
+    # segment 0's gate at 2.0 v over a class b source at 0.15 v
+    assert table["hv_gate"] == pytest.approx(1.85, abs=0.01)
+    assert table["vcas"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_network_budget(tmp_path, swap):
+    table = stepped.levels(write_waves(tmp_path / "p1db.txt", swap=swap))
+    # 0.6 and 0.8 v peak with 50 ma in phase: 15 and 20 mw
+    assert table["drain_mw"] == pytest.approx(35.0, rel=0.01)
+    resistance = [2 * np.pi * F0 * henry / 10 for _, _, henry in stepped.INDUCTORS["choke"]]
+    assert table["choke_mw"] == pytest.approx(1e3 * sum(0.01 / (2 * r) for r in resistance), rel=0.01)
+    resistance = [2 * np.pi * F0 * henry / 10 for _, _, henry in stepped.INDUCTORS["balun"]]
+    assert table["balun_mw"] == pytest.approx(1e3 * sum(0.04 / (2 * r) for r in resistance), rel=0.01)
+    output = 0.5 * SATURATION * limiter(GAIN * pameas.source_peak_for(np.array(LEVELS_DBM)) / SATURATION)
+    assert table["load_mw"] == pytest.approx(1e3 * output ** 2 / 100, rel=0.01)
 
 
 def test_missing_probe_fails(tmp_path):
