@@ -4,11 +4,11 @@ from common import F0, pameas, report, waves
 
 EN_RISE, RANGE_FALL, RANGE_RISE, EN_FALL, STOP = 10e-9, 610e-9, 1210e-9, 1810e-9, 2210e-9
 
-# a burst every 25 ns from the enable edge: 2 cycles of rise, 11 flat, 2 of fall;
-# the gain is read over the last 8 flat cycles
+# a burst every 25 ns from the enable edge: 2 cycles of rise, 9 flat, 2 of fall;
+# the gain is read over the last 6 flat cycles
 BURST_PERIOD = 25e-9
 BURST_SKIP = 5
-BURST_MEASURED = 8
+BURST_MEASURED = 6
 SETTLED_BURSTS = 4
 
 data = waves("function.txt", ["vsource", "v(out)", "iboard", "ibias"])

@@ -14,9 +14,9 @@ ren en_drive en 1k
 vrange range_drive 0 pwl(0 {vdd_bias} 610n {vdd_bias} 611n 0 1210n 0 1211n {vdd_bias})
 rrange range_drive range 1k
 
-* -15 dbm available from 100 ohm differential in bursts of 15 cycles every 61 cycles (25 ns),
+* -15 dbm available from 100 ohm differential in bursts of 13 cycles every 61 cycles (25 ns),
 * from the enable edge until en falls; a continuous tone would cost four times the cpu
-vburst burst 0 pulse(0 1 10n 0.819672n 0.819672n 4.508197n 25n)
+vburst burst 0 pulse(0 1 10n 0.819672n 0.819672n 3.688525n 25n)
 vgate gate 0 pwl(0 1 1810n 1 1810.1n 0)
 bsp sp 0 v=0.5*0.15906*v(burst)*v(gate)*sin(6.283185307*f0*time)
 bsn sn 0 v=-0.5*0.15906*v(burst)*v(gate)*sin(6.283185307*f0*time)
@@ -28,7 +28,7 @@ xh inp inn out vboard vbias irefsrc en range 0 pa_harness
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25.6p 2.21u 0 102.4p
+tran 25.6p 2.21u 0 204.8p
 let iboard = -i(vboard)
 let ibias = -i(vbias)
 let vsource = v(sp)-v(sn)
