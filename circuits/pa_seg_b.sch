@@ -5,36 +5,42 @@ V {}
 S {}
 E {}
 N 120 -30 120 -120 {lab=OUTP}
-N 120 -120 640 -120 {lab=OUTP}
-N 520 -30 520 -90 {lab=OUTN}
-N 520 -90 640 -90 {lab=OUTN}
+N 120 -120 800 -120 {lab=OUTP}
+N 680 -30 680 -90 {lab=OUTN}
+N 680 -90 800 -90 {lab=OUTN}
 N 120 30 120 90 {lab=DP}
-N 520 30 520 90 {lab=DN}
+N 680 30 680 90 {lab=DN}
 N 120 60 220 60 {lab=DP}
-N 520 60 420 60 {lab=DN}
+N 680 60 580 60 {lab=DN}
 N 120 150 120 200 {lab=VSS}
-N 520 150 520 200 {lab=VSS}
+N 680 150 680 200 {lab=VSS}
 N 220 120 220 200 {lab=VSS}
-N 420 120 420 200 {lab=VSS}
-N 120 200 520 200 {lab=VSS}
-N 320 200 320 240 {lab=VSS}
+N 580 120 580 200 {lab=VSS}
+N 120 200 680 200 {lab=VSS}
+N 400 200 400 240 {lab=VSS}
 N -60 120 80 120 {lab=INP}
-N -60 300 600 300 {lab=INN}
-N 600 300 600 120 {lab=INN}
-N 600 120 560 120 {lab=INN}
+N -60 300 760 300 {lab=INN}
+N 760 300 760 120 {lab=INN}
+N 760 120 720 120 {lab=INN}
 N 80 0 40 0 {lab=VCAS}
-N 560 0 600 0 {lab=VCAS}
+N 220 60 320 60 {lab=DP}
+N 580 60 480 60 {lab=DN}
+N 320 120 320 300 {lab=INN}
+N 480 120 480 280 {lab=INP}
+N 480 280 0 280 {lab=INP}
+N 0 280 0 120 {lab=INP}
+N 720 0 760 0 {lab=VCAS}
 C {devices/ipin.sym} -60 120 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -60 300 0 0 {name=p2 lab=INN}
-C {devices/iopin.sym} 640 -120 0 0 {name=p3 lab=OUTP}
-C {devices/iopin.sym} 640 -90 0 0 {name=p4 lab=OUTN}
+C {devices/iopin.sym} 800 -120 0 0 {name=p3 lab=OUTP}
+C {devices/iopin.sym} 800 -90 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} -60 -60 0 0 {name=p5 lab=VCAS}
-C {devices/iopin.sym} 320 240 1 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} 400 240 1 0 {name=p6 lab=VSS}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l1 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l2 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 760 0 0 1 {name=l2 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} -60 -60 0 1 {name=l3 sig_type=std_logic lab=VCAS}
 C {devices/lab_wire.sym} 170 60 0 0 {name=l8 sig_type=std_logic lab=DP}
-C {devices/lab_wire.sym} 470 60 0 1 {name=l9 sig_type=std_logic lab=DN}
+C {devices/lab_wire.sym} 630 60 0 1 {name=l9 sig_type=std_logic lab=DN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3
 l=0.45u
 w=870u
@@ -44,7 +50,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 1 {name=M4
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 1 {name=M4
 l=0.45u
 w=870u
 ng=174
@@ -52,7 +58,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M1
 l=0.13u
 w=256u
@@ -62,7 +68,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 120 0 1 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 1 {name=M2
 l=0.13u
 w=256u
 ng=128
@@ -70,7 +76,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 220 90 0 0 {name=C1
 model=cap_cmim
 w=18.25e-6
@@ -78,13 +84,28 @@ l=18.25e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 420 90 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 580 90 0 0 {name=C2
 model=cap_cmim
 w=18.25e-6
 l=18.25e-6
 m=1
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 480 90 2 1 {name=C3
+model=cap_cmim
+w=8.4e-6
+l=8.4e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 320 90 2 1 {name=C4
+model=cap_cmim
+w=8.4e-6
+l=8.4e-6
+m=1
+spiceprefix=X
+}
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
 T {class b near threshold, exactly 4x class a, for its peak current} -60 170 0 0 0.2 0.2 {}
-T {0.5 pF, stability above the band} 240 130 0 0 0.2 0.2 {}
+T {c1, c2: 0.5 pF, stability above the band} 140 215 0 0 0.2 0.2 {}
+T {c3, c4: neutralise the cs gate-drain, 107 fF against 116 fF of cgd and wiring (92%)} 140 330 0 0 0.2 0.2 {}

@@ -57,6 +57,9 @@ set drain_cap 22.3
 set drain_cap_units 4
 set seg_cap(A) 9.1
 set seg_cap(B) 18.25
+set neutral_cap(A) 4.2
+set neutral_cap(B) 8.4
+set neutral_cap_units 1
 
 # one half's column order, mirrored into a palindrome about the half's centre;
 # each segment's fingers are shared among its columns
@@ -66,6 +69,7 @@ set out [pwd]
 set pitch_extra 0.38
 set gap 2.0
 set track_pitch 1.2
+set cap_space 3.0
 set cap_row_width 760.0
 
 drc off
@@ -264,6 +268,49 @@ proc bias_res {name size nets} {
     set ::row_bottom [expr {min($::row_bottom, $yb - 0.15)}]
 }
 
+# a row of devices listed as in bias_devices, left to right from (x, ytop),
+# every terminal risen to its net's track; rppd lines give w and l, cap_cmim
+# lines the side twice and the unit count, with the top plate's net first.
+# A trailing i repeats a line for each of the indices, and the prefix keeps
+# the names of a row drawn in both halves apart.
+proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
+    global row_x row_top row_bottom max_part_width pitch_extra cap_space
+    set row_x $x
+    set row_top $ytop
+    set row_bottom $ytop
+    set last ""
+    foreach {base gen width length count terminals} $devices {
+        if {$last ne "" && $gen ne $last} {set row_x [expr {$row_x + 4.0}]}
+        set last $gen
+        foreach i [expr {[string index $base end] eq "i" ? $indices : {""}}] {
+            set device $prefix[regsub {i$} $base $i]
+            set device_nets [lmap net $terminals {regsub {i$} $net $i}]
+            if {$gen eq "rppd"} {
+                bias_res $device [list $width $length] $device_nets
+                continue
+            }
+
+            # units hang below the row top, so that their tabs stay under the channel
+            if {$gen eq "cap_cmim"} {
+                set uy [expr {$row_top - 4.6}]
+                for {set k 0} {$k < $count} {incr k} {
+                    set size [cap_unit ${device}_$k $width $row_x $uy {*}$device_nets]
+                    set row_x [expr {$row_x + $size + $cap_space}]
+                }
+                set row_bottom [expr {min($row_bottom, $uy - $size)}]
+                continue
+            }
+            set parts [expr {int(ceil($count * ($length + $pitch_extra) / $max_part_width))}]
+            for {set k 0} {$k < $parts} {incr k} {
+                set fingers [share $count $parts $k]
+                set part [expr {$parts > 1 ? "_$k" : ""}]
+                bias_mos $device$part $gen [expr {double($width) * $fingers / $count}] $length $fingers $device_nets
+            }
+        }
+    }
+    return [list $row_x $row_bottom]
+}
+
 # rppd with its top left corner at (x, ytop): centre, both pads' y and right edge
 proc res_at {name size x ytop} {
     lassign $size w l
@@ -278,6 +325,28 @@ proc cap {name side units top bottom} {
     for {set i 0} {$i < $units} {incr i} {
         lappend cap_units [list ${name}_$i $side $top $bottom]
     }
+}
+
+# one unit with its top left corner at (x, ytop); off shifts both risers
+proc cap_unit {name side x ytop top bottom {off 0.0}} {
+    set size [expr {$side + 1.2}]
+    place cap_cmim $name $x $ytop w $side l $side
+    set cy [expr {$ytop - $size / 2.0}]
+
+    # top plate: topmetal1 tab to a topvia1 clear of the mim
+    set tx [expr {$x + 4.3 + $off}]
+    rect m6 [expr {$tx - 1.0}] $cy [expr {$tx + 1.0}] [expr {$ytop + 4.6}]
+    via via5 $tx [expr {$ytop + 3.8}] 0.9
+    rect m5 [expr {$tx - 0.7}] [expr {$ytop + 3.1}] [expr {$tx + 0.7}] [expr {$ytop + 4.5}]
+    via via4 $tx [expr {$ytop + 3.8}]
+    riser $top $tx [expr {$ytop + 3.8}] m4
+
+    # bottom plate: metal5 tab
+    set bx [expr {$x + 0.8 + $off}]
+    rect m5 [expr {$bx - 0.5}] [expr {$ytop - 0.5}] [expr {$bx + 0.5}] [expr {$ytop + 2.0}]
+    via via4 $bx [expr {$ytop + 1.5}]
+    riser $bottom $bx [expr {$ytop + 1.5}] m4
+    return $size
 }
 
 # one pitch for every unit and a 1.4 um step between rows keeps the m4
@@ -298,26 +367,22 @@ proc draw_caps {x0 ytop} {
             incr row
         }
         set row_h [expr {max($row_h, $size)}]
-        place cap_cmim $name $x $ytop w $side l $side
-        set off [expr {$row * 1.4}]
-        set cy [expr {$ytop - $size / 2.0}]
-
-        # top plate: topmetal1 tab to a topvia1 clear of the mim
-        set tx [expr {$x + 4.3 + $off}]
-        rect m6 [expr {$tx - 1.0}] $cy [expr {$tx + 1.0}] [expr {$ytop + 4.6}]
-        via via5 $tx [expr {$ytop + 3.8}] 0.9
-        rect m5 [expr {$tx - 0.7}] [expr {$ytop + 3.1}] [expr {$tx + 0.7}] [expr {$ytop + 4.5}]
-        via via4 $tx [expr {$ytop + 3.8}]
-        riser $top $tx [expr {$ytop + 3.8}] m4
-
-        # bottom plate: metal5 tab
-        set bx [expr {$x + 0.8 + $off}]
-        rect m5 [expr {$bx - 0.5}] [expr {$ytop - 0.5}] [expr {$bx + 0.5}] [expr {$ytop + 2.0}]
-        via via4 $bx [expr {$ytop + 1.5}]
-        riser $bottom $bx [expr {$ytop + 1.5}] m4
+        cap_unit $name $side $x $ytop $top $bottom [expr {$row * 1.4}]
         set x [expr {$x + $pitch}]
     }
     return [expr {$ytop - $row_h}]
+}
+
+# one row of units in list order, packed leftwards from x1 (mirrored in the n half)
+proc cap_row {x1 ytop} {
+    global cap_units
+    set x $x1
+    foreach unit $cap_units {
+        lassign $unit name side top bottom
+        set x [expr {$x - $side - 1.2}]
+        cap_unit $name $side $x $ytop $top $bottom
+        set x [expr {$x - $::cap_space}]
+    }
 }
 
 # channel tracks, top to bottom: the upper channel serves the core above it,
@@ -329,7 +394,9 @@ set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
 set shared {
     VSS VCAS0 VCAS1 XA0 XA1 VGA0 VGA1 VGB0 VGB1
 }
-set upper [concat VSS $gates VCAS0 VCAS1 DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 3 end]]
+# the short upper vcas tracks keep the gate tracks off vss and the p gates
+# off the n gates, which the neutralising capacitors bring side by side
+set upper [concat VSS VCAS0 [lrange $gates 0 3] VCAS1 [lrange $gates 4 7] DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 3 end]]
 set lower [concat $shared {
     IREF ON0 ON1 OFF0 OFF1 VDD VDDB
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
@@ -546,14 +613,15 @@ proc half {side x0} {
     }
     set x1 $x
 
-    # dp and vcas tracks, drain strap, vss sheet
+    # dp tracks drop to the channel in the centre gap, beside their capacitors
     foreach k {0 1 2 3} seg {A0 A1 B0 B1} {
         set dp [expr {$side eq "P" ? "DP" : "DN"}]$seg
-        set sx [expr {$x0 - 2.0 - $k}]
-        rect m3 [expr {$sx - 0.3}] [expr {$dp_y($k) - 0.5}] $x1 [expr {$dp_y($k) + 0.5}] $dp
-        riser $dp $sx $dp_y($k)
-        via via2 $sx $dp_y($k)
+        set sx [expr {$x1 + 0.8 + 0.8 * $k}]
+        rect m3 $x0 [expr {$dp_y($k) - 0.5}] [expr {$sx + 0.3}] [expr {$dp_y($k) + 0.5}] $dp
+        riser $dp $sx $dp_y($k) m4
+        via via3 $sx $dp_y($k)
     }
+
     # both halves' vcas tracks meet at the centre line, only the p half drops to the channel
     foreach k {0 1} {
         set sx [expr {$x0 - 6.0 - $k}]
@@ -606,15 +674,21 @@ set axis [expr {$half_end + 6.0}]
 set flip 1
 half N $x0
 set flip 0
-# the cascode-source capacitors follow the gate feeds of their half
-foreach side {P N} {
+
+# each half's cascode sources take their own capacitors and the neutralising
+# capacitors of the other half's gates in one row at the centre line, the
+# neutralising ones nearest to it, so that only the gate tracks cross over
+foreach side {P N} other {N P} {
     set flip [expr {$side eq "N"}]
-    set feed_end [feed_row $side $x0 $half_end]
+    feed_row $side $x0 $half_end
     set cap_units {}
+    foreach seg {A0 A1 B0 B1} {
+        cap CX$side$seg $neutral_cap([string index $seg 0]) $neutral_cap_units G$seg$other D$side$seg
+    }
     foreach seg {A0 A1 B0 B1} {
         cap CD$side$seg $seg_cap([string index $seg 0]) 1 D$side$seg VSS
     }
-    draw_caps [expr {$feed_end + 4.0}] [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
+    cap_row $half_end $feed_top
 }
 set flip 0
 set cap_units {}
@@ -642,29 +716,10 @@ via via3 $axis 0 0.3
 
 # bias and gate feed devices in one row under the channel
 set row_top [expr {$channel_bottom - 3.0}]
-set row_x 0.0
-set row_bottom $row_top
-
-set last ""
-foreach {base gen width length count terminals} $bias_devices {
-    if {$last ne "" && $gen ne $last} {set row_x [expr {$row_x + 4.0}]}
-    set last $gen
-    foreach i [expr {[string index $base end] eq "i" ? {0 1} : {""}}] {
-        set device [regsub {i$} $base $i]
-        set device_nets [lmap net $terminals {regsub {i$} $net $i}]
-        set parts [expr {int(ceil($count * ($length + $pitch_extra) / $max_part_width))}]
-        for {set k 0} {$k < $parts} {incr k} {
-            set fingers [share $count $parts $k]
-            set part [expr {$parts > 1 ? "_$k" : ""}]
-            bias_mos $device$part $gen [expr {double($width) * $fingers / $count}] $length $fingers $device_nets
-        }
-    }
-}
-set row_x [expr {$row_x + 4.0}]
 foreach i {0 1} {
-    bias_res R$i $bias_res "Y$i VSS"
-    bias_res RD$i $damp_res "DAMP$i VSS"
+    lappend bias_devices R$i rppd {*}$bias_res 1 "Y$i VSS" RD$i rppd {*}$damp_res 1 "DAMP$i VSS"
 }
+lassign [device_row $bias_devices 0.0 $row_top] row_x row_bottom
 
 # capacitors
 foreach i {0 1} {
