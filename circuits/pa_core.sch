@@ -6,8 +6,8 @@ S {}
 E {}
 T {segment 0, both ranges} -80 -130 0 0 0.2 0.2 {}
 T {segment 1, high range only} -80 170 0 0 0.2 0.2 {}
-T {20 ohm, damps the drain common mode against the vss bonds} 1240 194 0 0 0.2 0.2 {}
-T {3 pF a side, class b harmonic return and common-mode damping} 1340 34 0 0 0.2 0.2 {}
+T {24 ohm, damps the drain common mode against the vss bonds} 1240 194 0 0 0.2 0.2 {}
+T {2 pF a side, the least that holds common-mode mu with the bonds doubled} 1340 34 0 0 0.2 0.2 {}
 C {pa_segment.sym} 0 0 0 0 {name=xseg0}
 C {pa_segment.sym} 0 300 0 0 {name=xseg1}
 C {pa_bias_ref.sym} -440 660 0 0 {name=xref}
@@ -25,21 +25,21 @@ C {devices/iopin.sym} -760 0 0 1 {name=p11 lab=VDDB}
 C {devices/iopin.sym} -760 660 0 1 {name=p12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1240 40 0 0 {name=C1
 model=cap_cmim
-w=22.3e-6
-l=22.3e-6
+w=18.2e-6
+l=18.2e-6
 m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=C2
 model=cap_cmim
-w=22.3e-6
-l=22.3e-6
+w=18.2e-6
+l=18.2e-6
 m=4
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 1000 120 0 0 {name=l2 sig_type=std_logic lab=DRAIN_MID}
 C {sg13g2_pr/rppd.sym} 1090 200 0 0 {name=R1
-w=28e-6
+w=20e-6
 l=1.6e-6
 model=rppd
 body=VSS

@@ -38,7 +38,7 @@ m=4
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 130 -100 3 0 {name=R3
-w=12.7e-6
+w=18.5e-6
 l=0.8e-6
 model=rppd
 body=VSS
@@ -47,7 +47,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 130 100 3 0 {name=R4
-w=12.7e-6
+w=18.5e-6
 l=0.8e-6
 model=rppd
 body=VSS
@@ -74,5 +74,5 @@ b=0
 m=1
 }
 T {3 pF in four units, about six times the class b gate} -60 -200 0 0 0.2 0.2 {}
-T {22 ohm, damps the gate loop at fast_cold, extracted} 90 -160 0 0 0.2 0.2 {}
+T {15 ohm, gate common-mode loss for mu with the bonds doubled} 90 -160 0 0 0.2 0.2 {}
 T {10 kohm, isolates bias from rf} 240 -50 0 0 0.2 0.2 {}

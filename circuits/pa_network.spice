@@ -23,16 +23,18 @@ r1 m b 0.05
 * chokes, resonating the drain capacitance with the damped drain capacitors;
 * the stability benches place them alone
 .subckt pa_chokes VBOARD RFOUTP RFOUTN
-xchokep VBOARD RFOUTP pa_ind l=0.874n
-xchoken VBOARD RFOUTN pa_ind l=0.874n
+* about 3.9 pF a drain at 2.44 GHz: 2 pF damped capacitor, cascodes and wiring
+xchokep VBOARD RFOUTP pa_ind l=1.10n
+xchoken VBOARD RFOUTN pa_ind l=1.10n
 .ends pa_chokes
 
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
-* shunt capacitor and series inductors match the gates' real part to the 100 ohm source
-xcin INP INN cap_cmim w=20.7e-6 l=20.7e-6
-xlinp INP RFINP pa_ind l=6.5n
-xlinn INN RFINN pa_ind l=6.5n
+* shunt capacitor and series inductors match the gates' real part to the 100 ohm source;
+* retuned for the neutralising capacitors, which add about 0.27 pF to the gates of each side
+xcin INP INN cap_cmim w=26.5e-6 l=26.5e-6
+xlinp INP RFINP pa_ind l=5.8n
+xlinn INN RFINN pa_ind l=5.8n
 
 xchokes VBOARD RFOUTP RFOUTN pa_chokes
 

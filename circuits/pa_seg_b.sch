@@ -10,18 +10,29 @@ N 520 -30 520 -90 {lab=OUTN}
 N 520 -90 640 -90 {lab=OUTN}
 N 120 30 120 90 {lab=DP}
 N 520 30 520 90 {lab=DN}
-N 120 60 220 60 {lab=DP}
-N 520 60 420 60 {lab=DN}
+N 120 60 170 60 {lab=DP}
+N 170 60 220 60 {lab=DP}
+N 520 60 470 60 {lab=DN}
+N 470 60 420 60 {lab=DN}
 N 120 150 120 200 {lab=VSS}
 N 520 150 520 200 {lab=VSS}
 N 220 120 220 200 {lab=VSS}
 N 420 120 420 200 {lab=VSS}
 N 120 200 520 200 {lab=VSS}
 N 320 200 320 240 {lab=VSS}
-N -60 120 80 120 {lab=INP}
-N -60 300 600 300 {lab=INN}
+N -60 120 40 120 {lab=INP}
+N 40 120 80 120 {lab=INP}
+N -60 300 430 300 {lab=INN}
+N 430 300 600 300 {lab=INN}
 N 600 300 600 120 {lab=INN}
 N 600 120 560 120 {lab=INN}
+N 40 120 40 250 {lab=INP}
+N 40 250 210 250 {lab=INP}
+N 270 250 470 250 {lab=DN}
+N 470 250 470 60 {lab=DN}
+N 430 300 430 275 {lab=INN}
+N 370 275 170 275 {lab=DP}
+N 170 275 170 60 {lab=DP}
 N 80 0 40 0 {lab=VCAS}
 N 560 0 600 0 {lab=VCAS}
 C {devices/ipin.sym} -60 120 0 0 {name=p1 lab=INP}
@@ -88,3 +99,18 @@ spiceprefix=X
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
 T {class b near threshold, exactly 4x class a, for its peak current} -60 170 0 0 0.2 0.2 {}
 T {0.5 pF, stability above the band} 240 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 250 3 0 {name=C3
+model=cap_cmim
+w=4.15e-6
+l=4.15e-6
+m=4
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 400 275 1 0 {name=C4
+model=cap_cmim
+w=4.15e-6
+l=4.15e-6
+m=4
+spiceprefix=X
+}
+T {neutralisation, four 26 fF units across, as wide as class b} -60 330 0 0 0.2 0.2 {}
