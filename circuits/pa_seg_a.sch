@@ -93,19 +93,19 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 480 90 2 1 {name=C3
 model=cap_cmim
-w=4.2e-6
-l=4.2e-6
+w=4.15e-6
+l=4.15e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 90 2 1 {name=C4
 model=cap_cmim
-w=4.2e-6
-l=4.2e-6
+w=4.15e-6
+l=4.15e-6
 m=1
 spiceprefix=X
 }
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
 T {class a, 3.5 mA at 55 uA/um, narrow so 4x class b keeps the gain} -60 170 0 0 0.2 0.2 {}
 T {c1, c2: 0.125 pF, stability above the band} 140 215 0 0 0.2 0.2 {}
-T {c3, c4: neutralise the cs gate-drain, 27 fF against 32 fF of cgd and wiring (84%)} 140 330 0 0 0.2 0.2 {}
+T {c3, c4: neutralise the cs gate-drain, 26 fF, 88% of its 30 fF with wiring} 140 330 0 0 0.2 0.2 {}

@@ -93,19 +93,19 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 480 90 2 1 {name=C3
 model=cap_cmim
-w=8.4e-6
-l=8.4e-6
-m=1
+w=4.15e-6
+l=4.15e-6
+m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 90 2 1 {name=C4
 model=cap_cmim
-w=8.4e-6
-l=8.4e-6
-m=1
+w=4.15e-6
+l=4.15e-6
+m=4
 spiceprefix=X
 }
 T {cascode, peak current at vcas 1.33 V, slow_hot} -60 -180 0 0 0.2 0.2 {}
 T {class b near threshold, exactly 4x class a, for its peak current} -60 170 0 0 0.2 0.2 {}
 T {c1, c2: 0.5 pF, stability above the band} 140 215 0 0 0.2 0.2 {}
-T {c3, c4: neutralise the cs gate-drain, 107 fF against 116 fF of cgd and wiring (92%)} 140 330 0 0 0.2 0.2 {}
+T {c3, c4: neutralise the cs gate-drain, four 26 fF units, 90% of its 117 fF with wiring} 140 330 0 0 0.2 0.2 {}
