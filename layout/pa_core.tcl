@@ -43,8 +43,8 @@ set max_part_width 30.0
 set bias_res {1.0 62.0}
 set damp_res {4.0 4.3}
 set feed_res {0.5 19.0}
-set gate_res {12.7 0.8}
-set drain_res {28.0 1.6}
+set gate_res {18.5 0.8}
+set drain_res {20.0 1.6}
 
 # capacitor units: side and count
 set feed_cap 22.25
@@ -53,13 +53,14 @@ set bias_cap 26.0
 set bias_cap_units 4
 set damp_cap 27.33
 set damp_cap_units 9
-set drain_cap 22.3
+set drain_cap 18.2
 set drain_cap_units 4
 set seg_cap(A) 9.1
 set seg_cap(B) 18.25
-set neutral_cap(A) 4.2
-set neutral_cap(B) 8.4
-set neutral_cap_units 1
+set neutral_cap(A) 4.15
+set neutral_cap(B) 4.15
+set neutral_units(A) 1
+set neutral_units(B) 4
 
 # one half's column order, mirrored into a palindrome about the half's centre;
 # each segment's fingers are shared among its columns
@@ -683,7 +684,7 @@ foreach side {P N} other {N P} {
     feed_row $side $x0 $half_end
     set cap_units {}
     foreach seg {A0 A1 B0 B1} {
-        cap CX$side$seg $neutral_cap([string index $seg 0]) $neutral_cap_units G$seg$other D$side$seg
+        cap CX$side$seg $neutral_cap([string index $seg 0]) $neutral_units([string index $seg 0]) G$seg$other D$side$seg
     }
     foreach seg {A0 A1 B0 B1} {
         cap CD$side$seg $seg_cap([string index $seg 0]) 1 D$side$seg VSS
