@@ -214,3 +214,118 @@ the corner named, schematic unless marked extracted. Rows still open stand in
      - minor
      - Every large capacitor drawn and netlisted as equal units with ``m``
      - DRC and LVS in ``signoff/core.toml``
+
+Review of the drawn and modelled stage
+--------------------------------------
+
+The stage as drawn, extracted and modelled was reviewed from its netlists,
+its layout and the slow_hot waveforms of a clean-clone sign-off run. The
+output network was analysed at 2.44 GHz, and what-if runs were made on copies
+of the merged extraction with nets joined or values edited, to size the
+levers. Those figures are ``p1db_high`` or ``gain_high`` at slow_hot, or
+``stability_high`` at fast_cold, extracted. The fixes below were then made and
+measured on the new extraction; their figures name the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The output network passes 68% of the drain power to the load: the
+       Q = 10 chokes that resonate about 5 pF a drain take 20%, the balun
+       about 14%. Halving the damped drain capacitors with 1.26 nH chokes
+       gave 8.38 dB at slow_hot and dropped mu to 0.91 (differential) and
+       0.75 (common mode, 0.18 with the bonds doubled)
+     - fatal
+     - FIX22
+     - ``p1db_high`` prints the network's budget at the P1dB drive
+       (``drain_mw``, ``choke_share_pct``, ``balun_share_pct``,
+       ``load_share_pct``); ``gain_high``, ``p1db_high``
+   * - Each class has its own cascode pair, so at the P1dB drive the class B
+       cascode carries the peak at 1.24 V of VGS while the class A cascode
+       idles. Joining each segment's cascode sources gave 11.33 dBm at
+       slow_hot and cost 0.31 dB of gain
+     - fatal
+     - FIX23
+     - ``p1db_high``, ``cs_drain_*``
+   * - Stability is bought with in-band loss (22 ohm in every gate, the damped
+       drain capacitors), where a differential stage has lossless means:
+       cross-coupled capacitors that cancel the gate-drain capacitance, and
+       damping that only the common mode sees
+     - serious
+     - FIX24
+     - ``stability_high``, ``stability_low``,
+       ``stability_package_*``, ``stability_kick``
+   * - The core is a 1,314 x 366 um strip with each half's pins at its own
+       end; wiring adds 4.7 pF on VSS, 1.0 pF on each VCAS and 0.94 pF on
+       each drain, and the benches estimate the on-chip VSS as a 200 um sheet
+     - serious
+     - FIX25
+     - ``signoff/pending`` (``core_compact``)
+   * - ``make setup tt``, the README's main command, fails on a fresh clone:
+       ``tt`` builds the netlists but not the layout that ``signoff/pa.toml``
+       simulates
+     - serious
+     - ``tt`` and the default target build the layout
+     - a fresh clone with an empty HOME, ``make setup tt``
+   * - The gain expands 1.65 to 1.78 dB at tt and the fast corners (high
+       range) and up to 4.0 dB (low range)
+     - serious
+     - FIX27
+     - ``gain_expansion_high``, ``gain_expansion_low``
+   * - The whole-circuit bench reads the low range 89 ns after RANGE falls,
+       while the stage still settles (3.0 dB and 7.5 mA against 4.3 dB and
+       8.4 mA settled)
+     - minor
+     - The function bench drives tone bursts every 25 ns from the enable
+       edge and reads the time from EN rising, RANGE falling and RANGE rising
+       to within 0.5 dB of the settled gain; each span's settled gain must
+       hold within 0.1 dB over its last 100 ns, or the bench fails. The
+       disabled current is read 400 ns after EN falls
+     - ``settle_en``, ``settle_range_low``, ``settle_range_high``,
+       ``range_step``, ``range_low_current``
+   * - The damped drain capacitors are the only drain-side common-mode
+       damper (a resistor behind C gives at most wC/2), so cutting them cuts
+       the damping; the gate-bias midpoint sits behind 10 kohm and cannot damp
+       at RF
+     - serious
+     - FIX29
+     - ``stability_package_high`` at every corner
+   * - Cross-coupled neutralising capacitors are MIM (10% with the passives
+       corner) while the lv overlap moves about 4% with the process and
+       triples in triode; 40 and 160 fF a segment side gave differential
+       mu 0.53
+     - serious
+     - FIX30
+     - ``stability_high``, ``stability_low``, ``stability_package_*`` at
+       every corner
+   * - With one cascode pair a segment the two classes' currents merge, so
+       per-class tables would count the idle current twice and miss the
+       shared source node
+     - serious
+     - FIX31
+     - ``model_iq_typical``, ``model_p1db``
+   * - The recorded levers against gain expansion cost P1dB and back-off PAE
+       at slow_hot, and a higher P1dB drive at tt raises the lv gate swing
+     - serious
+     - FIX32
+     - ``gain_expansion_*``, ``lv_vgs_high``, ``p1db_high``,
+       ``pae_backoff_high``
+   * - The hv drain-gate voltage was measured against VCAS0 alone, so the low
+       range's disabled cascode (gate at VSS) was never checked
+     - minor
+     - Every cascode's drain-gate voltage is now read against its own gate,
+       and its gate-source voltage with it
+     - ``hv_vdg_low``, ``hv_gate_low``
+   * - The cascode gate, not the cascode width or the network, sets the knee
+       at slow_hot: with the chip's VDD pin at 1.45, 1.5 and 1.6 V and the
+       drains on 1.35 V, VCAS rose from 1.33 to 1.42, 1.47 and 1.56 V and
+       P1dB from 10.93 to 12.49, 13.01 and 13.60 dBm. No supply above VDD
+       exists
+     - fatal
+     - FIX34
+     - ``vcas_boost`` at slow_hot; ``p1db_high``; ``lv_vds_*`` and
+       ``hv_gate_*`` at every corner

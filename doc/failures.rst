@@ -250,3 +250,81 @@ unless the entry says extracted.
        11 levels and the P1dB searches at 8, and a longer largest step while
        the function bench has no drive. p1db_high at tt moved by 0.001 dB and
        the function bench's figures not at all. 193 min
+   * - P1dB 10.93 dBm at slow_hot on the extracted core (``p1db_high``),
+       cascode gate VCAS 1.32 V at the P1dB drive, both cascode sources at
+       0.05 to 0.12 V
+     - The sg13_hv cascode needs about 1.24 V of VGS at the peak current at
+       ss and 85 C, and VCAS, fed from VDD through a PMOS mirror, cannot rise
+       above the 1.35 V supply, so the cascode sets the knee
+     - A cascode gate boost a segment (pa_cas_boost): a cross-coupled sg13_hv
+       PMOS rectifier on both drains, a switch that parts it from a disabled
+       segment, a tie to the mirror that opens once the gate rises above it,
+       and a clamp. 1: rectifier 20 um, 50 kohm tie, 40 um clamp with its
+       gate on VDDB, 14.25 dBm, but lv drain-source 1.67 to 1.75 V at
+       fast_cold and about 1 us of start-up. 2: rectifier 40 um, 10 kohm tie,
+       80 um clamp, disabled current 109 uA at tt (a weak switch pull-up left
+       the switch on while the disabled gate was pulled down). 3: rectifier
+       30 um, switch pull-up 2 um, a PMOS tie, 80 um clamp under a stack of
+       two hv diodes, 14.20 dBm, fast_cold lv drain-source 1.654 V. 4: one
+       hv and one lv diode in the stack, 14.03 dBm, 1.586 V. 5: clamp
+       240 um, 13.71 dBm and 1.532 V. 6: the same with two hv diodes,
+       14.16 dBm and 1.602 V, not used. Steps 1 to 6 ran on the extraction
+       with the boost's devices added to it unwired
+   * - Stability with in-band loss: 22 ohm gate resistors and 3 pF damped
+       drain capacitors cost gain at slow_hot (7.76 dB, ``gain_high``), and
+       with the bonds doubled common-mode mu was 0.53 at fast_cold
+       (``stability_high``)
+     - No neutralisation, so the gate-drain capacitance of the common-source
+       devices closes a loop that only loss could damp
+     - Cross-coupled cap_cmim from each gate to the opposite cascode source,
+       26 fF (class A) and four 26 fF units (class B) a segment side. On the
+       extraction with these devices added, as measured on the what-if: alone
+       at 24 and 96 fF, mu 1.019 with the bonds doubled; halving the drain
+       capacitors with 1.26 nH chokes gave 0.892; a feed inductor with a
+       resistor across it in the chokes' common node gave 0.975 to 0.993 (not
+       used, its DC loss buys 0.25 to 0.5 pF of drain capacitance); VCAS
+       damping 150 to 600 ohm made no difference; 0.6, 0.8, 1.0, 1.25 and
+       1.6 times the neutralising size gave 0.786, 0.937, 1.029, 1.030 and
+       0.991 (over-neutralised, differential). Chosen: 2 pF damped drain
+       capacitors with 24 ohm, 15 ohm gates, 1.10 nH chokes, 1.06 pF and
+       5.8 nH at the input, mu at least 1.019 in both ranges at every corner
+       with the bonds halved, nominal and doubled, 8.36 dB at slow_hot
+   * - Gain 6.60 dB and S11 -9.15 dB at slow_hot once the neutralising
+       capacitors were drawn into the core (``gain_high``), 7.86 dB with the
+       retuned input match of the what-if
+     - The neutralising capacitors and the drawn gate tracks that reach them
+       add about 0.3 pF to the gates of each side, which moved the input
+       resonance below the band
+     - Input match retuned on the drawn core: 1.13 pF across the inputs and
+       5.5 nH, 8.22 dB at slow_hot and S11 at most -11.6 dB (fast_hot)
+   * - The whole-circuit bench took 17 min of CPU at tt once the tone ran from
+       the enable edge to the end, to read the settling (``function``)
+     - 4,300 cycles of RF at about 40 time points a cycle
+     - Tone bursts of 13 cycles every 25 ns, the gain of each read over its
+       last 6 flat cycles, and a longer largest step between bursts: 3.9 min
+   * - The bench failed to read a settled low range gain at tt 400 ns after
+       RANGE fell, and a settled high range gain at slow_cold 600 ns after EN
+       rose (``function``, the gain still moved 0.11 and 0.4 dB over the
+       last 100 ns)
+     - The VCAS node's 11 pF settles through the mirror's 16 kohm diode
+       resistor (about 190 ns), and the disabled segment's cascode sources
+       discharge slowly
+     - Each span 600 ns
+   * - Disabled current 12.8 uA at tt 150 ns after EN fell, once the high
+       range had settled for 300 ns (``function``)
+     - The earlier reading came 40 ns after RANGE returned, before segment 1
+       had come up, and the current still decays 150 ns after EN falls
+     - Read 400 ns after EN falls: 0.11 uA at tt
+   * - Gain expansion 2.08 dB at slow_hot with the boost (``p1db_high``),
+       0.77 dB before
+     - The boost raises the cascode gate with the drive, and the class A
+       drain, close to triode at slow_hot, gains with it
+     - Open, with the row
+   * - The model's small-signal gain 1.2 dB above the stage's at slow_hot and
+       its supply current 6.8 % off at -20 dBm (``model``), once the boost was
+       in the segment
+     - The fixture swept the drain amplitude fastest, so after the first row
+       every low-drain point saw a cascode gate still pumped by the row before
+     - The drain amplitude is the outer loop and only rises, and each drain
+       level settles for 30 cycles first
+
