@@ -2,7 +2,7 @@ import numpy as np
 
 from common import F0, pameas, report, waves
 
-EN_RISE, RANGE_FALL, RANGE_RISE, EN_FALL, STOP = 10e-9, 610e-9, 1210e-9, 1810e-9, 2210e-9
+EN_RISE, RANGE_FALL, RANGE_RISE, EN_FALL, STOP = 10e-9, 810e-9, 1410e-9, 2210e-9, 2610e-9
 
 # a burst every 25 ns from the enable edge: 2 cycles of rise, 9 flat, 2 of fall;
 # the gain is read over the last 6 flat cycles

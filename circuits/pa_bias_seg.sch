@@ -27,7 +27,7 @@ T {10 uA, class b near 1 uA/um, holds the expansion down} 2315 -346 0 0 0.2 0.2 
 T {class B replica, 0.8x core density for dibl} 2315 -106 0 0 0.2 0.2 {}
 T {pull-downs and decoupling} 2600 -500 0 0 0.2 0.2 {}
 T {vgb pull-down, only discharges cap} 2670 -64 0 0 0.2 0.2 {}
-T {4 pF decoupling} 2980 -106 0 0 0.2 0.2 {}
+T {1 pF, the 10 uA feed settles it in 100 ns} 2980 -106 0 0 0.2 0.2 {}
 T {vga pull-down, only discharges cap} 3310 -64 0 0 0.2 0.2 {}
 T {4 pF decoupling} 3620 -106 0 0 0.2 0.2 {}
 T {vcas pull-down, hv for the boosted gate} 3950 -64 0 0 0.2 0.2 {}
@@ -210,7 +210,7 @@ C {sg13g2_pr/cap_cmim.sym} 2900 -100 0 0 {name=CB
 model=cap_cmim
 w=26e-6
 l=26e-6
-m=4
+m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -100 0 0 {name=MDA

@@ -51,6 +51,7 @@ set feed_cap 22.25
 set feed_cap_units 4
 set bias_cap 26.0
 set bias_cap_units 4
+set vgb_cap_units 1
 set damp_cap 27.33
 set damp_cap_units 9
 set drain_cap 18.2
@@ -763,7 +764,7 @@ lassign [device_row $bias_devices 0.0 $row_top] row_x row_bottom
 # capacitors
 foreach i {0 1} {
     cap CA$i $bias_cap $bias_cap_units VGA$i VSS
-    cap CB$i $bias_cap $bias_cap_units VGB$i VSS
+    cap CB$i $bias_cap $vgb_cap_units VGB$i VSS
     cap CC$i $damp_cap $damp_cap_units VCAS$i DAMP$i
 }
 set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
