@@ -240,7 +240,13 @@ measured on the new extraction; their figures name the run.
        gave 8.38 dB at slow_hot and dropped mu to 0.91 (differential) and
        0.75 (common mode, 0.18 with the bonds doubled)
      - fatal
-     - FIX22
+     - Neutralisation (finding 30) first, then the drain dampers cut from 3 to
+       2 pF a side, the least that keeps common-mode mu at least 1 with the
+       bonds doubled, chokes retuned to 1.10 nH, gate resistors 22 to 15 ohm.
+       At the P1dB drive at slow_hot the chokes take 15.8 % of the drain power
+       (19.1 % before), the balun 12.1 % (11.6 %), and the load gets 71.8 %
+       (68.9 %); ``gain_high`` 8.22 dB at slow_hot (extracted, development
+       runs)
      - ``p1db_high`` prints the network's budget at the P1dB drive
        (``drain_mw``, ``choke_share_pct``, ``balun_share_pct``,
        ``load_share_pct``); ``gain_high``, ``p1db_high``
@@ -249,21 +255,30 @@ measured on the new extraction; their figures name the run.
        idles. Joining each segment's cascode sources gave 11.33 dBm at
        slow_hot and cost 0.31 dB of gain
      - fatal
-     - FIX23
+     - Kept one cascode pair a class: with the cascode gate boost (finding 34),
+       P1dB at slow_hot is 13.6 dBm on separate cascodes, and joining the
+       sources would cost about 0.3 dB of gain, which slow_hot cannot spare
+       (8.22 dB against 8 dB). The class B cascode source still falls to
+       0.06 V at the P1dB drive
      - ``p1db_high``, ``cs_drain_*``
    * - Stability is bought with in-band loss (22 ohm in every gate, the damped
        drain capacitors), where a differential stage has lossless means:
        cross-coupled capacitors that cancel the gate-drain capacitance, and
        damping that only the common mode sees
      - serious
-     - FIX24
+     - Cross-coupled neutralising capacitors, 26 fF a side in each class A
+       segment and four 26 fF units in each class B segment; gate resistors
+       22 to 15 ohm; the drain dampers kept as the drain-side common-mode
+       damper (finding 29). mu at least 1.019 in both modes and ranges at
+       every corner with the bonds halved, nominal and doubled
      - ``stability_high``, ``stability_low``,
        ``stability_package_*``, ``stability_kick``
    * - The core is a 1,314 x 366 um strip with each half's pins at its own
        end; wiring adds 4.7 pF on VSS, 1.0 pF on each VCAS and 0.94 pF on
        each drain, and the benches estimate the on-chip VSS as a 200 um sheet
      - serious
-     - FIX25
+     - Not in this round: the compact redraw is its own piece of work. The new
+       devices are drawn into the present strip
      - ``signoff/pending`` (``core_compact``)
    * - ``make setup tt``, the README's main command, fails on a fresh clone:
        ``tt`` builds the netlists but not the layout that ``signoff/pa.toml``
@@ -274,7 +289,10 @@ measured on the new extraction; their figures name the run.
    * - The gain expands 1.65 to 1.78 dB at tt and the fast corners (high
        range) and up to 4.0 dB (low range)
      - serious
-     - FIX27
+     - Not closed. The headroom-tracking class B bias was not tried in this
+       round, because the binding rows came first, and the cascode gate boost
+       adds expansion of its own (finding 34): the high range expands 2.0 dB
+       at slow_hot and 2.4 dB at tt in development runs
      - ``gain_expansion_high``, ``gain_expansion_low``
    * - The whole-circuit bench reads the low range 89 ns after RANGE falls,
        while the stage still settles (3.0 dB and 7.5 mA against 4.3 dB and
@@ -292,26 +310,38 @@ measured on the new extraction; their figures name the run.
        the damping; the gate-bias midpoint sits behind 10 kohm and cannot damp
        at RF
      - serious
-     - FIX29
+     - The drain dampers stay as the common-mode damper and are cut only to
+       2 pF a side, where common-mode mu with the bonds doubled at fast_cold
+       is 1.02; a resistor across a feed inductor at the chokes' common node
+       gave 0.975 to 0.993 on the what-if and was not used (its DC loss buys
+       0.25 to 0.5 pF of drain capacitance); VCAS damping from 150 to 600 ohm
+       made no difference
      - ``stability_package_high`` at every corner
    * - Cross-coupled neutralising capacitors are MIM (10% with the passives
        corner) while the lv overlap moves about 4% with the process and
        triples in triode; 40 and 160 fF a segment side gave differential
        mu 0.53
      - serious
-     - FIX30
+     - Sized at about 90 % of the gate-drain and wiring capacitance at tt
+       (about 100 % at the slow and 75 % at the fast corners): 0.8 times this
+       size left 0.03 of margin with the bonds doubled at fast_cold, 1.6 times
+       over-neutralised (differential mu 0.991)
      - ``stability_high``, ``stability_low``, ``stability_package_*`` at
        every corner
    * - With one cascode pair a segment the two classes' currents merge, so
        per-class tables would count the idle current twice and miss the
        shared source node
      - serious
-     - FIX31
+     - Not needed: the cascodes stay one pair a class. The model's fixture now
+       sweeps the drain amplitude in the outer loop and only upward, so the
+       drain-pumped cascode gate only climbs through the tables
      - ``model_iq_typical``, ``model_p1db``
    * - The recorded levers against gain expansion cost P1dB and back-off PAE
        at slow_hot, and a higher P1dB drive at tt raises the lv gate swing
      - serious
-     - FIX32
+     - Not closed in this round (finding 27). At tt the lv VGS at P1dB is now
+       1.63 V, but at slow_hot the boost moves P1dB to a larger drive and the
+       peak is 1.74 V
      - ``gain_expansion_*``, ``lv_vgs_high``, ``p1db_high``,
        ``pae_backoff_high``
    * - The hv drain-gate voltage was measured against VCAS0 alone, so the low
@@ -326,6 +356,11 @@ measured on the new extraction; their figures name the run.
        P1dB from 10.93 to 12.49, 13.01 and 13.60 dBm. No supply above VDD
        exists
      - fatal
-     - FIX34
+     - A cascode gate boost a segment (pa_cas_boost): a cross-coupled sg13_hv
+       PMOS rectifier on both drains, a switch to the segment's VCAS held by
+       ON, a PMOS tie to the mirror, and a 240 um clamp to VDD whose knee sits
+       near VDD. VCAS reaches 1.58 V at the P1dB drive at slow_hot and P1dB
+       13.6 dBm (extracted, development runs); the sg13_lv drains peak at
+       1.48 V (high range) and 1.63 V (low range) at fast_cold
      - ``vcas_boost`` at slow_hot; ``p1db_high``; ``lv_vds_*`` and
        ``hv_gate_*`` at every corner
