@@ -303,13 +303,18 @@ unless the entry says extracted.
      - Tone bursts of 13 cycles every 25 ns, the gain of each read over its
        last 6 flat cycles, and a longer largest step between bursts: 3.9 min
    * - The bench failed to read a settled low range gain at tt 400 ns after
-       RANGE fell, and a settled high range gain at slow_cold 600 ns after EN
-       rose (``function``, the gain still moved 0.11 and 0.4 dB over the
-       last 100 ns)
-     - The VCAS node's 11 pF settles through the mirror's 16 kohm diode
-       resistor (about 190 ns), and the disabled segment's cascode sources
-       discharge slowly
-     - Each span 600 ns
+       RANGE fell, and a settled high range gain 600 ns after EN rose at
+       slow_hot and fast_cold once the boost was in (``function``; at
+       fast_cold the gain climbed 1.2 dB from 250 to 600 ns, at slow_hot
+       0.5 dB)
+     - The class B bias: 10 uA charges the 4 pF on VGB, so VGB reached its
+       0.40 V at fast_cold only about 500 ns after EN. A 10 kohm tie from
+       VCAS to the mirror, tried on a copy, changed nothing, since VCAS had
+       settled by 400 ns
+     - VGB decoupled by 1 pF (one unit): the gain at slow_hot settles within
+       0.5 dB 330 ns after EN and moves 0.02 dB in the last 100 ns of an
+       800 ns span; the high range spans are 800 ns, the low range 600 ns.
+       IMD3 in the low range at fast_cold then reads -27.7 dBc
    * - Disabled current 12.8 uA at tt 150 ns after EN fell, once the high
        range had settled for 300 ns (``function``)
      - The earlier reading came 40 ns after RANGE returned, before segment 1
