@@ -109,13 +109,10 @@ def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
     lines = [f"{len(input_grid)} {len(drain_grid)}",
              " ".join(f"{a:.6g}" for a in input_grid),
              " ".join(f"{d * vdd:.6g}" for d in drain_grid)]
-    # the boost's rectifier draws from the drains what its clamp returns to VDD, one supply on the board,
-    # so the dc table holds the drains' and VDD's current above VDD's current at rest
-    bias_vdd = float(fixture["ivdd"][0, 0])
-    bias_vddb = float(fixture["ivddb"][0, 0])
-    dc = fixture["idc"] + fixture["ivdd"] - bias_vdd
-    for table in (out_a.real, out_a.imag, out_b.real, out_b.imag, feed.real, feed.imag, dc):
+    for table in (out_a.real, out_a.imag, out_b.real, out_b.imag, feed.real, feed.imag, fixture["idc"]):
         lines += [" ".join(f"{value:.8g}" for value in row) for row in table]
+    bias_vdd = float(np.mean(fixture["ivdd"][0]))
+    bias_vddb = float(np.mean(fixture["ivddb"][0]))
     lines.append(f"{vdd:.6g} {vdd_bias:.6g} {net['r_dc']:.6g} 100 50 {bias_vdd:.8g} {bias_vddb:.8g}")
     for segments, span in ((1, "low"), (2, "high")):
         extra = net[f"yin_{span}"] - segments * net["yseg_in"]

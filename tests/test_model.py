@@ -104,24 +104,3 @@ def test_drain_levels_only_rise():
     ends = [end for _, _, end in points]
     gaps = np.diff([0] + ends)
     assert list(gaps[::len(model.INPUT_GRID)]) == [model.SETTLE_CYCLES + model.POINT_CYCLES] * len(model.DRAIN_GRID)
-
-
-def test_vdd_current_of_the_drive_joins_the_dc_table(tmp_path):
-    write_fixture(tmp_path / "fixture.txt")
-    tables = model.tables(tmp_path, VDD, INPUTS, DRAINS)
-    # the clamp returns 1 ma to VDD at the larger drain swing
-    tables["ivdd"] = tables["ivdd"] - 1e-3 * (np.array(DRAINS) > 0)
-    net = {"zsource": 40 + 10j, "r_dc": 1.0, "vthevenin": 0.5 - 0.5j, "yseg_in": FEED}
-    for span in ("low", "high"):
-        net[f"yin_{span}"] = 0.006j
-        net[f"zload_{span}"] = 50 - 8j
-        net[f"hout_{span}"] = -0.78j
-    path = tmp_path / "table.txt"
-    model.write_table(path, tables, net, VDD, 1.2, INPUTS, DRAINS)
-    lines = path.read_text().splitlines()
-    size = len(INPUTS)
-    dc = np.array([[float(value) for value in line.split()] for line in lines[3 + 6 * size:3 + 7 * size]])
-    expected = np.array([[point_values(a, d)["idc"] - (1e-3 if d > 0 else 0.0) for d in DRAINS] for a in INPUTS])
-    assert dc == pytest.approx(expected, abs=1e-9)
-    bias = lines[3 + 7 * size].split()
-    assert float(bias[5]) == pytest.approx(2e-4) and float(bias[6]) == pytest.approx(3e-4)
