@@ -11,7 +11,7 @@ from stepped import REQUIRED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
 INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
-DRAIN_GRID = [0, 0.2, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
+DRAIN_GRID = [0, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
 POINT_CYCLES = 6
 POINT_MEASURED = 4
 SETTLE_CYCLES = 30
