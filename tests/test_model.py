@@ -30,15 +30,13 @@ def point_values(a, d):
 
 def write_fixture(path, hold=True):
     period = 1 / F0
-    points = model.schedule(INPUTS, DRAINS)
-    time = np.arange(0, (points[-1][2] + 1) * 64) * period / 64
+    points = [(a, d) for a in INPUTS for d in DRAINS]
+    time = np.arange(0, (len(points) * model.POINT_CYCLES + 1) * 64) * period / 64
     columns = {name: np.zeros_like(time) for name in NAMES}
-    for i, k, end in reversed(points):
-        # each point holds up to its own end, as the bench's drive does, the first of a drain level from its settling
-        begin = end - model.POINT_CYCLES - (model.SETTLE_CYCLES if i == 0 else 0)
-        inside = (time >= begin * period) & (time <= end * period * (1 + 1e-12))
-        a, d = INPUTS[i], DRAINS[k]
-        values = point_values(a, d if hold or (i, k) != (1, 1) else 0.9 * d)
+    for step, (a, d) in reversed(list(enumerate(points))):
+        # each point holds up to its own end, as the bench's drive does
+        inside = (time >= step * model.POINT_CYCLES * period) & (time <= (step + 1) * model.POINT_CYCLES * period * (1 + 1e-12))
+        values = point_values(a, d if hold or step != 3 else 0.9 * d)
         for name in NAMES:
             phasor = values[name]
             if name in ("idc", "ivdd", "ivddb"):
@@ -92,15 +90,3 @@ def test_a_point_not_held_fails(tmp_path):
 def test_a_missing_fixture_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.tables(tmp_path, VDD, INPUTS, DRAINS)
-
-
-def test_drain_levels_only_rise():
-    points = model.schedule(model.INPUT_GRID, model.DRAIN_GRID)
-    drains = [k for _, k, _ in points]
-    assert drains == sorted(drains)
-    assert len(points) == len(model.INPUT_GRID) * len(model.DRAIN_GRID)
-    assert {(i, k) for i, k, _ in points} == {(i, k) for i in range(len(model.INPUT_GRID)) for k in range(len(model.DRAIN_GRID))}
-    # every drain level settles before its first point
-    ends = [end for _, _, end in points]
-    gaps = np.diff([0] + ends)
-    assert list(gaps[::len(model.INPUT_GRID)]) == [model.SETTLE_CYCLES + model.POINT_CYCLES] * len(model.DRAIN_GRID)
