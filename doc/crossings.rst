@@ -11,8 +11,8 @@ so that signoff judges each figure. Slow and cold at the low supply is the
 sign-off corner slow_cold, so the crossing takes slow and cold at the high
 supply.
 
-The figures below were made before the cascode gate boost, the
-neutralisation and the retuned networks, on the core as it was drawn then.
+The figures below were made before the neutralisation and the retuned
+networks, on the core as it was drawn then.
 ``make crossings`` has not been rerun on the present design.
 
 .. list-table::

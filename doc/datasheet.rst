@@ -117,52 +117,6 @@ Off-chip network
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
        down bonds, 0.25 nH and 0.05 ohm
 
-Cascode gate boost
-------------------
-
-At the low supply the sg13_hv cascodes, not the common-source devices, set
-the knee: at the peak current they need about 1.2 V of VGS at ss and 85 C,
-more than a gate held at VDD leaves. Each segment therefore lifts its own
-cascode gate (VCAS) above the PA supply with the drains' own swing
-(pa_cas_boost). A cross-coupled pair of sg13_hv PMOS on RFOUTP and RFOUTN
-rectifies the drain crest onto a node PK with no threshold lost, and a PMOS
-switch, held on by ON, passes PK to VCAS. At rest VCAS follows the VDD mirror
-(VMIR) through a PMOS tie that opens once VCAS rises above it, and a 240 um
-PMOS clamp, whose gate sits on a two-diode stack, returns the rectified
-current to VDD above a knee near VDD. The clamp holds the lift to about
-0.2 V above VDD at the P1dB drive at every corner (1.58 V at slow_hot, 1.71 V
-at tt, 1.82 V at fast_cold in the development runs on the drawn core), so
-that the sg13_lv drains stay within 1.65 V at the high supply. In a disabled
-segment the switch opens and its
-gate follows PK, so its VCAS stays at VSS.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Value
-     - Source
-   * - Attack, slow_hot, drive stepped to about 7 dBm
-     - half in about 5 ns, 90 % in about 18 ns
-     - extracted core with the boost's devices added unwired
-   * - Decay, slow_hot
-     - 1.59 to 1.45 V in 11 ns, back at the mirror in about 100 ns
-     - same
-   * - Against the stepped drive
-     - 90 % of each level's step after 16 to 29 of its 40 cycles at
-       slow_hot, so the measured last 30 cycles see VCAS still rising and
-       P1dB reads low by a little
-     - same
-   * - Against an 802.11g envelope (about 20 MHz)
-     - VCAS follows the envelope with a lag of a fraction of its period; it
-       does not hold the peak between symbols
-     - same
-
-The cascode-gate voltage at the P1dB drive is held by the row
-``vcas_boost`` at slow_hot; every sg13_lv drain-source voltage and every
-sg13_hv gate voltage of the cascodes and the boost at P1dB are held by the
-rows ``lv_vds_*`` and ``hv_gate_*`` at every corner.
-
 Stability and neutralisation
 ----------------------------
 
@@ -400,9 +354,7 @@ both ends, each sg13_hv cascode sits above its common-source group, the drain
 bus runs in TopMetal1 and TopMetal2 (16 um) to the RFOUT pins, and VSS is a
 Metal4 sheet under the common-source rows. The neutralising capacitors sit in
 one row at the centre line with the cascode-source capacitors, so that only
-the gate tracks cross between the halves, and each segment's cascode gate
-boost is a row of its own under them, its rectifier pair nearest the centre
-line, where both drains come down the centre gap in Metal5. Every capacitor
+the gate tracks cross between the halves. Every capacitor
 is an array of equal cap_cmim units. The core alone passes DRC and LVS in its
 own sign-off configuration, on 1,314 x 365 um. Magic extracts every finger as
 its own device (2,548 devices). The benches run on a netlist in which each
@@ -420,7 +372,7 @@ open rows. The items below were not run for this datasheet:
   specified.
 - The corner crossings (slow and cold, fast and hot at low supply, passives
   against transistors), which run outside CI with ``make crossings``. They
-  were last run before the cascode gate boost and the neutralisation and were
+  were last run before the neutralisation and the retuned networks and were
   not rerun on this design; the corner crossings document gives those runs.
 - The records too long for CI (back-off PAE sweep, range switching and the
   multi-tone envelope record), which use the model and are in the model

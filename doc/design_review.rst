@@ -242,11 +242,9 @@ measured on the new extraction; their figures name the run.
      - fatal
      - Neutralisation (finding 30) first, then the drain dampers cut from 3 to
        2 pF a side, the least that keeps common-mode mu at least 1 with the
-       bonds doubled, chokes retuned to 1.10 nH, gate resistors 22 to 15 ohm.
-       At the P1dB drive at slow_hot the chokes take 15.8 % of the drain power
-       (19.1 % before), the balun 12.1 % (11.6 %), and the load gets 71.8 %
-       (68.9 %); ``gain_high`` 8.22 dB at slow_hot (extracted, development
-       runs)
+       bonds doubled, chokes retuned to 1.10 nH, gate resistors 22 to 15 ohm,
+       input match retuned to 1.13 pF and 5.5 nH. The loss budget at the P1dB
+       drive at slow_hot is in the datasheet
      - ``p1db_high`` prints the network's budget at the P1dB drive
        (``drain_mw``, ``choke_share_pct``, ``balun_share_pct``,
        ``load_share_pct``); ``gain_high``, ``p1db_high``
@@ -255,11 +253,10 @@ measured on the new extraction; their figures name the run.
        idles. Joining each segment's cascode sources gave 11.33 dBm at
        slow_hot and cost 0.31 dB of gain
      - fatal
-     - Kept one cascode pair a class: with the cascode gate boost (finding 34),
-       P1dB at slow_hot is 13.6 dBm on separate cascodes, and joining the
-       sources would cost about 0.3 dB of gain, which slow_hot cannot spare
-       (8.22 dB against 8 dB). The class B cascode source still falls to
-       0.06 V at the P1dB drive
+     - Kept one cascode pair a class: joining the sources would cost about
+       0.3 dB of gain, which slow_hot cannot spare, and with a cascode gate
+       raised above the supply (finding 34) P1dB at slow_hot reached 13.6 dBm
+       on separate cascodes
      - ``p1db_high``, ``cs_drain_*``
    * - Stability is bought with in-band loss (22 ohm in every gate, the damped
        drain capacitors), where a differential stage has lossless means:
@@ -277,8 +274,8 @@ measured on the new extraction; their figures name the run.
        end; wiring adds 4.7 pF on VSS, 1.0 pF on each VCAS and 0.94 pF on
        each drain, and the benches estimate the on-chip VSS as a 200 um sheet
      - serious
-     - Not in this round: the compact redraw is its own piece of work. The new
-       devices are drawn into the present strip
+     - Not in this round: the compact redraw is its own piece of work. The
+       neutralising capacitors are drawn into the present strip
      - ``signoff/pending`` (``core_compact``)
    * - ``make setup tt``, the README's main command, fails on a fresh clone:
        ``tt`` builds the netlists but not the layout that ``signoff/pa.toml``
@@ -290,9 +287,7 @@ measured on the new extraction; their figures name the run.
        range) and up to 4.0 dB (low range)
      - serious
      - Not closed. The headroom-tracking class B bias was not tried in this
-       round, because the binding rows came first, and the cascode gate boost
-       adds expansion of its own (finding 34): the high range expands 2.0 dB
-       at slow_hot and 2.4 dB at tt in development runs
+       round, because the binding rows came first
      - ``gain_expansion_high``, ``gain_expansion_low``
    * - The whole-circuit bench reads the low range 89 ns after RANGE falls,
        while the stage still settles (3.0 dB and 7.5 mA against 4.3 dB and
@@ -332,16 +327,12 @@ measured on the new extraction; their figures name the run.
        per-class tables would count the idle current twice and miss the
        shared source node
      - serious
-     - Not needed: the cascodes stay one pair a class. The model's fixture now
-       sweeps the drain amplitude in the outer loop and only upward, so the
-       drain-pumped cascode gate only climbs through the tables
+     - Not needed: the cascodes stay one pair a class
      - ``model_iq_typical``, ``model_p1db``
    * - The recorded levers against gain expansion cost P1dB and back-off PAE
        at slow_hot, and a higher P1dB drive at tt raises the lv gate swing
      - serious
-     - Not closed in this round (finding 27). At tt the lv VGS at P1dB is now
-       1.63 V, but at slow_hot the boost moves P1dB to a larger drive and the
-       peak is 1.74 V
+     - Not closed in this round (finding 27)
      - ``gain_expansion_*``, ``lv_vgs_high``, ``p1db_high``,
        ``pae_backoff_high``
    * - The hv drain-gate voltage was measured against VCAS0 alone, so the low
@@ -356,11 +347,12 @@ measured on the new extraction; their figures name the run.
        P1dB from 10.93 to 12.49, 13.01 and 13.60 dBm. No supply above VDD
        exists
      - fatal
-     - A cascode gate boost a segment (pa_cas_boost): a cross-coupled sg13_hv
-       PMOS rectifier on both drains, a switch to the segment's VCAS held by
-       ON, a PMOS tie to the mirror, and a 240 um clamp to VDD whose knee sits
-       near VDD. VCAS reaches 1.58 V at the P1dB drive at slow_hot and P1dB
-       13.6 dBm (extracted, development runs); the sg13_lv drains peak at
-       1.48 V (high range) and 1.63 V (low range) at fast_cold
+     - Open. A cascode gate boost a segment (a cross-coupled sg13_hv PMOS
+       rectifier on both drains, a switch held by ON, a PMOS tie to the
+       mirror and a clamp to VDD) lifted VCAS to 1.58 V at the P1dB drive at
+       slow_hot and P1dB to 13.64 dBm, drawn and extracted, with every other
+       row met but one: the boosted gate follows the two-tone envelope, and
+       IMD3 in the low range read -23.0 dBc at slow_cold against -25 dBc. It
+       is not in the stage; see the design failures
      - ``vcas_boost`` at slow_hot; ``p1db_high``; ``lv_vds_*`` and
        ``hv_gate_*`` at every corner

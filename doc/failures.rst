@@ -269,7 +269,14 @@ unless the entry says extracted.
        hv and one lv diode in the stack, 14.03 dBm, 1.586 V. 5: clamp
        240 um, 13.71 dBm and 1.532 V. 6: the same with two hv diodes,
        14.16 dBm and 1.602 V, not used. Steps 1 to 6 ran on the extraction
-       with the boost's devices added to it unwired
+       with the boost's devices added to it unwired. 7: the boost of step 5
+       drawn into the core, in a clean-clone sign-off run: P1dB 13.64 dBm at
+       slow_hot and every row met that was met before but one, IMD3 in the
+       low range at slow_cold -23.0 dBc against -25 dBc (-31.2 to -27.7 dBc
+       at the other corners, the high range -27.6 dBc at tt), because the
+       boosted gate follows the 20 MHz two-tone envelope; with the drive held,
+       neither a 4 pF VGB capacitor nor the switch held open on a copy brought
+       it back. The boost is not kept, and P1dB at slow_hot stays open
    * - Stability with in-band loss: 22 ohm gate resistors and 3 pF damped
        drain capacitors cost gain at slow_hot (7.76 dB, ``gain_high``), and
        with the bonds doubled common-mode mu was 0.53 at fast_cold
@@ -324,12 +331,15 @@ unless the entry says extracted.
        0.77 dB before
      - The boost raises the cascode gate with the drive, and the class A
        drain, close to triode at slow_hot, gains with it
-     - Open, with the row
+     - The boost is not kept
    * - The model's small-signal gain 1.2 dB above the stage's at slow_hot and
        its supply current 6.8 % off at -20 dBm (``model``), once the boost was
        in the segment
      - The fixture swept the drain amplitude fastest, so after the first row
        every low-drain point saw a cascode gate still pumped by the row before
-     - The drain amplitude is the outer loop and only rises, and each drain
-       level settles for 30 cycles first
+     - With the boost, the drain amplitude as the outer loop, only rising,
+       each level settled for 30 cycles first, a drain level at 0.2 times the
+       supply and the clamp's VDD current in the dc table: P1dB error 0.29 to
+       0.44 dB and Idd error 0.65 to 1.37 % over the corners. The boost is not
+       kept, and the fixture is as it was
 

@@ -9,10 +9,8 @@ the class A pair compresses (Y. Ding and R. Harjani, "A High-Efficiency CMOS
 +22-dBm Linear Power Amplifier", IEEE Journal of Solid-State Circuits, 2005,
 Section III). Each class is split into two segments with their own sg13_hv
 cascodes, and the RANGE pin switches segment 1 off for the low range. A
-replica-biased mirror sets every bias from a 10 uA reference. Each segment
-lifts its cascode gate above the PA supply with a rectifier on the drains'
-own swing, so that the low supply keeps its headroom, and cross-coupled
-capacitors neutralise the common-source gate-drain capacitance.
+replica-biased mirror sets every bias from a 10 uA reference, and
+cross-coupled capacitors neutralise the common-source gate-drain capacitance.
 
 ```
                off-chip (Q = 10)                       pa_core (drawn, on chip)                       off-chip (Q = 10)
@@ -21,11 +19,10 @@ capacitors neutralise the common-source gate-drain capacitance.
  source   1.13 pF                    +-- cmim, 15 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 1.10 nH chokes, balun --- 50 ohm
                                      +-- cmim, 15 ohm --+-- B0 (256 um, near Vth) ...                |    2 pF each to a 24 ohm
                                      +-- cmim, 15 ohm --+-- B1 ...                                   |    common-mode damper
- IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VMIR0/1
- RFOUTP/N, VMIR0/1 --> pa_cas_boost 0/1 (rectifier, switch, clamp) --> VCAS0/1, lifted above VDD by the drain swing
- EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1, pa_cas_boost 0/1
+ IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
+ EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
 
- pa_segment 0/1: the gate feeds, class A, class B, pa_bias_seg and pa_cas_boost of one segment
+ pa_segment 0/1: the gate feeds, class A, class B and pa_bias_seg of one segment
 ```
 ## Results
 
@@ -144,7 +141,7 @@ which the run prints. While designing, one bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref`, one segment's bias `pa_bias_seg` and its cascode gate boost `pa_cas_boost`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
+| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref`, one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv`, its reset testbench (`rtl/tb/`) and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
 | `flow/` | The OpenROAD flow configuration of pa_ctrl, its constraints, and the post-route timing script |
 | `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
