@@ -138,19 +138,19 @@ sign-off run named in the results, extracted.
      - Now
    * - Output P1dB
      - 10.93 dBm
-     - BUDGET_P1DB dBm
+     - 10.83 dBm
    * - Fundamental power from the drains
      - 18.0 mW
-     - BUDGET_DRAIN mW
+     - 16.9 mW
    * - Drain chokes (0.874 nH before, 1.10 nH now)
      - 19.1 %
-     - BUDGET_CHOKE %
+     - 15.8 %
    * - Balun inductors
      - 11.6 %
-     - BUDGET_BALUN %
+     - 12.2 %
    * - Load
      - 68.9 %
-     - BUDGET_LOAD %
+     - 71.7 %
 
 The load's share rises by 2.8 points, about 0.17 dB, and the chokes' falls
 with the smaller drain capacitance they resonate. P1dB at slow_hot is set by
