@@ -303,7 +303,8 @@ unless the entry says extracted.
        add about 0.3 pF to the gates of each side, which moved the input
        resonance below the band
      - Input match retuned on the drawn core: 1.13 pF across the inputs and
-       5.5 nH, 8.22 dB at slow_hot and S11 at most -11.6 dB (fast_hot)
+       5.5 nH. In the clean-clone sign-off run of 4bdf92e, 8.25 dB at slow_hot
+       and S11 at most -11.7 dB (fast_hot), extracted
    * - The whole-circuit bench took 17 min of CPU at tt once the tone ran from
        the enable edge to the end, to read the settling (``function``)
      - 4,300 cycles of RF at about 40 time points a cycle

@@ -120,29 +120,34 @@ kick figure lies between 0.0004 and 0.0012.
 The present stage neutralises the common-source gate-drain capacitance with
 cross-coupled capacitors (26 fF a side in each class A segment, four 26 fF
 units in each class B segment), so the drain dampers are 2 pF a side with
-24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH. Development runs of
-``signoff sim signoff/pa.toml stability_high stability_low --at
-package=0.5,1,2`` on its drawn core gave the figures below, the least mu
-differential at 10 GHz and the common mode at least 1.07 in every case. The
-sign-off run named in the datasheet holds every corner.
+24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH. The figures below
+come from the ``signoff run signoff/pa.toml`` made by ``.ci/run`` on a clean
+clone at commit ``4bdf92e``, extracted. The least mu is differential at
+10 GHz, and the bond inductances halved and doubled do not move it.
 
 .. list-table::
    :header-rows: 1
 
    * - Range, package
      - tt
+     - slow_hot
      - slow_cold
+     - fast_hot
      - fast_cold
      - Limit
    * - High, 0.5, 1 and 2
-     - 1.024
-     - 1.021
-     - 1.029
+     - 1.025
+     - 1.022
+     - 1.022
+     - 1.030
+     - 1.030
      - at least 1
    * - Low, 0.5, 1 and 2
-     - 1.021
-     - 1.018
+     - 1.022
+     - 1.019
+     - 1.019
      - 1.025
+     - 1.026
      - at least 1
 
 Kicked transient
