@@ -6,7 +6,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 BUILD := build
 NETLIST := $(BUILD)/netlist
-SCHEMATICS := pa_seg_a pa_seg_b pa_gate_feed pa_bias_ref pa_bias_seg pa_segment pa_core
+SCHEMATICS := pa_seg_a pa_seg_b pa_gate_feed pa_bias_ref pa_bias_seg pa_cas_boost pa_segment pa_core
 NETLISTS := $(SCHEMATICS:%=$(NETLIST)/%.spice) $(NETLIST)/pa_ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 

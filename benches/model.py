@@ -11,9 +11,10 @@ from stepped import REQUIRED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
 INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
-DRAIN_GRID = [0, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
+DRAIN_GRID = [0, 0.2, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
 POINT_CYCLES = 6
 POINT_MEASURED = 4
+SETTLE_CYCLES = 30
 
 # the stage's own drive, as the imd3 benches place their tones
 STAGE_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
@@ -37,25 +38,39 @@ def networks(folder):
     return values
 
 
+def schedule(input_grid, drain_grid):
+    """(input index, drain index, end of the point in cycles) for every point, in the order swept.
+
+    The drain amplitude is the outer loop and rises, so that the cascode gate boost, which the
+    drains pump, only climbs; each drain level starts with SETTLE_CYCLES at the first input level.
+    """
+    points, cycles = [], 0
+    for k in range(len(drain_grid)):
+        cycles += SETTLE_CYCLES
+        for i in range(len(input_grid)):
+            cycles += POINT_CYCLES
+            points.append((i, k, cycles))
+    return points
+
+
 def fixture_deck(phase, vdd, input_grid, drain_grid):
     title, body = split(ROOT / "benches" / "model_fixture.sp")
     period = 1 / F0
     amplitude, drain = [(0.0, input_grid[0])], [(0.0, drain_grid[0] * vdd)]
-    step = 0
-    for a in input_grid:
-        for d in drain_grid:
-            start_time = step * POINT_CYCLES * period
-            ramp = start_time + period if step else 0.0
-            stop_time = (step + 1) * POINT_CYCLES * period
-            amplitude += [(ramp, a), (stop_time, a)]
-            drain += [(ramp, d * vdd), (stop_time, d * vdd)]
-            step += 1
+    for i, k, end in schedule(input_grid, drain_grid):
+        first = i == 0
+        start_time = (end - POINT_CYCLES - (SETTLE_CYCLES if first else 0)) * period
+        ramp = start_time + period if start_time > 0 else 0.0
+        stop_time = end * period
+        amplitude += [(ramp, input_grid[i]), (stop_time, input_grid[i])]
+        drain += [(ramp, drain_grid[k] * vdd), (stop_time, drain_grid[k] * vdd)]
+    step_cycles = schedule(input_grid, drain_grid)[-1][2]
 
     def pwl(points):
         return "pwl(" + " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in points[1:]) + ")"
 
     # one more cycle, so that the last window ends inside the waveform
-    stop = (step * POINT_CYCLES + 1) * period
+    stop = (step_cycles + 1) * period
     body = re.sub(r"^vamp amp 0 .*$", f"vamp amp 0 {pwl(amplitude)}", body, flags=re.MULTILINE)
     body = re.sub(r"^vdrv drv 0 .*$", f"vdrv drv 0 {pwl(drain)}", body, flags=re.MULTILINE)
     body = re.sub(r"^\.param f0=2.44e9 phase=\S+$", f".param f0=2.44e9 phase={phase:.6g}", body, flags=re.MULTILINE)
@@ -72,18 +87,15 @@ def tables(folder, vdd, input_grid, drain_grid):
     shape = (len(input_grid), len(drain_grid))
     result = {name: np.zeros(shape, dtype=complex) for name in ("vin", "vdrain", "iin", "ia", "ib")}
     result.update({name: np.zeros(shape) for name in ("idc", "ivdd", "ivddb")})
-    step = 0
-    for i, a in enumerate(input_grid):
-        for k, d in enumerate(drain_grid):
-            stop = (step + 1) * POINT_CYCLES / F0
-            window = pameas.cycle_window(time, F0, POINT_MEASURED, stop=stop)
-            for name in ("vin", "vdrain", "iin", "ia", "ib"):
-                result[name][i, k] = pameas.tone_phasor(time, data[name], window, F0) / REFERENCE
-            for name in ("idc", "ivdd", "ivddb"):
-                result[name][i, k] = pameas.window_mean(time, data[name], window)
-            if abs(abs(result["vin"][i, k]) - a) > 0.01 * a + 1e-3 or abs(abs(result["vdrain"][i, k]) - d * vdd) > 0.01 * d * vdd + 1e-3:
-                raise SystemExit(f"fixture point {a} V in, {d * vdd:.3f} V drain was not held")
-            step += 1
+    for i, k, end in schedule(input_grid, drain_grid):
+        a, d = input_grid[i], drain_grid[k]
+        window = pameas.cycle_window(time, F0, POINT_MEASURED, stop=end / F0)
+        for name in ("vin", "vdrain", "iin", "ia", "ib"):
+            result[name][i, k] = pameas.tone_phasor(time, data[name], window, F0) / REFERENCE
+        for name in ("idc", "ivdd", "ivddb"):
+            result[name][i, k] = pameas.window_mean(time, data[name], window)
+        if abs(abs(result["vin"][i, k]) - a) > 0.01 * a + 1e-3 or abs(abs(result["vdrain"][i, k]) - d * vdd) > 0.01 * d * vdd + 1e-3:
+            raise SystemExit(f"fixture point {a} V in, {d * vdd:.3f} V drain was not held")
     return result
 
 
@@ -97,10 +109,13 @@ def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
     lines = [f"{len(input_grid)} {len(drain_grid)}",
              " ".join(f"{a:.6g}" for a in input_grid),
              " ".join(f"{d * vdd:.6g}" for d in drain_grid)]
-    for table in (out_a.real, out_a.imag, out_b.real, out_b.imag, feed.real, feed.imag, fixture["idc"]):
+    # the boost's rectifier draws from the drains what its clamp returns to VDD, one supply on the board,
+    # so the dc table holds the drains' and VDD's current above VDD's current at rest
+    bias_vdd = float(fixture["ivdd"][0, 0])
+    bias_vddb = float(fixture["ivddb"][0, 0])
+    dc = fixture["idc"] + fixture["ivdd"] - bias_vdd
+    for table in (out_a.real, out_a.imag, out_b.real, out_b.imag, feed.real, feed.imag, dc):
         lines += [" ".join(f"{value:.8g}" for value in row) for row in table]
-    bias_vdd = float(np.mean(fixture["ivdd"][0]))
-    bias_vddb = float(np.mean(fixture["ivddb"][0]))
     lines.append(f"{vdd:.6g} {vdd_bias:.6g} {net['r_dc']:.6g} 100 50 {bias_vdd:.8g} {bias_vddb:.8g}")
     for segments, span in ((1, "low"), (2, "high")):
         extra = net[f"yin_{span}"] - segments * net["yseg_in"]

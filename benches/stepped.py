@@ -16,6 +16,15 @@ SOURCES = {segment: [CORE + f"x{kind}{segment}.d{side}" for kind in "ab" for sid
 CASCODE_GATES = {segment: CORE + f"vcas{segment}" for segment in "01"}
 OUTPUTS = ["xh.rfoutp", "xh.rfoutn"]
 
+# the boost's sg13_hv devices of each segment, as (gate, other terminal) pairs
+BOOST = {segment: [(OUTPUTS[1], CORE + f"xboost.pk{segment}"), (OUTPUTS[1], OUTPUTS[0]),
+                   (OUTPUTS[0], CORE + f"xboost.pk{segment}"),
+                   (CORE + f"xboost.sg{segment}", CASCODE_GATES[segment]), (CORE + f"xboost.sg{segment}", CORE + f"xboost.pk{segment}"),
+                   (f"xh.xdut.on{segment}", CORE + f"xboost.sg{segment}"), (f"xh.xdut.on{segment}", CORE + f"xboost.pk{segment}"),
+                   (CORE + f"xboost.gw{segment}", CASCODE_GATES[segment]), (CORE + f"xboost.gw{segment}", CORE + f"vmir{segment}"),
+                   (CORE + f"xboost.cg{segment}", CASCODE_GATES[segment]), (CORE + f"xboost.cg{segment}", "xh.vdd")]
+         for segment in "01"}
+
 
 
 def inductance(name):
@@ -33,6 +42,7 @@ INDUCTORS = {
     "balun": [(NET + f"xbal{side}.m", NET + f"bal{side}", inductance(f"xbal{side}")) for side in "pn"],
 }
 PROBES = sorted(set(GATES + DRAINS + SOURCES["1"] + list(CASCODE_GATES.values()) + OUTPUTS + ["xh.vss"]
+                    + [node for pairs in BOOST.values() for pair in pairs for node in pair]
                     + [node for group in INDUCTORS.values() for mid, far, _ in group for node in (mid, far)]))
 REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "i(v.xh.vpinp)", "i(v.xh.vpinn)"] + \
     [f"v({node})" for node in PROBES]
@@ -84,6 +94,7 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
         for segment, gate in CASCODE_GATES.items():
             vdg += [(part(drain) - part(gate)).max() for drain in OUTPUTS]
             hv_gate += [np.abs(part(gate) - part(node)).max() for node in SOURCES[segment]]
+            hv_gate += [np.abs(part(gate) - part(node)).max() for gate, node in BOOST[segment]]
         table["vdg"].append(max(vdg))
         table["hv_gate"].append(max(vdg + hv_gate))
         table["vcas"].append(mean(f"v({CASCODE_GATES['0']})"))

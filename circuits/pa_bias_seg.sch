@@ -9,7 +9,7 @@ T {vcas mirror input, 1:2} -75 -346 0 1 0.2 0.2 {}
 T {enable, shields the sink from vdd} 125 -106 0 0 0.2 0.2 {}
 T {4x mcr, same vds as mr} 125 34 0 0 0.2 0.2 {}
 T {4x reference, 40 uA vcas sink} 75 174 0 0 0.2 0.2 {}
-T {2x, holds vcas near vdd at slow corners} 555 -346 0 0 0.2 0.2 {}
+T {2x, holds vmir near vdd at slow corners} 555 -346 0 0 0.2 0.2 {}
 T {cascode vgs near class A density} 605 -106 0 0 0.2 0.2 {}
 T {16 kohm, class A drain near 0.45 V at tt} 615 34 0 0 0.2 0.2 {}
 T {gate bias feed} 840 -500 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ T {vgb pull-down, only discharges cap} 2670 -64 0 0 0.2 0.2 {}
 T {1 pF, the 10 uA feed settles it in 100 ns} 2980 -106 0 0 0.2 0.2 {}
 T {vga pull-down, only discharges cap} 3310 -64 0 0 0.2 0.2 {}
 T {4 pF decoupling} 3620 -106 0 0 0.2 0.2 {}
-T {vcas pull-down, hv for vdd} 3950 -64 0 0 0.2 0.2 {}
+T {vcas pull-down, hv for the boosted gate} 3950 -64 0 0 0.2 0.2 {}
 T {10 pF decoupling, cascode gates} 4260 -106 0 0 0.2 0.2 {}
 T {300 ohm, damps the cascode gates in common mode} 4315 34 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -420 -440 0 0 {name=p1 lab=VDD}
@@ -259,6 +259,7 @@ C {devices/lab_pin.sym} 0 300 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 3740 -220 0 0 {name=p7 lab=VGA}
 C {devices/opin.sym} 3100 -190 0 0 {name=p8 lab=VGB}
 C {devices/opin.sym} 4380 -250 0 0 {name=p9 lab=VCAS}
+C {devices/opin.sym} 1000 -250 0 0 {name=p10 lab=VMIR}
 N 0 -340 0 -370 {}
 N 0 -100 70 -100 {}
 N 0 40 70 40 {}
@@ -335,6 +336,8 @@ N 1760 -220 3740 -220 {}
 N 1920 -220 1920 40 {}
 N 1920 40 1800 40 {}
 N 2240 -190 3100 -190 {}
-N 480 -250 4380 -250 {}
+N 480 -250 1000 -250 {}
+N 1000 -250 1720 -250 {}
+N 3940 -250 4380 -250 {}
 N 1720 -250 1720 -100 {}
 N 0 300 4180 300 {}

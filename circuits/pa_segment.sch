@@ -7,11 +7,23 @@ E {}
 T {class a} 740 -130 0 0 0.2 0.2 {}
 T {class b} 740 70 0 0 0.2 0.2 {}
 T {bias, one per segment so range can switch it off} -80 260 0 0 0.2 0.2 {}
+T {cascode gate lifted above vdd by the drain swing} 320 570 0 0 0.2 0.2 {}
 C {pa_gate_feed.sym} 400 0 0 0 {name=xfa}
 C {pa_gate_feed.sym} 400 200 0 0 {name=xfb}
 C {pa_seg_a.sym} 800 0 0 0 {name=xa}
 C {pa_seg_b.sym} 800 200 0 0 {name=xb}
 C {pa_bias_seg.sym} 0 400 0 0 {name=xbias}
+C {pa_cas_boost.sym} 400 680 0 0 {name=xboost}
+C {devices/lab_wire.sym} 200 400 0 0 {name=l9 sig_type=std_logic lab=VMIR}
+C {devices/lab_pin.sym} 320 620 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 640 0 0 {name=l11 sig_type=std_logic lab=VDDB}
+C {devices/lab_pin.sym} 320 660 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 680 0 0 {name=l13 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 320 700 0 0 {name=l14 sig_type=std_logic lab=OFF}
+C {devices/lab_pin.sym} 320 720 0 0 {name=l15 sig_type=std_logic lab=VMIR}
+C {devices/lab_pin.sym} 480 620 0 1 {name=l16 sig_type=std_logic lab=OUTBP}
+C {devices/lab_pin.sym} 480 640 0 1 {name=l17 sig_type=std_logic lab=OUTBN}
+C {devices/lab_pin.sym} 480 660 0 1 {name=l18 sig_type=std_logic lab=VCAS}
 C {devices/ipin.sym} 180 -60 0 0 {name=p1 lab=RFINP}
 C {devices/ipin.sym} 180 -40 0 0 {name=p2 lab=RFINN}
 C {devices/iopin.sym} -200 340 0 1 {name=p3 lab=VDD}
@@ -69,3 +81,4 @@ N -200 360 -80 360 {}
 N -200 400 -80 400 {}
 N -200 420 -80 420 {}
 N -200 440 -80 440 {}
+N 80 400 260 400 {}

@@ -23,12 +23,12 @@ set bias_devices {
     MDBi  sg13_lv_nmos   2    0.13 1   {VGBi OFFi VSS}
     MR    sg13_lv_nmos   2    4    1   {NR IREF VSS}
     MCR   sg13_lv_nmos   8    1    4   {IREF IREF NR}
-    MCAi  sg13_hv_nmos  55    0.45 11  {VGAi VCASi XAi}
+    MCAi  sg13_hv_nmos  55    0.45 11  {VGAi VMIRi XAi}
     MVEi  sg13_hv_nmos  10    0.45 2   {PVi ONi NVi}
-    MDi   sg13_hv_nmos   2    0.45 1   {VCASi VCASi Yi}
+    MDi   sg13_hv_nmos   2    0.45 1   {VMIRi VMIRi Yi}
     MDCi  sg13_hv_nmos   2    0.45 1   {VCASi OFFi VSS}
     MPVRi sg13_hv_pmos  40    0.5  4   {PVi PVi VDD}
-    MPVi  sg13_hv_pmos  80    0.5  8   {VCASi PVi VDD}
+    MPVi  sg13_hv_pmos  80    0.5  8   {VMIRi PVi VDD}
     MPRi  sg13_lv_pmos  40    2    4   {PGi PGi VDDB}
     MPAi  sg13_lv_pmos 220    2   22   {VGAi PGi VDDB}
     MPBi  sg13_lv_pmos  10    2    2   {VGBi PGi VDDB}
@@ -127,9 +127,11 @@ proc riser {net x y1 {layer m2}} {
     if {$layer eq "m2"} {via via2 $x $y2} else {via via3 $x $y2}
 }
 
-# a net with tracks in both channels takes the upper one from above the lower channel
+# a net with tracks in both channels takes the upper one from above the lower
+# channel; a group with tracks of its own (local_tracks) takes those
 proc track_y {net {from 0}} {
-    global tracks feed_bottom
+    global tracks feed_bottom local_tracks
+    if {[info exists local_tracks($net)]} {return $local_tracks($net)}
     if {[info exists tracks($net/up)] && ($from > $feed_bottom || ![info exists tracks($net)])} {
         return $tracks($net/up)
     }
@@ -174,9 +176,13 @@ proc gate_strap {d x net} {
     set gy [dict get $d gy]
     set x1 [expr {min([lindex $s 0], $x) - 0.2}]
     set x2 [expr {max([lindex $s end], $x) + 0.2}]
-    rect m1 $x1 [expr {$gy - 0.105}] $x2 [expr {$gy + 0.105}] $net
+
+    # narrow fingers bring the diffusion contacts within 0.2 um of the strap, so it
+    # keeps the 0.16 um height of the generator's own poly contact
+    set h [expr {[dict get $d wf] < 1.3 ? 0.08 : 0.105}]
+    rect m1 $x1 [expr {$gy - $h}] $x2 [expr {$gy + $h}] $net
     set gy2 [dict get $d gy2]
-    rect m1 [expr {[lindex $s 0] - 0.2}] [expr {$gy2 - 0.105}] [expr {[lindex $s end] + 0.2}] [expr {$gy2 + 0.105}] $net
+    rect m1 [expr {[lindex $s 0] - 0.2}] [expr {$gy2 - $h}] [expr {[lindex $s end] + 0.2}] [expr {$gy2 + $h}] $net
     rect m1 [expr {$x - 0.2}] [expr {$gy - 0.2}] [expr {$x + 0.2}] [expr {$gy + 0.2}] $net
     via via1 $x $gy
 }
@@ -214,7 +220,8 @@ proc strap {d kind y x net} {
 
 proc bias_mos {name gen w l ng nets} {
     global row_x row_top gap
-    lassign $nets dn gn sn
+    lassign $nets dn gn sn bn
+    if {$bn eq ""} {set bn $sn}
     set wf [expr {double($w) / $ng}]
     set d [mos $name $gen $wf $l $ng $row_x $row_top]
     set xr [expr {$row_x + [dict get $d w] + 0.8}]
@@ -223,6 +230,21 @@ proc bias_mos {name gen w l ng nets} {
     set xs [expr {$xr + 2.2}]
     set cy [dict get $d cy]
     set off [expr {max(0.45, $wf / 4.0)}]
+
+    # fingers too narrow for two straps across them get theirs above and below
+    # the device, on their metal2 stripes drawn out
+    if {$wf < 1.3} {
+        set off [expr {$wf / 2.0 + 0.9}]
+        stripes_to $d 0 [expr {$cy + $off}] $dn
+        stripes_to $d 1 [expr {$cy - $off}] $sn
+    }
+
+    # the generator's metal1 on a 0.3 um stripe is under the minimum area
+    if {$wf < 0.45} {
+        foreach sx [dict get $d stripes] {
+            rect m1 [expr {$sx - 0.25}] [expr {$cy - $wf / 2.0 + 0.045}] [expr {$sx + 0.25}] [expr {$cy + $wf / 2.0 - 0.045}]
+        }
+    }
     gate_strap $d $xg $gn
     riser $gn $xg [dict get $d gy]
     strap $d 0 [expr {$cy + $off}] $xd $dn
@@ -231,20 +253,27 @@ proc bias_mos {name gen w l ng nets} {
     set ty [expr {$cy - $off - 1.6}]
     riser $sn $xs $ty
 
-    # body tie under the source riser
+    # body tie under the source riser, or under a riser of its own where the
+    # body is not the source
     set hv [string match *hv* $gen]
     if {[string match *pmos $gen]} {
-        via [expr {$hv ? "hvnsc" : "nsc"}] $xs $ty 0.7
+        set tie [expr {$hv ? "hvnsc" : "nsc"}]
         set xl [expr {$row_x - 1.0}]
-        set ys [expr {$cy - $off}]
+        if {$bn ne $sn} {
+            set xs [expr {$xs + 1.0}]
+            riser $bn $xs $ty
+        } else {
+            set ys [expr {$cy - $off}]
+            via $tie $xl $ys 0.7
+            via via1 $xl $ys
+            rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
+            via via2 $xl $ys
+            rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
+        }
+        via $tie $xs $ty 0.7
         rect nwell [expr {$xl - 1.0}] [expr {$ty - 1.0}] [expr {$xs + 1.0}] $row_top
-        via [expr {$hv ? "hvnsc" : "nsc"}] $xl $ys 0.7
-        via via1 $xl $ys
-        rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
-        via via2 $xl $ys
-        rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
         via via1 $xs $ty
-        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] $sn
+        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] $bn
     } else {
         if {$sn ne "VSS"} {
             set xs [expr {$xs + 1.0}]
@@ -273,6 +302,7 @@ proc bias_res {name size nets} {
 # a row of devices listed as in bias_devices, left to right from (x, ytop),
 # every terminal risen to its net's track; rppd lines give w and l, cap_cmim
 # lines the side twice and the unit count, with the top plate's net first.
+# A mos line may give its body's net fourth, otherwise the body is the source.
 # A trailing i repeats a line for each of the indices, and the prefix keeps
 # the names of a row drawn in both halves apart.
 proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
@@ -281,6 +311,7 @@ proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
     set row_top $ytop
     set row_bottom $ytop
     set last ""
+    set last_well ""
     foreach {base gen width length count terminals} $devices {
         if {$last ne "" && $gen ne $last} {set row_x [expr {$row_x + 4.0}]}
         set last $gen
@@ -301,6 +332,13 @@ proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
                 }
                 set row_bottom [expr {min($row_bottom, $uy - $size)}]
                 continue
+            }
+
+            # n-wells of different nets need 1.8 um between them, 1.0 um more than the row gives
+            if {[string match *pmos $gen]} {
+                set well [lindex $device_nets end]
+                if {$last_well ne "" && $well ne $last_well} {set row_x [expr {$row_x + 1.0}]}
+                set last_well $well
             }
             set parts [expr {int(ceil($count * ($length + $pitch_extra) / $max_part_width))}]
             for {set k 0} {$k < $parts} {incr k} {
@@ -400,7 +438,7 @@ set shared {
 # off the n gates, which the neutralising capacitors bring side by side
 set upper [concat VSS VCAS0 [lrange $gates 0 3] VCAS1 [lrange $gates 4 7] DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 3 end]]
 set lower [concat $shared {
-    IREF ON0 ON1 OFF0 OFF1 VDD VDDB
+    IREF ON0 ON1 OFF0 OFF1 VDD VDDB VMIR0 VMIR1
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
 }]
 set i 0
@@ -731,6 +769,109 @@ foreach i {0 1} {
 }
 set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
 
+# cascode gate boost: one row a segment under the centre capacitor row, segment
+# 1 right of the centre line and segment 0 mirrored left of it, each rectifier
+# pair nearest the line; every terminal rises to the group's own tracks
+set boost_devices {
+    MRPi  sg13_hv_pmos  30    0.45 6   {RFOUTP RFOUTN PKi}
+    MRNi  sg13_hv_pmos  30    0.45 6   {RFOUTN RFOUTP PKi}
+    MSi   sg13_hv_pmos  40    0.45 8   {VCASi SGi PKi}
+    MSUi  sg13_hv_pmos   2    0.45 1   {SGi ONi PKi}
+    MWi   sg13_hv_pmos  40    0.45 8   {VMIRi GWi VCASi}
+    MRi   sg13_hv_pmos   0.5  0.45 1   {GWi GWi VCASi}
+    MCi   sg13_hv_pmos 240    0.45 48  {VCASi CGi VDD}
+    MCUi  sg13_hv_pmos   1    2    1   {CGi ONi VDD}
+    MCDi  sg13_hv_pmos   1   10    1   {CGi OFFi VDDB VDD}
+    MSDi  sg13_hv_nmos   8    0.45 2   {SGi ONi VSS}
+    MIi   sg13_hv_nmos   0.3 10    1   {GWi VDDB VSS}
+    MK1i  sg13_hv_nmos   2    0.45 1   {CGi CGi K1i}
+    MKEi  sg13_hv_nmos   2    0.45 1   {K2i ONi VSS}
+    MK2i  sg13_lv_nmos   2    1    1   {K1i K1i K2i}
+}
+
+# the group's tracks, top to bottom; both segments share a track's height on
+# their own sides, and the drains keep the vcas track between them
+set boost_track_nets {
+    RFOUTP {VCAS0 VCAS1} RFOUTN {} {PK0 PK1} {SG0 SG1} {GW0 GW1} {CG0 CG1}
+    {K10 K11} {K20 K21} {VMIR0 VMIR1} {ON0 ON1} {OFF0 OFF1} VDD VDDB VSS
+}
+set boost_top [expr {$feed_top - $seg_cap(B) - 1.2 - 2.5}]
+set k 0
+foreach group $boost_track_nets {
+    foreach net $group {set local_tracks($net) [expr {$boost_top - $k * $track_pitch}]}
+    incr k
+}
+set boost_first [llength $shapes]
+set boost_row_top [expr {$boost_top - ($k - 1) * $track_pitch - 2.5}]
+foreach index {0 1} {
+    set flip [expr {$index == 0}]
+    device_row $boost_devices [expr {$axis + 8.0}] $boost_row_top $index B
+}
+
+# drains from the last via stack of each drain bus down the centre gap in
+# metal5, beside the vss line
+for {set vx [expr {$x0 + 1.0}]} {$vx < $half_end - 1.0} {set vx [expr {$vx + 4.0}]} {set last_bus_via $vx}
+foreach drain {RFOUTP RFOUTN} {
+    set flip [expr {$drain eq "RFOUTN"}]
+    set y $local_tracks($drain)
+    rect m5 $last_bus_via [expr {$drain_y - 0.7}] [expr {$axis - 0.7}] [expr {$drain_y + 0.7}]
+    rect m5 [expr {$axis - 1.6}] [expr {$y - 0.5}] [expr {$axis - 0.7}] [expr {$drain_y + 0.7}]
+    set dx [expr {$axis - 1.15}]
+    via via4 $dx $y
+    rect m4 [expr {$dx - 0.3}] [expr {$y - 0.3}] [expr {$dx + 0.3}] [expr {$y + 0.3}] $drain
+    via via3 $dx $y
+}
+
+# each vcas track drops from the cascode gates in metal4, outside the drains.
+# The drop is drawn without its net, so that the track loop does not stretch
+# the short upper vcas tracks out to it.
+foreach index {0 1} {
+    set flip $index
+    set net VCAS$index
+    set y $local_tracks($net)
+    set dx [expr {$axis - 2.1}]
+    rect m4 [expr {$dx - 0.2}] [expr {$y - 0.3}] [expr {$dx + 0.2}] [expr {$vcas_y($index) + 0.2}]
+    via via3 $dx $vcas_y($index)
+    rect m4 [expr {$dx - 0.3}] [expr {$y - 0.3}] [expr {$dx + 0.3}] [expr {$y + 0.3}] $net
+    via via3 $dx $y
+}
+
+# links from the group's tracks down to the lower channel, beside the centre line
+foreach index {1 0} links {{VSS VDD VDDB ON1 OFF1 VMIR1} {ON0 OFF0 VMIR0}} {
+    set flip [expr {$index == 0}]
+    set x [expr {$axis + 1.0}]
+    foreach net $links {
+        set y1 $local_tracks($net)
+        set y2 $tracks($net)
+        set x [free_x $x $y1 $y2]
+        rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
+        via via2 $x $y1
+        via via2 $x $y2
+        set x [expr {$x + 0.9}]
+    }
+}
+set flip 0
+
+# the group's tracks across the reach of its own risers only, because its
+# supplies and enables also cross the lower channel's links
+foreach net [array names local_tracks] {
+    set y $local_tracks($net)
+    set x1 1e9
+    set x2 -1e9
+    foreach shape [lrange $shapes $boost_first end] {
+        lassign $shape layer a b c d n
+        if {$n eq $net && $layer in {m2 m4} && $b <= $y && $d >= $y} {
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $c)}]
+        }
+    }
+    if {$x1 > $x2} {error "boost track $net has no riser"}
+    rect m3 [expr {$x1 - 0.1}] [expr {$y - 0.25}] [expr {$x2 + 0.1}] [expr {$y + 0.25}] $net
+    set boost_left($net) [expr {$x1 - 0.1}]
+}
+array set boost_y [array get local_tracks]
+array unset local_tracks
+
 # tracks across the reach of their risers
 foreach key $nets {
     set net [lindex [split $key /] 0]
@@ -820,7 +961,7 @@ foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
 # inner nets under their schematic names, so that probes find them
 set inner {
     GA0P ga0p GA1P ga1p GB0P gb0p GB1P gb1p GA0N ga0n GA1N ga1n GB0N gb0n GB1N gb1n
-    VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1
+    VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1 VMIR0 vmir0 VMIR1 vmir1
     DPA0 xa0_dp DPA1 xa1_dp DPB0 xb0_dp DPB1 xb1_dp DNA0 xa0_dn DNA1 xa1_dn DNB0 xb0_dn DNB1 xb1_dn
     XA0 xbias_xa0 XA1 xbias_xa1
     NR xbias_nr NS0 xbias_ns0 NS1 xbias_ns1 NE0 xbias_ne0 NE1 xbias_ne1 PG0 xbias_pg0 PG1 xbias_pg1
@@ -833,6 +974,15 @@ foreach {net name} $inner {
     set lx [snap $track_left($key)]
     box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
     label $name c metal3
+}
+
+foreach index {0 1} {
+    foreach {net name} {PK pk SG sg GW gw CG cg K1 k1 K2 k2} {
+        set y $boost_y($net$index)
+        set lx [snap $boost_left($net$index)]
+        box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
+        label xboost_$name$index c metal3
+    }
 }
 
 select top cell

@@ -30,13 +30,15 @@ def point_values(a, d):
 
 def write_fixture(path, hold=True):
     period = 1 / F0
-    points = [(a, d) for a in INPUTS for d in DRAINS]
-    time = np.arange(0, (len(points) * model.POINT_CYCLES + 1) * 64) * period / 64
+    points = model.schedule(INPUTS, DRAINS)
+    time = np.arange(0, (points[-1][2] + 1) * 64) * period / 64
     columns = {name: np.zeros_like(time) for name in NAMES}
-    for step, (a, d) in reversed(list(enumerate(points))):
-        # each point holds up to its own end, as the bench's drive does
-        inside = (time >= step * model.POINT_CYCLES * period) & (time <= (step + 1) * model.POINT_CYCLES * period * (1 + 1e-12))
-        values = point_values(a, d if hold or step != 3 else 0.9 * d)
+    for i, k, end in reversed(points):
+        # each point holds up to its own end, as the bench's drive does, the first of a drain level from its settling
+        begin = end - model.POINT_CYCLES - (model.SETTLE_CYCLES if i == 0 else 0)
+        inside = (time >= begin * period) & (time <= end * period * (1 + 1e-12))
+        a, d = INPUTS[i], DRAINS[k]
+        values = point_values(a, d if hold or (i, k) != (1, 1) else 0.9 * d)
         for name in NAMES:
             phasor = values[name]
             if name in ("idc", "ivdd", "ivddb"):
@@ -90,3 +92,36 @@ def test_a_point_not_held_fails(tmp_path):
 def test_a_missing_fixture_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.tables(tmp_path, VDD, INPUTS, DRAINS)
+
+
+def test_drain_levels_only_rise():
+    points = model.schedule(model.INPUT_GRID, model.DRAIN_GRID)
+    drains = [k for _, k, _ in points]
+    assert drains == sorted(drains)
+    assert len(points) == len(model.INPUT_GRID) * len(model.DRAIN_GRID)
+    assert {(i, k) for i, k, _ in points} == {(i, k) for i in range(len(model.INPUT_GRID)) for k in range(len(model.DRAIN_GRID))}
+    # every drain level settles before its first point
+    ends = [end for _, _, end in points]
+    gaps = np.diff([0] + ends)
+    assert list(gaps[::len(model.INPUT_GRID)]) == [model.SETTLE_CYCLES + model.POINT_CYCLES] * len(model.DRAIN_GRID)
+
+
+def test_vdd_current_of_the_drive_joins_the_dc_table(tmp_path):
+    write_fixture(tmp_path / "fixture.txt")
+    tables = model.tables(tmp_path, VDD, INPUTS, DRAINS)
+    # the clamp returns 1 ma to VDD at the larger drain swing
+    tables["ivdd"] = tables["ivdd"] - 1e-3 * (np.array(DRAINS) > 0)
+    net = {"zsource": 40 + 10j, "r_dc": 1.0, "vthevenin": 0.5 - 0.5j, "yseg_in": FEED}
+    for span in ("low", "high"):
+        net[f"yin_{span}"] = 0.006j
+        net[f"zload_{span}"] = 50 - 8j
+        net[f"hout_{span}"] = -0.78j
+    path = tmp_path / "table.txt"
+    model.write_table(path, tables, net, VDD, 1.2, INPUTS, DRAINS)
+    lines = path.read_text().splitlines()
+    size = len(INPUTS)
+    dc = np.array([[float(value) for value in line.split()] for line in lines[3 + 6 * size:3 + 7 * size]])
+    expected = np.array([[point_values(a, d)["idc"] - (1e-3 if d > 0 else 0.0) for d in DRAINS] for a in INPUTS])
+    assert dc == pytest.approx(expected, abs=1e-9)
+    bias = lines[3 + 7 * size].split()
+    assert float(bias[5]) == pytest.approx(2e-4) and float(bias[6]) == pytest.approx(3e-4)

@@ -67,6 +67,15 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
         columns[f"v({name})"] = 0.4 - 0.1 * np.sin(phase)
     for name in stepped.DRAINS[2:]:
         columns[f"v({name})"] = 0.25 - 0.1 * np.sin(phase)
+    # the boost's nodes at rest, but for segment 0's switch gate at 0 v under a 2.6 v rectifier
+    boost = {"xh.vdd": 1.5, "xh.xdut.on0": 1.2, "xh.xdut.on1": 1.2}
+    for segment in "01":
+        boost.update({f"{stepped.CORE}vmir{segment}": 1.4, f"{stepped.CORE}xboost.gw{segment}": 1.0,
+                      f"{stepped.CORE}xboost.cg{segment}": 0.8, f"{stepped.CORE}xboost.sg{segment}": 2.0,
+                      f"{stepped.CORE}xboost.pk{segment}": 2.0})
+    boost.update({f"{stepped.CORE}xboost.sg0": 0.0, f"{stepped.CORE}xboost.pk0": 2.6})
+    for name, value in boost.items():
+        columns[f"v({name})"] = np.full_like(time, value)
     # segment 1's cascode sources reach 0.6 v
     for name in stepped.SOURCES["1"]:
         columns[f"v({name})"] = 0.5 - 0.1 * np.sin(phase)
@@ -106,8 +115,8 @@ def test_swings_and_device_voltages(tmp_path, swap):
     # each cascode against its own gate: segment 1's gate at 1.0 v under a 2.3 v crest
     assert table["vdg"] == pytest.approx(1.3, abs=0.01)
     assert table["vds"] == pytest.approx(0.6, abs=0.01)
-    # segment 0's gate at 2.0 v over a class b source at 0.15 v
-    assert table["hv_gate"] == pytest.approx(1.85, abs=0.01)
+    # the boost's switch: gate at 0 v, source on the rectified 2.6 v
+    assert table["hv_gate"] == pytest.approx(2.6, abs=0.01)
     assert table["vcas"] == pytest.approx(2.0, abs=1e-6)
 
 
@@ -158,3 +167,14 @@ def test_drive_pwl_holds_each_level():
     assert peaks == pytest.approx(expected, rel=1e-4)
     # 0 dBm available from the 100 ohm differential source, as in the stepped-drive deck
     assert peaks[2] == pytest.approx(0.89443, rel=1e-4)
+
+
+def test_cascode_gate_source_counts(tmp_path):
+    path = tmp_path / "p1db.txt"
+    write_waves(path)
+    data = pameas.read_wrdata(path, stepped.REQUIRED)
+    # with the boost at rest, segment 0's gate at 2.0 v over a class b source at 0.15 v is the peak
+    data = dict(data)
+    data[f"v({stepped.CORE}xboost.sg0)"] = data[f"v({stepped.CORE}xboost.pk0)"] = np.full_like(data["time"], 2.0)
+    table = stepped.levels(data)
+    assert table["hv_gate"] == pytest.approx(1.85, abs=0.01)
