@@ -17,7 +17,7 @@ XSCHEM := HOME=$(abspath $(BUILD))/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfi
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists setup tt check pytest signoff crossings datasheet clean layout layout_png logic flow model_records
+.PHONY: all netlists setup tt check pytest signoff crossings datasheet clean layout layout_png logic flow model_records envelope
 
 all: netlists layout
 
@@ -144,3 +144,7 @@ $(NETLIST)/pa_core_lvs.spice: $(SCHEMATICS:%=$(NETLIST)/%.spice)
 $(LAYOUT)/pa_core_merged.spice: $(LAYOUT)/pa_core.gds layout/extract.tcl layout/merge_fingers.py $(NETLIST)/pa_core.spice
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 < /dev/null
 	$(PYTHON) layout/merge_fingers.py --ports $(NETLIST)/pa_core.spice $(LAYOUT)/pa_core_fingers.spice $@
+
+# outside ci: the cascode gate's attack and release and the bias nodes' impedance, in build/signoff/envelope
+envelope: netlists layout
+	signoff sim benches/envelope.toml envelope bias_nodes -j 3 --out $(BUILD)/signoff/envelope

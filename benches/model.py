@@ -142,15 +142,15 @@ def run_model(folder, table, sources, span):
     return {name: np.array([float(row[index]) for row in rows[1:]]) for index, name in enumerate(names)}
 
 
-def build_table(folder, input_grid=INPUT_GRID, drain_grid=DRAIN_GRID, also=None):
-    """Sweep one segment at the corner and write the model's table; `also` is another deck run alongside."""
+def build_table(folder, input_grid=INPUT_GRID, drain_grid=DRAIN_GRID, also=()):
+    """Sweep one segment at the corner and write the model's table; `also` lists (name, deck) run alongside."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_bias = float(os.environ["SIGNOFF_VDD_BIAS"])
     net = networks(folder)
     phase = float(np.angle(-net["zload_high"] * (net["yseg_a"] + net["yseg_b"])))
     runs = {"fixture": start("fixture", fixture_deck(phase, vdd, input_grid, drain_grid), folder)}
-    if also:
-        runs[also[0]] = start(also[0], also[1], folder)
+    for name, deck in also:
+        runs[name] = start(name, deck, folder)
     for name, process in runs.items():
         finish(name, process, folder)
     table = folder / "model_table.txt"
@@ -158,25 +158,35 @@ def build_table(folder, input_grid=INPUT_GRID, drain_grid=DRAIN_GRID, also=None)
     return table
 
 
+def stage_deck(span):
+    title, _, search = stepped_search(span, STAGE_DBM, STAGE_CYCLES, F0)
+    # each range's search writes its own record
+    return head(title) + search.replace("wrdata p1db.txt", f"wrdata p1db_{span}.txt")
+
+
+def compare(folder, table, span):
+    """The stage's and the model's P1dB over the stage's own drive in one range."""
+    data = pameas.read_wrdata(folder / f"p1db_{span}.txt", REQUIRED)
+    stage = levels(data, len(STAGE_DBM), STAGE_CYCLES, STAGE_MEASURED)
+    sources = [pameas.source_peak_for(pin) for pin in stage["pin"]]
+    model = run_model(folder, table, [0.0] + sources, span)
+    reach = model["beyond_table"][1:] == 0
+    model_p1db = pameas.p1db(stage["pin"][reach], model["pout_dbm"][1:][reach])[1]
+    return data, stage, model, reach, pameas.p1db(stage["pin"], stage["pout"])[1], model_p1db
+
+
 def main():
     folder = run_dir()
     prepare(folder)
-    title, _, search = stepped_search("high", STAGE_DBM, STAGE_CYCLES, F0)
-    table = build_table(folder, also=("stage", head(title) + search))
+    table = build_table(folder, also=[(f"stage_{span}", stage_deck(span)) for span in ("high", "low")])
 
-    data = pameas.read_wrdata(folder / "p1db.txt", REQUIRED)
-    stage = levels(data, len(STAGE_DBM), STAGE_CYCLES, STAGE_MEASURED)
-    sources = [pameas.source_peak_for(pin) for pin in stage["pin"]]
-    stage_p1db = pameas.p1db(stage["pin"], stage["pout"])[1]
+    data, stage, model, reach, stage_p1db, model_p1db = compare(folder, table, "high")
+    pin = stage["pin"][reach]
 
     # supply current at the lowest drive, where the stage is nearly at rest
     window = pameas.cycle_window(data["time"], F0, STAGE_MEASURED, stop=STAGE_CYCLES / F0)
     stage_idd = sum(pameas.window_mean(data["time"], data[name], window) for name in ("iboard", "ibias"))
 
-    model = run_model(folder, table, [0.0] + sources, "high")
-    reach = model["beyond_table"][1:] == 0
-    pin = stage["pin"][reach]
-    model_p1db = pameas.p1db(pin, model["pout_dbm"][1:][reach])[1]
     report("stage_p1db_dbm", stage_p1db)
     report("model_p1db_dbm", model_p1db)
     report("p1db_error_db", abs(model_p1db - stage_p1db))
@@ -186,6 +196,11 @@ def main():
     report("idd_error_pct", 100 * abs(model["idd_ma"][1] / (1e3 * stage_idd) - 1))
     for index in range(len(pin)):
         print(f"level {index}: pin {pin[index]:.2f} dBm, stage {stage['pout'][index]:.2f}, model {model['pout_dbm'][1 + index]:.2f} dBm")
+
+    _, _, _, _, stage_low, model_low = compare(folder, table, "low")
+    report("stage_p1db_low_dbm", stage_low)
+    report("model_p1db_low_dbm", model_low)
+    report("p1db_low_error_db", abs(model_low - stage_low))
 
 
 def quiescent():

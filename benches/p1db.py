@@ -1,3 +1,5 @@
+import numpy as np
+
 from common import pameas, report, waves
 from stepped import REQUIRED, levels
 
@@ -24,6 +26,10 @@ for name in ("swing_p", "swing_n", "vgs", "vgd", "vdg", "vds", "hv_gate"):
 for name in ("vcs_a", "vcs_b"):
     report(name + "_min_v", at_p1db(name))
 report("vcas_v", at_p1db("vcas"))
+
+# every level up to the first one past p1db must have been read with its cascode gate settled
+reached = int(np.searchsorted(pin, pin_1db)) + 1
+report("vcas_drift_mv", 1e3 * table["vcas_drift"][:reached].max())
 report("pin_safe_dbm", min(pameas.pin_within(pin, table[name], LV_GATE_MAX_V) for name in ("vgs", "vgd", "vds")))
 swings = [at_p1db("swing_p"), at_p1db("swing_n")]
 report("drain_imbalance_pct", 100 * (max(swings) / min(swings) - 1))

@@ -1,4 +1,4 @@
-gwalior-duo high range compression, eleven drive levels of 40 cycles
+gwalior-duo high range compression under the stepped drive
 
 .include $ROOT/benches/stepped_drive.spice
 vrange range_drive 0 {vdd_bias}

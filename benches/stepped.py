@@ -5,7 +5,8 @@ import numpy as np
 
 from common import F0, ROOT, pameas
 
-LEVELS = 11
+LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+LEVELS = len(LEVELS_DBM)
 CYCLES = 40
 MEASURED = 30
 CORE = "xh.xdut.xcore."
@@ -53,7 +54,7 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
     time = data["time"]
     period = 1 / F0
     names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b", "vds", "hv_gate",
-             "vcas") + BUDGET
+             "vcas", "vcas_drift") + BUDGET
     table = {name: [] for name in names}
     for level in range(count):
         window = pameas.cycle_window(time, F0, measured, stop=(level + 1) * cycles * period)
@@ -99,6 +100,13 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
         table["hv_gate"].append(max(vdg + hv_gate))
         table["vcas"].append(mean(f"v({CASCODE_GATES['0']})"))
 
+        # a cascode gate that still moves inside the window means the level was read unsettled
+        third = pameas.Window(window.start, window.start + window.duration / 3, window.samples // 3)
+        last = pameas.Window(window.stop - window.duration / 3, window.stop, window.samples // 3)
+        table["vcas_drift"].append(max(
+            abs(pameas.window_mean(time, data[f"v({gate})"], last) - pameas.window_mean(time, data[f"v({gate})"], third))
+            for gate in CASCODE_GATES.values()))
+
         # output network at the fundamental: what the pins give, what the inductors and the load take
         pins = zip(OUTPUTS, ("i(v.xh.vpinp)", "i(v.xh.vpinn)"))
         table["drain_mw"].append(1e3 * sum(pameas.port_power_w(time, data[f"v({node})"], data[current], window, F0)
@@ -122,3 +130,20 @@ def drive_pwl(levels_dbm, cycles, ramp=2):
             points.append((start + ramp * period, peak))
         points.append(((index + 1) * cycles * period, peak))
     return "pwl(" + " ".join(f"{time * 1e9:.6g}n {peak:.6g}" for time, peak in points) + ")"
+
+
+def write_decks():
+    """Writes the drive and the run length of the stepped-drive decks from LEVELS_DBM and CYCLES."""
+    drive = ROOT / "benches" / "stepped_drive.spice"
+    text = re.sub(r"^vamp amp 0 .*\n(\+.*\n)*", "vamp amp 0 " + drive_pwl(LEVELS_DBM, CYCLES) + "\n", drive.read_text(),
+                  flags=re.MULTILINE)
+    drive.write_text(text)
+    stop = LEVELS * CYCLES / F0
+    for span in ("high", "low"):
+        deck = ROOT / "benches" / f"p1db_{span}.sp"
+        text = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", deck.read_text(), flags=re.MULTILINE)
+        deck.write_text(text)
+
+
+if __name__ == "__main__":
+    write_decks()

@@ -26,7 +26,7 @@ def exact_p1db_dbm():
     return pameas.tone_power_dbm(0.5 * SATURATION * limiter(ratio), 50.0)
 
 
-def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=40):
+def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=40, gate_ramp=None):
     period = 1 / F0
     count = len(levels_dbm)
     stop = count * cycles * period
@@ -49,6 +49,7 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
         "v(xh.vss)": np.zeros_like(time),
         f"v({stepped.CORE}vcas0)": np.full_like(time, 2.0),
         f"v({stepped.CORE}vcas1)": np.full_like(time, 1.0),
+        **({} if gate_ramp is None else {f"v({stepped.CORE}vcas{gate_ramp[0]})": 1.5 + gate_ramp[1] * time}),
         "v(xh.netp)": 1.5 + (0.8 if swap else 0.6) * np.sin(phase),
         "v(xh.netn)": 1.5 - (0.6 if swap else 0.8) * np.sin(phase),
         # 50 ma peak out of each pin, in phase with its own swing
@@ -178,3 +179,20 @@ def test_cascode_gate_source_counts(tmp_path):
     data[f"v({stepped.CORE}xboost.sg0)"] = data[f"v({stepped.CORE}xboost.pk0)"] = np.full_like(data["time"], 2.0)
     table = stepped.levels(data)
     assert table["hv_gate"] == pytest.approx(1.85, abs=0.01)
+
+
+@pytest.mark.parametrize("segment", "01")
+def test_cascode_gate_drift(tmp_path, segment):
+    # 1 mV a ns on one segment's gate, steady on the other: 20 cycles apart the thirds' means differ by 8.2 mV
+    table = stepped.levels(write_waves(tmp_path / "p1db.txt", gate_ramp=(segment, 1e6)))
+    assert table["vcas_drift"] == pytest.approx(np.full(len(LEVELS_DBM), 1e6 * 20 / F0), rel=0.01)
+    steady = stepped.levels(write_waves(tmp_path / "steady.txt"))
+    assert steady["vcas_drift"] == pytest.approx(np.zeros(len(LEVELS_DBM)), abs=1e-9)
+
+
+def test_decks_follow_the_schedule():
+    drive = (Path(stepped.ROOT) / "benches" / "stepped_drive.spice").read_text()
+    assert "vamp amp 0 " + stepped.drive_pwl(stepped.LEVELS_DBM, stepped.CYCLES) + "\n" in drive
+    stop = f"tran 6.4p {stepped.LEVELS * stepped.CYCLES / F0 * 1e9:.6g}n 0 6.4p"
+    for span in ("high", "low"):
+        assert stop in (Path(stepped.ROOT) / "benches" / f"p1db_{span}.sp").read_text().splitlines()
