@@ -54,6 +54,52 @@ def simulate(name, text, folder):
     finish(name, start(name, text, folder), folder)
 
 
+class Session:
+    """ngspice held open on a pipe, so that a transient can be stopped, altered and resumed."""
+
+    MARKER = "@@ready@@"
+
+    def __init__(self, name, text, folder):
+        self.name = folder / name
+        (folder / f"{name}.sp").write_text(text)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.running = False
+        self.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed until it is ready again."""
+        self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {self.MARKER}\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SystemExit(f"ngspice stopped on {self.name}.sp (exit {self.process.wait()}), see {self.name}.log")
+            self.log.write(line)
+            if line.strip() == self.MARKER:
+                return "".join(printed)
+            printed.append(line)
+
+    def run_to(self, stop, final):
+        """Run the transient on to `stop`; the first call starts it, to end at `final` at the latest."""
+        self.command("delete all", f"stop when time > {stop:.9g}")
+        if self.running:
+            self.command("resume")
+        else:
+            self.command(f"tran 6.4p {final * 1e9:.6g}n 0 6.4p")
+            self.running = True
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise SystemExit(f"ngspice failed on {self.name}.sp (exit {code}), see {self.name}.log")
+
+
 def stepped_search(span, levels_dbm, cycles, f0):
     """The stepped-drive deck of one range, cut to a shorter drive of `levels_dbm` held `cycles` each."""
     title, body = split(ROOT / "benches" / f"p1db_{span}.sp")

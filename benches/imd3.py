@@ -1,53 +1,110 @@
-"""IMD3 at 6 dB below P1dB: the stepped-drive deck finds P1dB, then two tones 20 MHz apart."""
+"""IMD3 at 6 dB below P1dB: the stepped-drive search finds P1dB, then two tones 20 MHz apart run on in the same transient."""
 import re
 import sys
 
 import numpy as np
 
 from common import F0, pameas, report, run_dir
-from decks import head, prepare, simulate, stepped_search
-from stepped import REQUIRED, levels
+from decks import Session, head, prepare, stepped_search
+from stepped import CASCODE_GATES
 
 F1, F2 = 2.43e9, 2.45e9
-SETTLE = 20e-9
 
 # a shorter drive than the p1db benches', which only places the two tones
 SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
 SEARCH_CYCLES = 24
 SEARCH_MEASURED = 16
 
+LIMITS = pameas.Limits()
+GATES = [f"v({node})" for node in CASCODE_GATES.values()]
+VECTORS = ["v(sp)", "v(sn)", "v(out)"] + GATES
+
+
+class Stage:
+    """The two tones of the open transient, for pameas.hold_backoff."""
+
+    nodes = GATES
+
+    def __init__(self, session, start, final):
+        self.session = session
+        self.start = start
+        self.final = final
+        self.folder = session.name.parent
+
+    def drive(self, total_dbm):
+        peak = pameas.source_peak_for(total_dbm - 10 * np.log10(2))
+        self.session.command(f"alter vtwo dc = {peak:.9g}")
+
+    def advance(self, stop):
+        self.session.run_to(stop, self.final)
+        data = record(self.session, self.folder)
+        return {"time": data["time"], "output": data["v(out)"], **{name: data[name] for name in GATES}}
+
+
+def record(session, folder):
+    session.command(f"wrdata two_tone.txt {' '.join(VECTORS)}")
+    return pameas.read_wrdata(folder / "two_tone.txt", VECTORS)
+
+
+def search_table(data):
+    time = data["time"]
+    source = data["v(sp)"] - data["v(sn)"]
+    pin, pout = [], []
+    for level in range(len(SEARCH_DBM)):
+        window = pameas.cycle_window(time, F0, SEARCH_MEASURED, stop=(level + 1) * SEARCH_CYCLES / F0)
+        pin.append(pameas.available_power_dbm(abs(pameas.tone_phasor(time, source, window, F0))))
+        pout.append(pameas.tone_power_dbm(abs(pameas.tone_phasor(time, data["v(out)"], window, F0)), 50.0))
+    return np.array(pin), np.array(pout)
+
+
+def deck(span, search_stop):
+    """The search deck with a second drive: two tones whose envelope peaks as the search ends."""
+    title, body, search = stepped_search(span, SEARCH_DBM, SEARCH_CYCLES, F0)
+    ramp_off = f" {(search_stop + 1 / F0) * 1e9:.6g}n 0)"
+    text = re.sub(r"^(vamp amp 0 pwl\(.*)\)$", rf"\g<1>{ramp_off}", search, flags=re.MULTILINE)
+    tones = " + ".join(f"sin(6.283185307*{frequency:g}*(time-{search_stop:.9g}))" for frequency in (F1, F2))
+    for name, sign in (("bsp", ""), ("bsn", "-")):
+        text = re.sub(rf"^{name} (\w+) 0 v=.*$",
+                      rf"{name} \g<1> 0 v={sign}0.5*(v(amp)*sin(6.283185307*f0*time) + v(two)*({tones}))",
+                      text, flags=re.MULTILINE)
+    text = re.sub(r"^\.control\n(.*\n)*?\.endc\n", "vtwo two 0 dc 0\n", text, flags=re.MULTILINE)
+    if text.count("v(two)") != 2 or "vtwo two" not in text or ramp_off not in text or ".control" in text:
+        raise SystemExit("the two-tone deck could not be made from the stepped-drive deck")
+    return head(title) + text
+
 
 def main():
     span = sys.argv[1]
     folder = run_dir()
     prepare(folder)
-    title, body, search = stepped_search(span, SEARCH_DBM, SEARCH_CYCLES, F0)
-    head_text = head(title)
-    simulate("p1db", head_text + search, folder)
-    table = levels(pameas.read_wrdata(folder / "p1db.txt", REQUIRED), len(SEARCH_DBM), SEARCH_CYCLES, SEARCH_MEASURED)
-    pin_1db, pout_1db = pameas.p1db(table["pin"], table["pout"])
-    pin_backoff = pameas.pin_at_pout(table["pin"], table["pout"], pout_1db - 6.0)
+    search_stop = len(SEARCH_DBM) * SEARCH_CYCLES / F0
+    final = search_stop + (LIMITS.periods + 1) * pameas.envelope_period(F1, F2)
+    session = Session("imd3", deck(span, search_stop), folder)
 
-    # two tones sharing the backed-off input power
-    amplitude = pameas.source_peak_for(pin_backoff - 10 * np.log10(2))
-    tones = f"{amplitude:.6g}*(sin(6.283185307*{F1:g}*time)+sin(6.283185307*{F2:g}*time))"
-    stop = SETTLE + pameas.common_period([F1, F2])
-    two_tone = re.sub(r"^vamp .*\n(\+.*\n)*", "", body, flags=re.MULTILINE)
-    two_tone = re.sub(r"^(bsp sp 0 v=).*$", rf"\g<1>0.5*{tones}", two_tone, flags=re.MULTILINE)
-    two_tone = re.sub(r"^(bsn sn 0 v=).*$", rf"\g<1>-0.5*{tones}", two_tone, flags=re.MULTILINE)
-    two_tone = re.sub(r"^tran .*$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", two_tone, flags=re.MULTILINE)
-    two_tone = re.sub(r"^wrdata .*\n(\+.*\n)*", "wrdata two_tone.txt v(out)\n", two_tone, flags=re.MULTILINE)
-    if "v(amp)" in two_tone or "two_tone.txt" not in two_tone:
-        raise SystemExit("the two-tone deck could not be made from the stepped-drive deck")
-    simulate("two_tone", head_text + two_tone, folder)
+    # search, then the tones from the search's last level down
+    session.run_to(search_stop, final)
+    pin, pout = search_table(record(session, folder))
+    _, pout_1db = pameas.p1db(pin, pout)
+    pin_backoff = pameas.pin_at_pout(pin, pout, pout_1db - 6.0)
+    slope = pameas.slope_at(pin, pout, pin_backoff)
+    try:
+        result = pameas.hold_backoff(Stage(session, search_stop, final), pout_1db, pin_backoff, slope, F1, F2,
+                                     limits=LIMITS)
+    except pameas.MeasurementError as error:
+        raise SystemExit(f"imd3 {span}: {error}") from None
+    session.close()
 
-    data = pameas.read_wrdata(folder / "two_tone.txt", ["v(out)"])
-    result = pameas.two_tone(data["time"], data["v(out)"], F1, F2, 50.0, cycles=1)
     report("p1db_dbm", pout_1db)
-    report("pin_dbm", pin_backoff)
-    tones_mw = [10 ** (result[key] / 10) for key in ("tone_low_dbm", "tone_high_dbm")]
-    report("pout_total_dbm", 10 * np.log10(sum(tones_mw)))
-    report("imd3_dbc", result["imd3_dbc"])
+    report("pin_dbm", result.drive_dbm)
+    report("first_total_dbm", result.first_total_dbm)
+    report("corrections", result.corrections)
+    report("pout_total_dbm", result.total_dbm)
+    report("backoff_db", result.backoff_db)
+    report("settle_ns", result.settle * 1e9)
+    report("two_tone_ns", result.two_tone_time * 1e9)
+    report("drift_db", result.drift_db)
+    report("vcas_drift_mv", result.node_drift_v * 1e3)
+    report("imd3_dbc", result.imd3_dbc)
 
 
 main()

@@ -1,3 +1,4 @@
+from .backoff import Backoff, Limits, envelope_period, hold_backoff, mean_power_dbm, slope_at
 from .balance import imbalance_pct, peak_swing
 from .budget import port_power_w, resistor_loss_w
 from .compression import gain_expansion, p1db, pin_at_pout, pin_within, value_at_backoff, value_at_pin
@@ -13,12 +14,12 @@ from .tones import Window, common_period, cycle_window, resample, tone_phasor, w
 from .wrdata import Vectors, read_wrdata, s_matrix
 
 __all__ = [
-    "Decay", "MeasurementError", "MuMinimum", "Track", "Vectors", "Window", "WrdataError",
+    "Backoff", "Decay", "Limits", "MeasurementError", "MuMinimum", "Track", "Vectors", "Window", "WrdataError",
     "adjacent_channel", "available_power_dbm", "band_power", "common_period", "cycle_window",
-    "dbm_to_watts", "dc_power", "evm", "gain_db", "gain_track", "gain_expansion", "imbalance_pct", "imd3_dbc",
-    "mixed_mode", "mu", "mu_min", "ofdm_demodulate", "ofdm_signal", "p1db", "pae_pct", "peak_swing",
+    "dbm_to_watts", "dc_power", "envelope_period", "evm", "gain_db", "gain_track", "gain_expansion", "hold_backoff", "imbalance_pct", "imd3_dbc",
+    "mean_power_dbm", "mixed_mode", "mu", "mu_min", "ofdm_demodulate", "ofdm_signal", "p1db", "pae_pct", "peak_swing",
     "pin_at_pout", "pin_within", "port_power_w", "read_wrdata", "resample", "resistor_loss_w", "ring_decay", "s_matrix", "settled_gain",
-    "settling_time", "source_peak_for",
+    "settling_time", "slope_at", "source_peak_for",
     "spectrum", "tone_phasor", "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin",
     "watts_to_dbm", "window_mean",
 ]
