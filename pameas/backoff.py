@@ -21,6 +21,8 @@ class Limits:
     periods: int = 10
     steps: int = 2
     corrections: int = 3
+    # an unsettled error is corrected at once when it exceeds the tolerance by this many drifts
+    early: float = 4.0
     slope_range: tuple = (0.5, 3.0)
 
 
@@ -110,7 +112,8 @@ def hold_backoff(stage, p1db_dbm, drive_dbm, slope, f1, f2, backoff_db=6.0, resi
     `stage` has a start time, names of slow nodes, drive(total_dbm) that sets the two tones' total
     available input from the present time on, and advance(stop) that runs it to `stop` and returns its
     record from time zero ("time", "output" and every slow node). The stage is run in steps of part
-    of an envelope period, and the drive is corrected from each settled error over the stage's slope.
+    of an envelope period. The drive is corrected by the error over the stage's slope once the window
+    has settled, or earlier when the error is far larger than the window's drift.
     """
     period = envelope_period(f1, f2)
     window_periods = round(common_period([f1, f2]) / period)
@@ -125,7 +128,8 @@ def hold_backoff(stage, p1db_dbm, drive_dbm, slope, f1, f2, backoff_db=6.0, resi
     changed = start
     stage.drive(drive_dbm)
     step = period / limits.steps
-    settled = []
+    points = []
+    first_total = None
     drift_db = node_drift = float("nan")
     corrections = 0
     for index in range(limits.periods * limits.steps):
@@ -136,25 +140,30 @@ def hold_backoff(stage, p1db_dbm, drive_dbm, slope, f1, f2, backoff_db=6.0, resi
         if first < changed + limits.guard - 1e-3 * step:
             continue
         drift_db, node_drift = _drift(record, time, output, first, period, compared, nodes, resistance)
-        if drift_db > limits.drift_db or node_drift > limits.node_drift_v:
-            continue
-
-        tones = two_tone(time, output, f1, f2, resistance, cycles=1, stop=stop)
-        total = watts_to_dbm(sum(dbm_to_watts(tones[key]) for key in ("tone_low_dbm", "tone_high_dbm")))
-        settled.append((drive_dbm, total))
+        steady = drift_db <= limits.drift_db and node_drift <= limits.node_drift_v
+        if steady:
+            tones = two_tone(time, output, f1, f2, resistance, cycles=1, stop=stop)
+            total = watts_to_dbm(sum(dbm_to_watts(tones[key]) for key in ("tone_low_dbm", "tone_high_dbm")))
+        else:
+            # tones and products together over the last envelope period
+            total = mean_power_dbm(time, output, stop - period, stop, resistance)
+            if abs(total - target) <= limits.tolerance_db + limits.early * drift_db:
+                continue
+        first_total = total if first_total is None else first_total
         error = total - target
-        if abs(error) <= limits.tolerance_db:
+        if steady and abs(error) <= limits.tolerance_db:
             window = Window(stop - window_periods * period, stop, 1)
             return Backoff(drive_dbm, target, total, p1db_dbm - total, tones["imd3_dbc"], tones, window,
-                           window.start - changed, stop - start, corrections, settled[0][1], drift_db, node_drift)
+                           window.start - changed, stop - start, corrections, first_total, drift_db, node_drift)
         if corrections == limits.corrections:
             raise MeasurementError(
                 f"the two tones reach {total:.2f} dBm, {error:+.2f} dB from the target of {target:.2f} dBm, "
                 f"after {corrections} corrections")
+        points.append((drive_dbm, total))
 
-        # the stage's own slope once two settled drives are known
-        if len(settled) >= 2 and settled[-1][0] != settled[-2][0]:
-            slope = (settled[-1][1] - settled[-2][1]) / (settled[-1][0] - settled[-2][0])
+        # the stage's own slope once two drives are known
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
             slope = float(np.clip(slope, low, high))
         drive_dbm -= error / slope
         corrections += 1

@@ -197,3 +197,15 @@ def test_garbled_wrdata_fails(tmp_path):
 def test_slope_outside_range_fails():
     with pytest.raises(MeasurementError, match="slope"):
         hold_backoff(Stage(), P1DB_DBM, 0.0, -1.0, F1, F2)
+
+
+def test_large_error_is_corrected_before_settling():
+    # a gate charged well above its level releases slowly while the drive is 1.5 dB too strong
+    stage = Stage(expansion=0.5, tau=40 * NS, rest_db=3.0)
+    target = P1DB_DBM - 6.0
+    result = hold_backoff(stage, P1DB_DBM, target - GAIN_DB, 1.0, F1, F2)
+    # settled to 0.05 dB only after about 250 ns
+    assert stage.changes[1][0] - stage.start <= 150 * NS
+    assert result.first_total_dbm - target > 1.5
+    assert abs(result.total_dbm - target) <= 0.25
+    assert result.drift_db <= 0.05
