@@ -82,12 +82,12 @@ def main():
     session = Session("imd3", deck(span, search_stop), folder)
 
     # search, then the tones from the search's last level down
-    session.run_to(search_stop, final)
-    pin, pout = search_table(record(session, folder))
-    _, pout_1db = pameas.p1db(pin, pout)
-    pin_backoff = pameas.pin_at_pout(pin, pout, pout_1db - 6.0)
-    slope = pameas.slope_at(pin, pout, pin_backoff)
     try:
+        session.run_to(search_stop, final)
+        pin, pout = search_table(record(session, folder))
+        _, pout_1db = pameas.p1db(pin, pout)
+        pin_backoff = pameas.pin_at_pout(pin, pout, pout_1db - 6.0)
+        slope = pameas.slope_at(pin, pout, pin_backoff)
         result = pameas.hold_backoff(Stage(session, search_stop, final), pout_1db, pin_backoff, slope, F1, F2,
                                      limits=LIMITS)
     except pameas.MeasurementError as error:
