@@ -90,7 +90,7 @@ def main():
         slope = pameas.slope_at(pin, pout, pin_backoff)
         result = pameas.hold_backoff(Stage(session, search_stop, final), pout_1db, pin_backoff, slope, F1, F2,
                                      limits=LIMITS)
-    except pameas.MeasurementError as error:
+    except (pameas.MeasurementError, FileNotFoundError) as error:
         raise SystemExit(f"imd3 {span}: {error}") from None
     session.close()
 

@@ -182,15 +182,24 @@ def test_broken_record_fails(fault, message):
         hold_backoff(Broken(fault), P1DB_DBM, P1DB_DBM - 6.0 - GAIN_DB, 1.0, F1, F2)
 
 
-def test_garbled_wrdata_fails(tmp_path):
+@pytest.mark.parametrize("text, error, message", [
+    ("time v(out) v(gate)\n0 0.1 1.2\n1e-9 oops 1.2\n", MeasurementError, "non-numeric"),
+    ("time v(out) v(gate)\n0 0.1 1.2\n1e-9 0.1\n", MeasurementError, "fields"),
+    ("time v(out)\n0 0.1\n1e-9 0.2\n", MeasurementError, "lacks v\\(gate\\)"),
+    ("", MeasurementError, "empty"),
+    (None, FileNotFoundError, "does not exist"),
+])
+def test_garbled_or_missing_wrdata_fails(tmp_path, text, error, message):
+    path = tmp_path / "two_tone.txt"
+    if text is not None:
+        path.write_text(text)
+
     class Garbled(Stage):
         def advance(self, stop):
-            path = tmp_path / "two_tone.txt"
-            path.write_text("time v(out) v(gate)\n0 0.1 1.2\n1e-9 oops 1.2\n")
             data = read_wrdata(path, ["v(out)", "v(gate)"])
             return {"time": data["time"], "output": data["v(out)"], "v(gate)": data["v(gate)"]}
 
-    with pytest.raises(MeasurementError, match="non-numeric"):
+    with pytest.raises(error, match=message):
         hold_backoff(Garbled(), P1DB_DBM, 0.0, 1.0, F1, F2)
 
 
