@@ -266,6 +266,63 @@ stay below the least figure of its range.
    :start-after: .. results-safe
    :end-before: .. results-model
 
+Two-tone linearity
+------------------
+
+IMD3 is measured with two tones at 2.43 and 2.45 GHz whose total output is
+6 dB below the output P1dB. The benches ``imd3_high`` and ``imd3_low`` run one
+transient. A stepped drive of eight levels of 24 cycles, up to 12 dBm
+available, finds P1dB, and the two tones follow it at once, so that the
+search's top levels pre-charge the cascode gates. The first two-tone drive
+is the single-tone input power for P1dB less 6 dB. ngspice is held open on a
+pipe, so that the transient can be stopped every 25 ns, read, given a new
+two-tone amplitude and resumed without starting again from rest.
+
+IMD3 is read over the last 100 ns, one common period of the tones, once the
+window is settled and on target:
+
+- Its two 50 ns envelope periods agree within 0.05 dB of mean output power
+  and within 5 mV of mean VCAS0 and VCAS1, and it starts at least 10 ns after
+  the last drive change.
+- The tones' total output lies within 0.25 dB of P1dB less 6 dB.
+
+Until then the drive is corrected by the error of the total output over the
+slope of output against input power. The slope is the search's at the
+first correction and the slope between the last two drives after that. An
+error larger than 0.25 dB plus four times the window's drift is corrected
+before the window has settled, because the boost's slow release near its
+level would otherwise cost another 100 ns. The mean output power over one
+envelope period holds the tones and their products and needs no window
+function, so it serves as the total until the window is settled. The bench
+stops with a message after three corrections or 500 ns of two tones.
+
+Besides ``imd3_dbc`` the benches print these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``p1db_dbm``
+     - Output P1dB of the search
+   * - ``pin_dbm``
+     - Total available input power of the two tones in the window
+   * - ``first_total_dbm``
+     - Total output at the first decision, before any correction
+   * - ``corrections``
+     - Drive corrections made
+   * - ``pout_total_dbm``
+     - Total output of the two tones in the window
+   * - ``backoff_db``
+     - P1dB less that total
+   * - ``settle_ns``
+     - Time from the last drive change to the start of the window
+   * - ``two_tone_ns``
+     - Two-tone time simulated, up to the end of the window
+   * - ``drift_db``, ``vcas_drift_mv``
+     - Change of mean output power and of mean cascode gate voltage between
+       the window's envelope periods
+
 Behavioural model
 -----------------
 
