@@ -290,8 +290,8 @@ Until then the drive is corrected by the error of the total output over the
 slope of output against input power. The slope is the search's at the
 first correction and the slope between the last two drives after that. An
 error larger than 0.25 dB plus four times the window's drift is corrected
-before the window has settled, because the boost's slow release near its
-level would otherwise cost another 100 ns. The mean output power over one
+before the window has settled, because the cascode gate approaches its
+level slowly after the search (100 ns more at slow_cold in the low range). The mean output power over one
 envelope period holds the tones and their products and needs no window
 function, so it serves as the total until the window is settled. The bench
 stops with a message after three corrections or 500 ns of two tones.
