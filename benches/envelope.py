@@ -5,11 +5,7 @@ import numpy as np
 
 from common import F0, pameas, report, run_dir
 from decks import head, prepare, simulate, stepped_search
-from stepped import CASCODE_GATES, REQUIRED, levels
-
-SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
-SEARCH_CYCLES = 24
-SEARCH_MEASURED = 16
+from stepped import CASCODE_GATES, REQUIRED, SEARCH_CYCLES, SEARCH_DBM, SEARCH_MEASURED, levels
 
 # each burst and each rest after it, and the span averaged at either end of a step
 BURST = 150e-9

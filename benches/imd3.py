@@ -6,14 +6,9 @@ import numpy as np
 
 from common import F0, pameas, report, run_dir
 from decks import Session, head, prepare, stepped_search
-from stepped import CASCODE_GATES
+from stepped import CASCODE_GATES, SEARCH_CYCLES, SEARCH_DBM, SEARCH_MEASURED
 
 F1, F2 = 2.43e9, 2.45e9
-
-# a shorter drive than the p1db benches', which only places the two tones
-SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
-SEARCH_CYCLES = 24
-SEARCH_MEASURED = 16
 
 LIMITS = pameas.Limits()
 GATES = [f"v({node})" for node in CASCODE_GATES.values()]

@@ -7,7 +7,7 @@ import numpy as np
 
 from common import F0, ROOT, pameas, report, run_dir
 from decks import SimulationError, finish, head, icarus, prepare, simulate, split, start, stepped_search
-from stepped import REQUIRED, levels
+from stepped import REQUIRED, SEARCH_CYCLES, SEARCH_DBM, SEARCH_MEASURED, levels
 
 # differential peak volts at the core's pins, and at the drains as fractions of the supply
 INPUT_GRID = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.35, 1.6, 2.0, 2.6, 3.4, 4.4]
@@ -15,11 +15,6 @@ DRAIN_GRID = [0, 0.2, 0.4, 0.7, 0.9, 1.05, 1.2, 1.35, 1.5, 1.65, 1.8, 1.95]
 POINT_CYCLES = 6
 POINT_MEASURED = 4
 SETTLE_CYCLES = 30
-
-# the stage's own drive, as the imd3 benches place their tones
-STAGE_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
-STAGE_CYCLES = 24
-STAGE_MEASURED = 16
 
 # phasors of the fixture refer to its input, sin(2 pi f0 t) on the p side
 REFERENCE = -1j
@@ -159,7 +154,7 @@ def build_table(folder, input_grid=INPUT_GRID, drain_grid=DRAIN_GRID, also=()):
 
 
 def stage_deck(span):
-    title, _, search = stepped_search(span, STAGE_DBM, STAGE_CYCLES, F0)
+    title, _, search = stepped_search(span, SEARCH_DBM, SEARCH_CYCLES, F0)
     # each range's search writes its own record
     return head(title) + search.replace("wrdata p1db.txt", f"wrdata p1db_{span}.txt")
 
@@ -167,7 +162,7 @@ def stage_deck(span):
 def compare(folder, table, span):
     """The stage's and the model's P1dB over the stage's own drive in one range."""
     data = pameas.read_wrdata(folder / f"p1db_{span}.txt", REQUIRED)
-    stage = levels(data, len(STAGE_DBM), STAGE_CYCLES, STAGE_MEASURED)
+    stage = levels(data, len(SEARCH_DBM), SEARCH_CYCLES, SEARCH_MEASURED)
     sources = [pameas.source_peak_for(pin) for pin in stage["pin"]]
     model = run_model(folder, table, [0.0] + sources, span)
     reach = model["beyond_table"][1:] == 0
@@ -184,7 +179,7 @@ def main():
     pin = stage["pin"][reach]
 
     # supply current at the lowest drive, where the stage is nearly at rest
-    window = pameas.cycle_window(data["time"], F0, STAGE_MEASURED, stop=STAGE_CYCLES / F0)
+    window = pameas.cycle_window(data["time"], F0, SEARCH_MEASURED, stop=SEARCH_CYCLES / F0)
     stage_idd = sum(pameas.window_mean(data["time"], data[name], window) for name in ("iboard", "ibias"))
 
     report("stage_p1db_dbm", stage_p1db)

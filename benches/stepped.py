@@ -6,9 +6,15 @@ import numpy as np
 from common import F0, ROOT, pameas
 
 LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+
+# the shorter search that places the two tones, the model's comparison and the bursts: fewer levels,
+# each read over fewer cycles after the same settle
+SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
+SEARCH_MEASURED = 16
 LEVELS = len(LEVELS_DBM)
 CYCLES = 40
 MEASURED = 30
+SEARCH_CYCLES = CYCLES - MEASURED + SEARCH_MEASURED
 CORE = "xh.xdut.xcore."
 NET = "xh.xnet."
 GATES = [CORE + "ga0p", CORE + "ga0n", CORE + "gb0p", CORE + "gb0n"]

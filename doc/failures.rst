@@ -344,3 +344,36 @@ unless the entry says extracted.
        0.44 dB and Idd error 0.65 to 1.37 % over the corners. The boost is not
        kept, and the fixture is as it was
 
+   * - The model's low range P1dB 1.70 dB above the stage's at slow_hot
+       with the boost back in both ranges (``model``, extracted), the high
+       range 0.44 dB
+     - The model bench read the stage over a search of 24 cycles a level,
+       while the boosted cascode gate climbs with a time constant of about
+       23 cycles at the levels below compression, so each level was read
+       before the stage had settled. In the low range the boost lifts
+       across the whole search
+     - The stage's search settles each level before its window: at 64
+       cycles a level (48 settle, 16 read) the stage's low range P1dB rose
+       from 9.23 to 10.21 dBm and the error fell to 0.71 dB; the high range
+       stayed at 0.46 dB
+   * - The stepped drive read the boosted stage unsettled: at slow_hot, high
+       range, VCAS0 climbed 28 mV inside the measured window of the 0 dBm
+       level and 22 mV at -2 dBm (``p1db_high``, extracted, the boost as
+       drawn before with its clamp)
+     - Ten cycles lead each level's 30 measured cycles, and the rectifier
+       charges the 18 pF on VCAS slowly where the drains swing little above
+       it. The gains read there, and with them the gain expansion, are of a
+       stage still moving
+     - The drift of each cascode gate inside every measured window up to
+       P1dB is printed and held by the rows ``stepped_settled_high`` and
+       ``stepped_settled_low`` (at most 10 mV); the levels' settle is set
+       from it
+   * - Doubling the boost's rectifier and switch (60 and 80 um) made the
+       stepped drive's drift worse, 36.6 mV, and lifted VCAS at the P1dB
+       drive from 1.58 to 1.65 V at slow_hot (``p1db_high``, extracted, a
+       copy with the devices edited in the merged extraction)
+     - With the clamp, the level where the rectifier's charge balances the
+       tie's leak moves up with the rectifier, and its time constant is the
+       capacitance over the slope of that balance, not the rectifier's
+       strength
+     - Not kept; the lift is limited by the regulation on VCAS instead
