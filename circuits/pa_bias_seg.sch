@@ -260,6 +260,7 @@ C {devices/opin.sym} 3740 -220 0 0 {name=p7 lab=VGA}
 C {devices/opin.sym} 3100 -190 0 0 {name=p8 lab=VGB}
 C {devices/opin.sym} 4380 -250 0 0 {name=p9 lab=VCAS}
 C {devices/opin.sym} 1000 -250 0 0 {name=p10 lab=VMIR}
+C {devices/opin.sym} -420 -320 0 0 {name=p11 lab=PV}
 N 0 -340 0 -370 {}
 N 0 -100 70 -100 {}
 N 0 40 70 40 {}

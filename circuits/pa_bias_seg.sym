@@ -41,5 +41,8 @@ T {VCAS} 55 -26 0 1 0.2 0.2 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VMIR dir=out}
 T {VMIR} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=PV dir=out}
+T {PV} 55 14 0 1 0.2 0.2 {}
 T {@symname} -50 65 0 0 0.2 0.2 {}
 T {@name} -50 -100 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -80 -60 60 {}
-L 4 60 -80 60 60 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 60 -80 60 80 {}
 L 4 -80 -60 -60 -60 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
 T {VDD} -55 -66 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {DN} 55 -46 0 1 0.2 0.2 {}
 L 4 60 -20 80 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=VCAS dir=out}
 T {VCAS} 55 -26 0 1 0.2 0.2 {}
-T {@symname} -50 65 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=PV dir=in}
+T {PV} -55 54 0 0 0.2 0.2 {}
+T {@symname} -50 85 0 0 0.2 0.2 {}
 T {@name} -50 -100 0 0 0.2 0.2 {}

@@ -21,6 +21,8 @@ C {devices/lab_pin.sym} 320 660 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 680 0 0 {name=l13 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l14 sig_type=std_logic lab=OFF}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l15 sig_type=std_logic lab=VMIR}
+C {devices/lab_pin.sym} 320 740 0 0 {name=l19 sig_type=std_logic lab=PV}
+C {devices/lab_pin.sym} 80 420 0 1 {name=l20 sig_type=std_logic lab=PV}
 C {devices/lab_pin.sym} 480 620 0 1 {name=l16 sig_type=std_logic lab=OUTBP}
 C {devices/lab_pin.sym} 480 640 0 1 {name=l17 sig_type=std_logic lab=OUTBN}
 C {devices/lab_pin.sym} 480 660 0 1 {name=l18 sig_type=std_logic lab=VCAS}

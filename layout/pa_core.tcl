@@ -776,24 +776,23 @@ set boost_devices {
     MRPi  sg13_hv_pmos  30    0.45 6   {RFOUTP RFOUTN PKi}
     MRNi  sg13_hv_pmos  30    0.45 6   {RFOUTN RFOUTP PKi}
     MSi   sg13_hv_pmos  40    0.45 8   {VCASi SGi PKi}
-    MSUi  sg13_hv_pmos   2    0.45 1   {SGi ONi PKi}
+    MSWi  sg13_hv_pmos   0.5 10    1   {SGi VSS PKi}
     MWi   sg13_hv_pmos  40    0.45 8   {VMIRi GWi VCASi}
     MRi   sg13_hv_pmos   0.5  0.45 1   {GWi GWi VCASi}
-    MCi   sg13_hv_pmos 240    0.45 48  {VCASi CGi VDD}
-    MCUi  sg13_hv_pmos   1    2    1   {CGi ONi VDD}
-    MCDi  sg13_hv_pmos   1   10    1   {CGi OFFi VDDB VDD}
-    MSDi  sg13_hv_nmos   8    0.45 2   {SGi ONi VSS}
+    MBi   sg13_hv_pmos  40    0.45 8   {VSS Xi VCASi}
+    MPXi  sg13_hv_pmos  30    0.5  3   {Xi PVi VDD}
+    MSDi  sg13_hv_nmos   1    0.45 1   {SGi Xi VSS}
     MIi   sg13_hv_nmos   0.3 10    1   {GWi VDDB VSS}
-    MK1i  sg13_hv_nmos   2    0.45 1   {CGi CGi K1i}
-    MKEi  sg13_hv_nmos   2    0.45 1   {K2i ONi VSS}
-    MK2i  sg13_lv_nmos   2    1    1   {K1i K1i K2i}
+    MTi   sg13_hv_nmos   0.65 0.45 1   {Xi VCASi RSi VSS}
+    MXDi  sg13_hv_nmos   1    0.45 1   {Xi OFFi VSS}
+    RKi   rppd           1.0 25.0  1   {RSi VSS}
 }
 
 # the group's tracks, top to bottom; both segments share a track's height on
 # their own sides, and the drains keep the vcas track between them
 set boost_track_nets {
-    RFOUTP {VCAS0 VCAS1} RFOUTN {} {PK0 PK1} {SG0 SG1} {GW0 GW1} {CG0 CG1}
-    {K10 K11} {K20 K21} {VMIR0 VMIR1} {ON0 ON1} {OFF0 OFF1} VDD VDDB VSS
+    RFOUTP {VCAS0 VCAS1} RFOUTN {} {PK0 PK1} {SG0 SG1} {GW0 GW1} {X0 X1}
+    {RS0 RS1} {PV0 PV1} {VMIR0 VMIR1} {OFF0 OFF1} VDD VDDB VSS
 }
 set boost_top [expr {$feed_top - $seg_cap(B) - 1.2 - 2.5}]
 set k 0
@@ -837,7 +836,7 @@ foreach index {0 1} {
 }
 
 # links from the group's tracks down to the lower channel, beside the centre line
-foreach index {1 0} links {{VSS VDD VDDB ON1 OFF1 VMIR1} {ON0 OFF0 VMIR0}} {
+foreach index {1 0} links {{VSS VDD VDDB OFF1 VMIR1 PV1} {OFF0 VMIR0 PV0}} {
     set flip [expr {$index == 0}]
     set x [expr {$axis + 1.0}]
     foreach net $links {
@@ -977,7 +976,7 @@ foreach {net name} $inner {
 }
 
 foreach index {0 1} {
-    foreach {net name} {PK pk SG sg GW gw CG cg K1 k1 K2 k2} {
+    foreach {net name} {PK pk SG sg GW gw X x RS rs} {
         set y $boost_y($net$index)
         set lx [snap $boost_left($net$index)]
         box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um

@@ -68,11 +68,11 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
     for name in stepped.DRAINS[2:]:
         columns[f"v({name})"] = 0.25 - 0.1 * np.sin(phase)
     # the boost's nodes at rest, but for segment 0's switch gate at 0 v under a 2.6 v rectifier
-    boost = {"xh.vdd": 1.5, "xh.xdut.on0": 1.2, "xh.xdut.on1": 1.2}
+    boost = {}
     for segment in "01":
         boost.update({f"{stepped.CORE}vmir{segment}": 1.4, f"{stepped.CORE}xboost.gw{segment}": 1.0,
-                      f"{stepped.CORE}xboost.cg{segment}": 0.8, f"{stepped.CORE}xboost.sg{segment}": 2.0,
-                      f"{stepped.CORE}xboost.pk{segment}": 2.0})
+                      f"{stepped.CORE}xboost.x{segment}": 0.8, f"{stepped.CORE}xboost.sg{segment}": 1.6,
+                      f"{stepped.CORE}xboost.pk{segment}": 1.6})
     boost.update({f"{stepped.CORE}xboost.sg0": 0.0, f"{stepped.CORE}xboost.pk0": 2.6})
     for name, value in boost.items():
         columns[f"v({name})"] = np.full_like(time, value)
@@ -175,6 +175,6 @@ def test_cascode_gate_source_counts(tmp_path):
     data = pameas.read_wrdata(path, stepped.REQUIRED)
     # with the boost at rest, segment 0's gate at 2.0 v over a class b source at 0.15 v is the peak
     data = dict(data)
-    data[f"v({stepped.CORE}xboost.sg0)"] = data[f"v({stepped.CORE}xboost.pk0)"] = np.full_like(data["time"], 2.0)
+    data[f"v({stepped.CORE}xboost.sg0)"] = data[f"v({stepped.CORE}xboost.pk0)"] = np.full_like(data["time"], 1.6)
     table = stepped.levels(data)
     assert table["hv_gate"] == pytest.approx(1.85, abs=0.01)
