@@ -19,7 +19,7 @@ wrdata p1db.txt vsource v(out) iboard ibias v(vboard) v(vbias) i(v.xh.vpinp) i(v
 + v(xh.xdut.xcore.vcas0) v(xh.xdut.xcore.vcas1)
 + v(xh.xnet.xchokes.xchokep.m) v(xh.xnet.xchokes.xchoken.m) v(xh.xnet.xbalp.m) v(xh.xnet.balp)
 + v(xh.xnet.xbaln.m) v(xh.xnet.baln)
-+ v(xh.xdut.xcore.vmir0) v(xh.xdut.xcore.vmir1)
++ v(xh.xdut.on0) v(xh.xdut.on1) v(xh.xdut.xcore.vmir0) v(xh.xdut.xcore.vmir1)
 + v(xh.xdut.xcore.xboost.pk0) v(xh.xdut.xcore.xboost.pk1) v(xh.xdut.xcore.xboost.sg0) v(xh.xdut.xcore.xboost.sg1)
 + v(xh.xdut.xcore.xboost.gw0) v(xh.xdut.xcore.xboost.gw1) v(xh.xdut.xcore.xboost.x0) v(xh.xdut.xcore.xboost.x1)
 .endc

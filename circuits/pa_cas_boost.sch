@@ -41,11 +41,11 @@ C {devices/lab_pin.sym} 80 -150 0 0 {name=l6 sig_type=std_logic lab=PK}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l7 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 110 -200 0 1 {name=l8 sig_type=std_logic lab=PK}
 T {same, other drain} 130 -206 0 0 0.2 0.2 {}
-T {switch and its throttle} 500 -470 0 0 0.2 0.2 {}
+T {switch} 500 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -360 0 0 {name=MS
 l=0.45u
-w=40u
-ng=8
+w=6u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 580 -410 0 0 {name=l9 sig_type=std_logic lab=PK}
 C {devices/lab_pin.sym} 580 -310 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 520 -360 0 0 {name=l11 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 610 -360 0 1 {name=l12 sig_type=std_logic lab=PK}
-T {40 um, parts pk from a disabled gate} 630 -366 0 0 0.2 0.2 {}
+T {6 um, limits the rectifier's current to what the bleeder sinks} 630 -366 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MSW
 l=10u
 w=0.5u
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l13 sig_type=std_logic lab=PK}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l14 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 610 -200 0 1 {name=l16 sig_type=std_logic lab=PK}
-T {about 1 uA, shuts ms when msd lets go} 630 -206 0 0 0.2 0.2 {}
+T {about 1 uA, shuts ms when disabled} 630 -206 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -40 0 0 {name=MSD
 l=0.45u
 w=1u
@@ -78,9 +78,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -90 0 0 {name=l17 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 580 10 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -40 0 0 {name=l19 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 520 -40 0 0 {name=l19 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 610 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {1 um, lets go of sg once the bleeder conducts} 630 -46 0 0 0.2 0.2 {}
+T {holds sg at vss while enabled} 630 -46 0 0 0.2 0.2 {}
 T {mirror tie} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -360 0 0 {name=MW
 l=0.45u
@@ -176,8 +176,8 @@ T {holds x low when disabled} 1630 114 0 0 0.2 0.2 {}
 T {bleeder} 2000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -360 0 0 {name=MB
 l=0.45u
-w=40u
-ng=8
+w=120u
+ng=24
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 2080 -410 0 0 {name=l47 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 2080 -310 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -360 0 0 {name=l49 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2110 -360 0 1 {name=l50 sig_type=std_logic lab=VCAS}
-T {40 um, pulls vcas down past the mirror tie} 2130 -366 0 0 0.2 0.2 {}
+T {120 um, holds vcas within 50 mV of the target against ms} 2130 -366 0 0 0.2 0.2 {}
 N 80 -390 80 -410 {}
 N 80 -330 80 -310 {}
 N 40 -360 20 -360 {}

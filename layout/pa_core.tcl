@@ -775,13 +775,13 @@ set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
 set boost_devices {
     MRPi  sg13_hv_pmos  30    0.45 6   {RFOUTP RFOUTN PKi}
     MRNi  sg13_hv_pmos  30    0.45 6   {RFOUTN RFOUTP PKi}
-    MSi   sg13_hv_pmos  40    0.45 8   {VCASi SGi PKi}
+    MSi   sg13_hv_pmos   6    0.45 1   {VCASi SGi PKi}
     MSWi  sg13_hv_pmos   0.5 10    1   {SGi VSS PKi}
     MWi   sg13_hv_pmos  40    0.45 8   {VMIRi GWi VCASi}
     MRi   sg13_hv_pmos   0.5  0.45 1   {GWi GWi VCASi}
-    MBi   sg13_hv_pmos  40    0.45 8   {VSS Xi VCASi}
+    MBi   sg13_hv_pmos 120    0.45 24  {VSS Xi VCASi}
     MPXi  sg13_hv_pmos  30    0.5  3   {Xi PVi VDD}
-    MSDi  sg13_hv_nmos   1    0.45 1   {SGi Xi VSS}
+    MSDi  sg13_hv_nmos   1    0.45 1   {SGi ONi VSS}
     MIi   sg13_hv_nmos   0.3 10    1   {GWi VDDB VSS}
     MTi   sg13_hv_nmos   0.65 0.45 1   {Xi VCASi RSi VSS}
     MXDi  sg13_hv_nmos   1    0.45 1   {Xi OFFi VSS}
@@ -792,7 +792,7 @@ set boost_devices {
 # their own sides, and the drains keep the vcas track between them
 set boost_track_nets {
     RFOUTP {VCAS0 VCAS1} RFOUTN {} {PK0 PK1} {SG0 SG1} {GW0 GW1} {X0 X1}
-    {RS0 RS1} {PV0 PV1} {VMIR0 VMIR1} {OFF0 OFF1} VDD VDDB VSS
+    {RS0 RS1} {PV0 PV1} {VMIR0 VMIR1} {ON0 ON1} {OFF0 OFF1} VDD VDDB VSS
 }
 set boost_top [expr {$feed_top - $seg_cap(B) - 1.2 - 2.5}]
 set k 0
@@ -836,7 +836,7 @@ foreach index {0 1} {
 }
 
 # links from the group's tracks down to the lower channel, beside the centre line
-foreach index {1 0} links {{VSS VDD VDDB OFF1 VMIR1 PV1} {OFF0 VMIR0 PV0}} {
+foreach index {1 0} links {{VSS VDD VDDB ON1 OFF1 VMIR1 PV1} {ON0 OFF0 VMIR0 PV0}} {
     set flip [expr {$index == 0}]
     set x [expr {$axis + 1.0}]
     foreach net $links {

@@ -68,7 +68,7 @@ def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=4
     for name in stepped.DRAINS[2:]:
         columns[f"v({name})"] = 0.25 - 0.1 * np.sin(phase)
     # the boost's nodes at rest, but for segment 0's switch gate at 0 v under a 2.6 v rectifier
-    boost = {}
+    boost = {"xh.xdut.on0": 1.2, "xh.xdut.on1": 1.2}
     for segment in "01":
         boost.update({f"{stepped.CORE}vmir{segment}": 1.4, f"{stepped.CORE}xboost.gw{segment}": 1.0,
                       f"{stepped.CORE}xboost.x{segment}": 0.8, f"{stepped.CORE}xboost.sg{segment}": 1.6,
