@@ -20,8 +20,7 @@ OUTPUTS = ["xh.rfoutp", "xh.rfoutn"]
 BOOST = {segment: [(OUTPUTS[1], CORE + f"xboost.pk{segment}"), (OUTPUTS[1], OUTPUTS[0]),
                    (OUTPUTS[0], CORE + f"xboost.pk{segment}"),
                    (CORE + f"xboost.sg{segment}", CASCODE_GATES[segment]), (CORE + f"xboost.sg{segment}", CORE + f"xboost.pk{segment}"),
-                   ("xh.vss", CORE + f"xboost.pk{segment}"), ("xh.vss", CORE + f"xboost.sg{segment}"),
-                   (f"xh.xdut.on{segment}", CORE + f"xboost.sg{segment}"),
+                   (f"xh.xdut.on{segment}", CORE + f"xboost.sg{segment}"), (f"xh.xdut.on{segment}", CORE + f"xboost.pk{segment}"),
                    (CORE + f"xboost.gw{segment}", CASCODE_GATES[segment]), (CORE + f"xboost.gw{segment}", CORE + f"vmir{segment}"),
                    (CORE + f"xboost.x{segment}", CASCODE_GATES[segment])]
          for segment in "01"}

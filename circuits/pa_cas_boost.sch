@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 580 -310 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 520 -360 0 0 {name=l11 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 610 -360 0 1 {name=l12 sig_type=std_logic lab=PK}
 T {6 um, limits the rectifier's current to what the bleeder sinks} 630 -366 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MSW
-l=10u
-w=0.5u
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MSU
+l=0.45u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -65,13 +65,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l13 sig_type=std_logic lab=PK}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l14 sig_type=std_logic lab=SG}
-C {devices/lab_pin.sym} 520 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l15 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 610 -200 0 1 {name=l16 sig_type=std_logic lab=PK}
-T {about 1 uA, shuts ms when disabled} 630 -206 0 0 0.2 0.2 {}
+T {2 um, opens the switch before mdc grounds the gate} 630 -206 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -40 0 0 {name=MSD
 l=0.45u
-w=1u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 580 -90 0 0 {name=l17 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 580 10 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l19 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 610 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {holds sg at vss while enabled} 630 -46 0 0 0.2 0.2 {}
+T {8 um, beats msu while pk is high} 630 -46 0 0 0.2 0.2 {}
 T {mirror tie} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -360 0 0 {name=MW
 l=0.45u

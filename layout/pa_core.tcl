@@ -776,12 +776,12 @@ set boost_devices {
     MRPi  sg13_hv_pmos  30    0.45 6   {RFOUTP RFOUTN PKi}
     MRNi  sg13_hv_pmos  30    0.45 6   {RFOUTN RFOUTP PKi}
     MSi   sg13_hv_pmos   6    0.45 1   {VCASi SGi PKi}
-    MSWi  sg13_hv_pmos   0.5 10    1   {SGi VSS PKi}
+    MSUi  sg13_hv_pmos   2    0.45 1   {SGi ONi PKi}
     MWi   sg13_hv_pmos  40    0.45 8   {VMIRi GWi VCASi}
     MRi   sg13_hv_pmos   0.5  0.45 1   {GWi GWi VCASi}
     MBi   sg13_hv_pmos 120    0.45 24  {VSS Xi VCASi}
     MPXi  sg13_hv_pmos  30    0.5  3   {Xi PVi VDD}
-    MSDi  sg13_hv_nmos   1    0.45 1   {SGi ONi VSS}
+    MSDi  sg13_hv_nmos   8    0.45 2   {SGi ONi VSS}
     MIi   sg13_hv_nmos   0.3 10    1   {GWi VDDB VSS}
     MTi   sg13_hv_nmos   0.65 0.45 1   {Xi VCASi RSi VSS}
     MXDi  sg13_hv_nmos   1    0.45 1   {Xi OFFi VSS}
