@@ -4,7 +4,7 @@ import re
 import subprocess
 
 from common import ROOT
-from stepped import drive_pwl
+from stepped import drive_pwl, level_ends
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -101,10 +101,10 @@ class Session:
 
 
 def stepped_search(span, levels_dbm, cycles, f0):
-    """The stepped-drive deck of one range, cut to a shorter drive of `levels_dbm` held `cycles` each."""
+    """The stepped-drive deck of one range, cut to a shorter drive of `levels_dbm` held for their `cycles`."""
     title, body = split(ROOT / "benches" / f"p1db_{span}.sp")
     # one more cycle, so that the last window ends inside the waveform
-    stop = (len(levels_dbm) * cycles + 1) / f0
+    stop = (level_ends(len(levels_dbm), cycles)[-1] + 1) / f0
     search = re.sub(r"^vamp .*\n(\+.*\n)*", f"vamp amp 0 {drive_pwl(levels_dbm, cycles)}\n", body, flags=re.MULTILINE)
     search = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", search, flags=re.MULTILINE)
     if search.count("pwl(") != 1 or f"{stop * 1e9:.6g}n" not in search:

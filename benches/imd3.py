@@ -6,7 +6,7 @@ import numpy as np
 
 from common import F0, pameas, report, run_dir
 from decks import Session, head, prepare, stepped_search
-from stepped import CASCODE_GATES, SEARCH_CYCLES, SEARCH_DBM, SEARCH_MEASURED
+from stepped import CASCODE_GATES, SEARCH_CYCLES, SEARCH_DBM, SEARCH_MEASURED, level_ends
 
 F1, F2 = 2.43e9, 2.45e9
 
@@ -45,8 +45,8 @@ def search_table(data):
     time = data["time"]
     source = data["v(sp)"] - data["v(sn)"]
     pin, pout = [], []
-    for level in range(len(SEARCH_DBM)):
-        window = pameas.cycle_window(time, F0, SEARCH_MEASURED, stop=(level + 1) * SEARCH_CYCLES / F0)
+    for end in level_ends(len(SEARCH_DBM), SEARCH_CYCLES):
+        window = pameas.cycle_window(time, F0, SEARCH_MEASURED, stop=end / F0)
         pin.append(pameas.available_power_dbm(abs(pameas.tone_phasor(time, source, window, F0))))
         pout.append(pameas.tone_power_dbm(abs(pameas.tone_phasor(time, data["v(out)"], window, F0)), 50.0))
     return np.array(pin), np.array(pout)
@@ -72,7 +72,7 @@ def main():
     span = sys.argv[1]
     folder = run_dir()
     prepare(folder)
-    search_stop = len(SEARCH_DBM) * SEARCH_CYCLES / F0
+    search_stop = level_ends(len(SEARCH_DBM), SEARCH_CYCLES)[-1] / F0
     final = search_stop + (LIMITS.periods + 1) * pameas.envelope_period(F1, F2)
     session = Session("imd3", deck(span, search_stop), folder)
 

@@ -179,7 +179,7 @@ def main():
     pin = stage["pin"][reach]
 
     # supply current at the lowest drive, where the stage is nearly at rest
-    window = pameas.cycle_window(data["time"], F0, SEARCH_MEASURED, stop=SEARCH_CYCLES / F0)
+    window = pameas.cycle_window(data["time"], F0, SEARCH_MEASURED, stop=SEARCH_CYCLES[0] / F0)
     stage_idd = sum(pameas.window_mean(data["time"], data[name], window) for name in ("iboard", "ibias"))
 
     report("stage_p1db_dbm", stage_p1db)

@@ -7,7 +7,7 @@ vrange range_drive 0 {vdd_bias}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 6.4p 180.328n 0 6.4p
+tran 6.4p 237.705n 0 6.4p
 let iboard = -i(vboard)
 let ibias = -i(vbias)
 let vsource = v(sp)-v(sn)

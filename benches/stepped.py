@@ -1,4 +1,4 @@
-"""Per-level figures of the stepped-drive transient (stepped_drive.spice): eleven levels of 40 cycles, the last 30 measured."""
+"""Per-level figures of the stepped-drive transient (stepped_drive.spice): each level settles, then its last 30 cycles are measured."""
 import re
 
 import numpy as np
@@ -6,15 +6,20 @@ import numpy as np
 from common import F0, ROOT, pameas
 
 LEVELS_DBM = [-20, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12]
+LEVELS = len(LEVELS_DBM)
+MEASURED = 30
+
+# cycles each level settles before its window: the boost climbs slowest where the drains swing little
+# above the cascode gate, a few dB below compression
+SETTLE = {-20: 10, -6: 10, -4: 20, -2: 40, 0: 40, 2: 40, 4: 40, 6: 20, 8: 10, 10: 10, 12: 10}
+CYCLES = [SETTLE[dbm] + MEASURED for dbm in LEVELS_DBM]
 
 # the shorter search that places the two tones, the model's comparison and the bursts: fewer levels,
 # each read over fewer cycles after the same settle
 SEARCH_DBM = [-20, -2, 2, 4, 6, 8, 10, 12]
 SEARCH_MEASURED = 16
-LEVELS = len(LEVELS_DBM)
-CYCLES = 40
-MEASURED = 30
-SEARCH_CYCLES = CYCLES - MEASURED + SEARCH_MEASURED
+SEARCH_CYCLES = [SETTLE[dbm] + SEARCH_MEASURED for dbm in SEARCH_DBM]
+
 CORE = "xh.xdut.xcore."
 NET = "xh.xnet."
 GATES = [CORE + "ga0p", CORE + "ga0n", CORE + "gb0p", CORE + "gb0n"]
@@ -56,14 +61,23 @@ REQUIRED = ["vsource", "v(out)", "iboard", "ibias", "v(vboard)", "v(vbias)", "i(
 BUDGET = ("drain_mw", "choke_mw", "balun_mw", "load_mw")
 
 
+def level_ends(count, cycles):
+    """The cycle at which each level ends, for levels of `cycles` each or of the listed cycles."""
+    cycles = [cycles] * count if np.isscalar(cycles) else list(cycles)
+    if len(cycles) != count:
+        raise ValueError(f"{len(cycles)} level lengths for {count} levels")
+    return np.cumsum(cycles)
+
+
 def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
     time = data["time"]
+    ends = level_ends(count, cycles)
     period = 1 / F0
     names = ("pin", "pout", "pae", "swing_p", "swing_n", "vgs", "vgd", "vdg", "vcs_a", "vcs_b", "vds", "hv_gate",
              "vcas", "vcas_drift") + BUDGET
     table = {name: [] for name in names}
     for level in range(count):
-        window = pameas.cycle_window(time, F0, measured, stop=(level + 1) * cycles * period)
+        window = pameas.cycle_window(time, F0, measured, stop=ends[level] * period)
         inside = (time >= window.start) & (time <= window.stop)
 
         def mean(name):
@@ -126,15 +140,16 @@ def levels(data, count=LEVELS, cycles=CYCLES, measured=MEASURED):
 
 
 def drive_pwl(levels_dbm, cycles, ramp=2):
-    """PWL of the source's open-circuit peak volts: each level held for `cycles`, reached in `ramp` cycles."""
+    """PWL of the source's open-circuit peak volts: each level held for its cycles, reached in `ramp` cycles."""
     period = 1 / F0
     peaks = [pameas.source_peak_for(dbm) for dbm in levels_dbm]
+    ends = level_ends(len(peaks), cycles)
     points = [(0.0, peaks[0])]
     for index, peak in enumerate(peaks):
-        start = index * cycles * period
+        start = (ends[index - 1] if index else 0) * period
         if index:
             points.append((start + ramp * period, peak))
-        points.append(((index + 1) * cycles * period, peak))
+        points.append((ends[index] * period, peak))
     return "pwl(" + " ".join(f"{time * 1e9:.6g}n {peak:.6g}" for time, peak in points) + ")"
 
 
@@ -144,7 +159,7 @@ def write_decks():
     text = re.sub(r"^vamp amp 0 .*\n(\+.*\n)*", "vamp amp 0 " + drive_pwl(LEVELS_DBM, CYCLES) + "\n", drive.read_text(),
                   flags=re.MULTILINE)
     drive.write_text(text)
-    stop = LEVELS * CYCLES / F0
+    stop = sum(CYCLES) / F0
     for span in ("high", "low"):
         deck = ROOT / "benches" / f"p1db_{span}.sp"
         text = re.sub(r"^tran 6.4p \S+ 0 6.4p$", f"tran 6.4p {stop * 1e9:.6g}n 0 6.4p", deck.read_text(), flags=re.MULTILINE)

@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1610 -200 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {cascode replica at 46 uA/um, sets vcas} 1630 -206 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1580 -40 0 0 {name=RK
 w=1e-6
-l=25e-6
+l=17e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -159,7 +159,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1580 -90 0 0 {name=l41 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1580 10 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {6.6 kohm, 0.2 V knee at 30 uA} 1620 -46 0 0 0.2 0.2 {}
+T {4.5 kohm, 0.14 V knee at 30 uA, lv gates under 1.65 V at slow_hot} 1620 -46 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 120 0 0 {name=MXD
 l=0.45u
 w=1u

@@ -785,7 +785,7 @@ set boost_devices {
     MIi   sg13_hv_nmos   0.3 10    1   {GWi VDDB VSS}
     MTi   sg13_hv_nmos   0.65 0.45 1   {Xi VCASi RSi VSS}
     MXDi  sg13_hv_nmos   1    0.45 1   {Xi OFFi VSS}
-    RKi   rppd           1.0 25.0  1   {RSi VSS}
+    RKi   rppd           1.0 17.0  1   {RSi VSS}
 }
 
 # the group's tracks, top to bottom; both segments share a track's height on

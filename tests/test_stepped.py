@@ -26,14 +26,15 @@ def exact_p1db_dbm():
     return pameas.tone_power_dbm(0.5 * SATURATION * limiter(ratio), 50.0)
 
 
-def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=40, gate_ramp=None):
+def write_waves(path, board_ma=40.0, swap=False, levels_dbm=LEVELS_DBM, cycles=stepped.CYCLES, gate_ramp=None):
     period = 1 / F0
     count = len(levels_dbm)
-    stop = count * cycles * period
-    steps = np.random.default_rng(3).uniform(0.5, 1.5, count * cycles * 72) * period / 70
+    ends = stepped.level_ends(count, cycles)
+    stop = ends[-1] * period
+    steps = np.random.default_rng(3).uniform(0.5, 1.5, ends[-1] * 72) * period / 70
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < stop], stop)
-    level = np.minimum((time / (cycles * period)).astype(int), count - 1)
+    level = np.minimum(np.searchsorted(ends * period, time, side="right"), count - 1)
     source = np.array([pameas.source_peak_for(p) for p in levels_dbm])[level]
     output = 0.5 * SATURATION * limiter(GAIN * source / SATURATION)
     phase = 2 * np.pi * F0 * time
@@ -157,6 +158,20 @@ def test_levels_beyond_the_run_fail(tmp_path):
         stepped.levels(waves, 4, 24, 16)
 
 
+def test_uneven_levels(tmp_path):
+    cycles = [34, 70, 50]
+    waves = write_waves(tmp_path / "uneven.txt", levels_dbm=[-20, 0, 4], cycles=cycles)
+    table = stepped.levels(waves, 3, cycles, 30)
+    assert table["pin"] == pytest.approx([-20, 0, 4], abs=0.01)
+    with pytest.raises(ValueError):
+        stepped.levels(waves, 3, cycles[:2], 30)
+    text = stepped.drive_pwl([-20, 0, 6], cycles)
+    times = [float(v.rstrip("n")) for v in text[4:-1].split()][0::2]
+    period_ns = 1e9 / F0
+    assert times == pytest.approx([0, 34 * period_ns, 36 * period_ns, 104 * period_ns, 106 * period_ns,
+                                   154 * period_ns], rel=1e-4)
+
+
 def test_drive_pwl_holds_each_level():
     text = stepped.drive_pwl([-20, 0, 6], 24)
     values = [float(v.rstrip("n")) for v in text[4:-1].split()]
@@ -193,6 +208,6 @@ def test_cascode_gate_drift(tmp_path, segment):
 def test_decks_follow_the_schedule():
     drive = (Path(stepped.ROOT) / "benches" / "stepped_drive.spice").read_text()
     assert "vamp amp 0 " + stepped.drive_pwl(stepped.LEVELS_DBM, stepped.CYCLES) + "\n" in drive
-    stop = f"tran 6.4p {stepped.LEVELS * stepped.CYCLES / F0 * 1e9:.6g}n 0 6.4p"
+    stop = f"tran 6.4p {sum(stepped.CYCLES) / F0 * 1e9:.6g}n 0 6.4p"
     for span in ("high", "low"):
         assert stop in (Path(stepped.ROOT) / "benches" / f"p1db_{span}.sp").read_text().splitlines()
