@@ -377,3 +377,80 @@ unless the entry says extracted.
        capacitance over the slope of that balance, not the rectifier's
        strength
      - Not kept; the lift is limited by the regulation on VCAS instead
+   * - IMD3 in the low range -23.0 dBc at slow_cold with the boost
+       (``imd3_low``, extracted)
+     - The bench started the two tones from rest and read them after 20 ns,
+       while the boosted cascode gate still climbed, and it set their drive
+       once from a single-tone table, so on an expanding stage they landed
+       3.96 dB below P1dB instead of 6
+     - The two tones run on from the search in the same transient, the
+       window is taken once its two envelope periods agree within 0.05 dB
+       and 5 mV on each cascode gate, and the drive is corrected until the
+       two tones' total lies within 0.25 dB of P1dB - 6 dB. At slow_cold,
+       low range: -29.80 dBc at 6.06 dB below P1dB
+   * - The corrected IMD3 bench took 14 min of CPU at slow_cold, low range
+       (``imd3_low``)
+     - It corrected the drive only from a settled window, and the cascode
+       gate took 225 ns to come down from the search's top levels
+     - An error larger than 0.25 dB plus four times the window's drift is
+       corrected at once: 375 ns of two tones and 10 min of CPU, the same
+       figure
+   * - The boost's regulation limit-cycled at slow_hot, +-20 to +-35 mV at a
+       30 to 80 ns period, and a capacitor on the comparison node made it
+       swing 0.3 V; in the stepped drive the lift overshot to 1.59 V
+       (``p1db_high``, extracted)
+     - The switch from the rectifier was throttled through a 1 uA pull-up
+       against a pull-down from the comparison node: three high-impedance
+       nodes in one loop
+     - The switch is held on at 6 um, so the rectifier can push only what
+       the bleeder sinks, and the bleeder alone regulates
+   * - VCAS held at 1.20 V at rest at slow_hot, against 1.27 V on the
+       mirror, and stuck at 1.36 V under drive
+     - A diode mirror throttling the switch drained VCAS back through it at
+       rest, and its sink was too weak near the target
+     - Dropped for the bleeder alone
+   * - Disabled current 58 uA at tt (``function``)
+     - A weak pull-up as the switch's disable path: at EN's fall the
+       switch's gate was coupled below VSS and stayed there, so the drains
+       fed the grounded VCAS through the rectifier
+     - The enable pair drives the switch again (2 and 8 um): 0.16 uA
+   * - The target came out about 0.1 V low at the slow corners (1.36 V
+       against 1.49 V at slow_hot)
+     - The replica was sized against an ideal 40 uA, but the VCAS mirror's
+       input carries about 20 % less at VDDB 1.08 V
+     - Replica sized in the real bias circuit: 0.65 um against 30 uA
+   * - lv gates peaked at 1.695 V at the slow_hot P1dB drive and 1.654 V at
+       slow_cold with the target at the cascode's VGS plus 0.2 V (P1dB 13.16
+       and 14.14 dBm, VCAS at the P1dB drive 1.483 and 1.455 V;
+       ``p1db_high``, extracted)
+     - The lift lets the stage compress later, so P1dB is reached at a
+       larger input, and the class A gate peaks at VGA plus a swing that
+       grows about 0.095 V a dB there. With a 0.16 V knee (VCAS 1.445 V)
+       slow_hot still read 1.657 V at 12.78 dBm, slow_cold 1.610 V
+     - A 0.14 V knee (4.5 kohm): the lift is held at what P1dB needs with
+       the lv gates within 1.65 V, and ``vcas_boost`` (1.45 V) is not
+       reached; see the pending list
+   * - Gain expansion 1.7 to 2.4 dB in the high range with the regulated
+       boost (``p1db_high``, extracted)
+     - At slow_hot the gain rises 0.5 dB from the class B before VCAS moves,
+       then 1.4 dB as the boost lifts VCAS from 1.34 to 1.46 V; at tt the
+       lift is 0.14 V before the gain peaks
+     - Not closed; see the class B entries below
+   * - A fixed lower class B bias (7 and 5 uA into the replica) left the
+       expansion at 2.32 and 2.29 dB at tt, raised it at fast_cold (1.95
+       dB), and at slow_hot cut the small-signal gain to 8.12 dB
+       (``p1db_high``, extracted, copies)
+     - Halving the current moves VGB only about 25 mV, and the boost's lift
+       dominates the expansion
+     - Not kept
+   * - A class B bias trimmed by supply headroom (a sense branch from VDD past
+       an sg13_hv threshold taking up to 7 uA from the replica's feed) gave
+       2.11 dB at tt and 1.74 dB at fast_cold, none at slow_hot, and cost
+       IMD3 in the low range at fast_cold (-27.75 to -25.94 dBc) and 0.09 dB
+       of gain at slow_hot (``p1db_high``, ``imd3_low``, extracted, a drawn
+       copy)
+     - It removes class B gain only where there is headroom; the expansion
+       left comes from the lift that follows the drive
+     - Not kept. A class B at 30 uA with class A 16 % smaller gave 9.04 dB of
+       gain and 1.649 V on the lv gates at slow_hot but 2.14 dB of
+       expansion, and was not pursued
