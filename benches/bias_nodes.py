@@ -7,3 +7,4 @@ for node in ("vga", "vgb", "vcas"):
     report(f"{node}_1mhz_ohm", impedance[0])
     report(f"{node}_40mhz_ohm", impedance[-1])
     report(f"{node}_max_ohm", impedance.max())
+    report(f"{node}_max_mhz", 1e-6 * frequency[impedance.argmax()])

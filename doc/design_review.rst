@@ -276,7 +276,7 @@ measured on the new extraction; their figures name the run.
      - serious
      - Not in this round: the compact redraw is its own piece of work. The
        neutralising capacitors are drawn into the present strip
-     - ``signoff/pending`` (``core_compact``)
+     - GDS outline and pin places, when the core is redrawn
    * - ``make setup tt``, the README's main command, fails on a fresh clone:
        ``tt`` builds the netlists but not the layout that ``signoff/pa.toml``
        simulates
@@ -356,3 +356,110 @@ measured on the new extraction; their figures name the run.
        is not in the stage; see the design failures
      - ``vcas_boost`` at slow_hot; ``p1db_high``; ``lv_vds_*`` and
        ``hv_gate_*`` at every corner
+
+Review of the neutralised stage and the cascode gate boost
+----------------------------------------------------------
+
+The stage as landed without the boost was read as netlists and waveforms, and
+the boost as drawn before was rebuilt and rerun: as it was, with segment 0's
+boost switched by the high range enables, and with the IMD3 bench's two-tone
+drive corrected once after 20 ns and after 150 ns of settling. Those runs sized
+the repair; they were not designs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The boost made ``imd3_low`` -23.01 dBc at slow_cold. Settled for 150 ns
+       with the drive corrected toward the true back-off it gave -30.81 dBc at
+       5.23 dB below P1dB; switching segment 0's boost with RANGE gave
+       -32.48 dBc but breaks the rule that range switching disables whole
+       segments only
+     - fatal
+     - The boost in every enabled segment in both ranges, IMD3 read on the
+       settled stage at its true back-off, the lift limited at a
+       threshold-tracking target
+     - ``imd3_high``, ``imd3_low`` at every corner
+   * - The IMD3 bench set its two-tone drive once from the single-tone table
+       and never checked it: on the expanding stage the tones landed 3.96 dB
+       below P1dB
+     - serious
+     - The drive is corrected until the total lies within 0.25 dB of P1dB
+       - 6 dB, and the back-off reached is printed; the bench fails when it
+       cannot get there in three corrections
+     - ``imd3_*`` (``backoff_db``); ``tests/test_backoff.py``
+   * - The clamp's knee falls with temperature, so the boost lifted 0.26 V
+       at slow_hot and also at the cold corners, and the lv gates peaked at
+       1.74 to 1.76 V at the slow corners' P1dB drive. VCAS is a VDD mirror,
+       not a threshold-tracking bias
+     - serious
+     - The clamp is replaced by a regulation of VCAS: an sg13_hv cascode
+       replica on VCAS at 46 uA/um over a 4.5 kohm knee, compared with
+       30 uA from the VCAS mirror's input, and a 120 um bleeder. Its knee
+       is held where the lv gates stay within 1.65 V at the slow_hot P1dB
+       drive
+     - ``vcas_boost`` (pending), ``lv_vgs_high``, ``p1db_high``
+   * - A boost driven by the drains follows the drive: it added gain
+       expansion and follows a 20 MHz two-tone envelope
+     - serious
+     - Its attack and release at the P1dB and back-off drives are stated in
+       the datasheet from the burst bench; the model's fixture keeps its
+       rising drain loop and each level settles 30 cycles. The expansion is
+       not closed
+     - ``gain_expansion_high``, ``imd3_high``, ``model_p1db``; ``make
+       envelope``
+   * - Gain expansion 1.0 to 2.1 dB high range and 1.8 to 4.0 dB low range;
+       the headroom-tracking class B bias had not been tried
+     - serious
+     - Tried and not kept (design failures): a fixed lower class B bias cut
+       the slow_hot gain, and a class B bias trimmed by supply headroom left
+       1.7 to 2.1 dB and cost low range IMD3 at fast_cold
+     - ``gain_expansion_high``, ``gain_expansion_low`` (pending)
+   * - VGB's decoupling went from 4 to 1 pF and no document states what the
+       bias nodes present at envelope frequencies
+     - minor
+     - The impedance of VGA, VGB and VCAS to VSS from 1 to 40 MHz is in the
+       datasheet from a small-signal run at tt and slow_hot
+     - ``make envelope`` (``bias_nodes``)
+   * - A replica whose gate sits at the target cannot reach it at slow_hot,
+       where it needs about 1.44 V above both supplies
+     - fatal
+     - The replica's gate is on VCAS itself and its source current is
+       compared with the reference's copy, so the comparison needs no
+       supply above VDD; the bleeder acts only once VCAS passes the target
+     - ``p1db_high`` (``vcas_v``), ``iq_typical``
+   * - Gain expansion at slow_hot, met at 1.00 dB without the boost, gains
+       0.3 to 0.4 dB from a lift that arrives near P1dB
+     - serious
+     - Not closed: at slow_hot the gain rises about 1.4 dB while the lift
+       arrives; a lift that does not follow the drive needs a clocked pump,
+       which every transient bench would have to start
+     - ``gain_expansion_high`` (pending)
+   * - The model reads VCAS from the present drain amplitude, so a boost that
+       holds through the two-tone beat puts it off, and its low range P1dB
+       is never compared
+     - serious
+     - The fixture's rising drain loop settles each level for 30 cycles; the
+       low range P1dB is compared in a project row, on a stage search that
+       settles each level as the stepped drive does
+     - ``model_p1db``, ``model_p1db_low``
+   * - The IMD3 bench measured 20 ns after starting the tones from rest,
+       while VCAS still rose in its window
+     - serious
+     - The two tones run on from the search in the same transient, and the
+       window is taken once its two envelope periods agree within 0.05 dB and
+       5 mV on each cascode gate
+     - ``imd3_*`` (``settle_ns``, ``drift_db``, ``vcas_drift_mv``)
+   * - The stepped drive read its levels 10 cycles after each step, while the
+       boosted VCAS still climbed (28 mV inside the 0 dBm window at
+       slow_hot), and so did the model bench's stage search (24 cycles a
+       level), which put the model's low range P1dB 1.70 dB off
+     - serious
+     - Each level settles for its own count of cycles, 40 a few dB below
+       compression, and the drift of each cascode gate inside every measured
+       window up to P1dB is printed and held by a project row
+     - ``stepped_settled_high``, ``stepped_settled_low``; ``model_p1db_low``
