@@ -11,6 +11,10 @@ Section III). Each class is split into two segments with their own sg13_hv
 cascodes, and the RANGE pin switches segment 1 off for the low range. A
 replica-biased mirror sets every bias from a 10 uA reference, and
 cross-coupled capacitors neutralise the common-source gate-drain capacitance.
+In every enabled segment a rectifier on the drains lifts the cascode gate above
+the PA supply under drive, and a cascode replica regulates that gate at its
+own gate-source voltage plus a 0.14 V knee, so the lift tracks threshold and
+is needed only at the slow, hot, low-supply corner.
 
 ```
                off-chip (Q = 10)                       pa_core (drawn, on chip)                       off-chip (Q = 10)
@@ -19,10 +23,11 @@ cross-coupled capacitors neutralise the common-source gate-drain capacitance.
  source   1.13 pF                    +-- cmim, 15 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 1.10 nH chokes, balun --- 50 ohm
                                      +-- cmim, 15 ohm --+-- B0 (256 um, near Vth) ...                |    2 pF each to a 24 ohm
                                      +-- cmim, 15 ohm --+-- B1 ...                                   |    common-mode damper
- IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VCAS0/1
- EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1
+ IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VMIR0/1
+ RFOUTP/N, VMIR --> pa_cas_boost 0/1 (rectifier, cascode replica, bleeder) --> VCAS0/1
+ EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1, pa_cas_boost 0/1
 
- pa_segment 0/1: the gate feeds, class A, class B and pa_bias_seg of one segment
+ pa_segment 0/1: the gate feeds, class A, class B, pa_bias_seg and pa_cas_boost of one segment
 ```
 ## Results
 
@@ -135,6 +140,7 @@ everything:
 | `make logic` | The logic bench through `signoff sim`: the Icarus reset test of pa_ctrl on its RTL and its cells, and its RTL around the model with a table swept at tt, in `build/signoff/pa.sim.logic/` |
 | `make datasheet RUN=build/signoff/pa` | Rewrites the datasheet's tables and plots and the results table above from a finished sign-off run; `EXTRA` may name further run folders for rows and corners that the run lacks |
 | `make flow` | pa_ctrl through the OpenROAD flow scripts and OpenSTA at the slow and fast corners, in `build/flow/` |
+| `make envelope` | Outside CI: the cascode gate's attack and release under tone bursts, and the bias nodes' impedance from 1 to 40 MHz, at every corner, in `build/signoff/envelope/` |
 | `make model_records` | Outside CI: the model bench at tt and slow_hot, then the envelope model's back-off, range-switching and OFDM records on each table, in `build/records/`, and their plots in `doc/` |
 
 The project needs the `signoff` command, which judges every row of the
@@ -148,11 +154,11 @@ which the run prints. While designing, one bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref`, one segment's bias `pa_bias_seg`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
+| `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref`, one segment's bias `pa_bias_seg`, its cascode gate boost `pa_cas_boost`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv`, its reset testbench (`rtl/tb/`) and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
 | `flow/` | The OpenROAD flow configuration of pa_ctrl, its constraints, and the post-route timing script |
 | `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
-| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) |
+| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) and the burst and bias-node configuration (`envelope.toml`), both run outside CI |
 | `model/` | The envelope model `gwalior_duo.sv`, its sweep testbench, and the testbenches and scripts of its records |
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance, and the OFDM envelope with its spectrum, adjacent-channel power and EVM |
 | `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, `core.toml` (kind analog: DRC, LVS and the quiescent current of the drawn pa_core), and `pending` |
