@@ -123,14 +123,14 @@ def write_table(path, fixture, net, vdd, vdd_bias, input_grid, drain_grid):
 
 def run_model(folder, table, sources, span):
     """The model's output power and supply current at each source amplitude, from Icarus."""
-    (folder / "model_drive.txt").write_text("".join(f"{abs(v):.8g}\n" for v in sources))
+    drive, sweep = folder / f"model_drive_{span}.txt", folder / f"model_sweep_{span}.txt"
+    drive.write_text("".join(f"{abs(v):.8g}\n" for v in sources))
     try:
-        icarus("model_sweep", "sweep_tb", [ROOT / "model" / "gwalior_duo.sv", ROOT / "model" / "sweep_tb.sv"], folder,
-               "sweep done", [f"+table={table}", f"+drive={folder / 'model_drive.txt'}", f"+range={span}",
-                              f"+out={folder / 'model_sweep.txt'}"])
+        icarus(f"model_sweep_{span}", "sweep_tb", [ROOT / "model" / "gwalior_duo.sv", ROOT / "model" / "sweep_tb.sv"],
+               folder, "sweep done", [f"+table={table}", f"+drive={drive}", f"+range={span}", f"+out={sweep}"])
     except SimulationError as error:
         raise SystemExit(f"the model run failed: {error}")
-    rows = [line.split() for line in (folder / "model_sweep.txt").read_text().splitlines() if line.strip()]
+    rows = [line.split() for line in sweep.read_text().splitlines() if line.strip()]
     if len(rows) != len(sources) + 1:
         raise SystemExit(f"the model gave {len(rows) - 1} rows for {len(sources)} drive levels")
     names = rows[0]

@@ -168,6 +168,152 @@ in near 1.6 times this size. With it the drain dampers shrink to 2 pF a side
 (24 ohm to VSS from their midpoint), and the gate resistors to 15 ohm. The
 stability document gives mu with the bond inductances halved and doubled.
 
+Cascode gate boost
+------------------
+
+Each segment's cascode gate (VCAS0, VCAS1) rests on the VDD mirror's output
+through a weak PMOS tie, and under drive a cross-coupled sg13_hv PMOS
+rectifier on both drains lifts it, through a 6 um switch that only the
+enables open or close. A cascode replica regulates the lift. Its gate is on
+VCAS, its source on a 4.5 kohm rppd, and its drain current is compared with
+30 uA from the VCAS mirror's input, so VCAS is held at the replica's
+gate-source voltage at 46 uA/um plus a 0.14 V knee. Past that level a 120 um
+PMOS bleeder pulls VCAS down. Where the supply leaves headroom the target lies
+below the mirror, so the bleeder also holds VCAS at rest. The knee is held
+at 0.14 V because the lv gates must stay within 1.65 V at the slow_hot P1dB
+drive. The boost is the same in both ranges, and a disabled segment's VCAS is
+pulled to VSS with its switch open.
+
+VCAS at rest comes from an operating point of the bench ``bias_nodes`` and at
+the P1dB drive from ``p1db_high`` (the mean over the P1dB level's window).
+Both are extracted; the rest figures are from ``make envelope`` on commit
+``25300fa``, the P1dB figures from the sign-off run named in the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCAS at rest
+     - VCAS at the P1dB drive
+   * - tt
+     - 1.352 V
+     - 1.397 V
+   * - slow_hot
+     - 1.325 V
+     - 1.423 V
+   * - slow_cold
+     - 1.329 V
+     - 1.384 V
+   * - fast_hot
+     - 1.305 V
+     - |vcas fast_hot|
+   * - fast_cold
+     - 1.209 V
+     - 1.293 V
+
+The bench ``envelope`` drives the stage with a 150 ns burst at the P1dB
+drive and, 120 ns later, one at 6 dB below it in output, and times VCAS0 to
+90 % of each step, after averaging it over one carrier period (extracted,
+``signoff sim benches/envelope.toml envelope`` on commit ``52cae72``, whose
+circuits are those of the results' run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Burst
+     - VCAS
+     - Attack
+     - Release
+   * - tt
+     - P1dB
+     - 1.352 to 1.397 V
+     - 2.8 ns
+     - 2.5 ns
+   * - tt
+     - 6 dB below
+     - 1.352 to 1.371 V
+     - 3.5 ns
+     - 2.6 ns
+   * - slow_cold
+     - P1dB
+     - 1.329 to 1.383 V
+     - 4.0 ns
+     - 3.7 ns
+   * - slow_cold
+     - 6 dB below
+     - 1.329 to 1.354 V
+     - 17 ns
+     - 45 ns
+   * - slow_hot
+     - P1dB
+     - 1.325 to 1.425 V
+     - about 12 ns, overshoot to 1.486 V, settled 40 ns later
+     - 70 % in 15 ns, then a tail of about 100 ns
+   * - slow_hot
+     - 6 dB below
+     - 1.333 to 1.396 V
+     - about 40 ns, overshoot to 1.411 V
+     - 60 % in 15 ns, then a tail of about 100 ns
+
+At tt and the fast corners the bleeder holds VCAS at rest, so the loop is
+closed and both edges take a few ns. At the slow corners the loop is idle
+at rest: the lift comes at the rectifier's pace, and after the drive stops
+VCAS falls to the bleeder's level at once and then to the mirror through the
+tie. The bench stopped at slow_hot because VCAS still moved at the end of its
+120 ns rest, so the slow_hot row is read from the same record by hand and no
+time is printed for it. The tail is slower than the 50 ns beat of two tones
+20 MHz apart, so at the slow corners the lift partly holds through the beat,
+and the IMD3 benches read the stage once its windows agree. The model's
+tables are quasi-static in VCAS, which the fixture pumps through a rising
+drain loop.
+
+Bias nodes
+----------
+
+The impedance from each bias node of segment 0 to VSS, from an AC run at
+the operating point with the high range enabled and no drive (extracted,
+``make envelope`` on commit ``25300fa``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VGA, 1 / 40 MHz
+     - VGB, 1 / 40 MHz
+     - VCAS, 1 / 40 MHz
+     - VCAS, largest
+   * - tt
+     - 658 / 478 ohm
+     - 3.67 / 1.72 kohm
+     - 237 / 409 ohm
+     - 690 ohm at 20 MHz
+   * - slow_hot
+     - 747 / 501 ohm
+     - 3.88 / 1.77 kohm
+     - 4.15 kohm / 351 ohm
+     - 4.15 kohm at 1 MHz
+   * - slow_cold
+     - 639 / 458 ohm
+     - 3.12 / 1.62 kohm
+     - 3.73 kohm / 350 ohm
+     - 3.73 kohm at 1 MHz
+   * - fast_hot
+     - 679 / 494 ohm
+     - 4.09 / 1.77 kohm
+     - 222 / 451 ohm
+     - 798 ohm at 20 MHz
+   * - fast_cold
+     - 607 / 459 ohm
+     - 3.30 / 1.62 kohm
+     - 197 / 473 ohm
+     - 607 ohm at 25 MHz
+
+VGA and VGB fall with frequency on their 4 pF and 1 pF decoupling. Where the
+regulation is closed at rest (tt and the fast corners) VCAS is held near
+0.2 kohm at 1 MHz and peaks at 20 to 25 MHz, where the loop's gain runs out;
+at the slow corners only the mirror tie holds it below a few MHz.
+
 Electrical characteristics
 --------------------------
 
@@ -271,9 +417,10 @@ Two-tone linearity
 
 IMD3 is measured with two tones at 2.43 and 2.45 GHz whose total output is
 6 dB below the output P1dB. The benches ``imd3_high`` and ``imd3_low`` run one
-transient. A stepped drive of eight levels of 24 cycles, up to 12 dBm
-available, finds P1dB, and the two tones follow it at once, so that the
-search's top levels pre-charge the cascode gates. The first two-tone drive
+transient. A stepped drive of eight levels up to 12 dBm available, each
+settling as the stepped drive of the P1dB benches does and read over 16
+cycles, finds P1dB, and the two tones follow it at once, so that the search's
+top levels pre-charge the cascode gates. The first two-tone drive
 is the single-tone input power for P1dB less 6 dB. ngspice is held open on a
 pipe, so that the transient can be stopped every 25 ns, read, given a new
 two-tone amplitude and resumed without starting again from rest.
@@ -329,17 +476,17 @@ Behavioural model
 The envelope model of the stage is written in SystemVerilog with real
 numbers. Its tables come from ngspice sweeps of one schematic segment
 (pa_segment) at the same corner, in input and in drain amplitude, with the
-networks around it taken from the extracted core. The model document gives
-its equations and the records made with it. The model bench drives the
-extracted stage with its own stepped drive (eight levels of 24 cycles) and the
-model with the same source amplitudes, and compares their high range P1dB.
-The Idd error is the model's supply current against the stage's at -20 dBm
-available. At P1dB the two agree within 0.21 dB at every corner. Below
-compression the model's gain expands more than the stage's, by up to 0.7 dB
-at -2 dBm in at tt and 1.0 dB at fast_cold. The segment sweep returns the
-class B second-harmonic current through an ideal VSS while the stage returns
-it through the VSS bonds, and adding the bonds' inductance to the sweep moved
-this error 0.4 dB the right way (design failures).
+networks around it taken from the extracted core. The drain amplitude is the
+sweep's outer loop and only rises, and each drain level settles for 30
+cycles, so the cascode gate boost, which the drains pump, climbs through the
+tables as it does under a rising drive. The model document gives its
+equations and the records made with it. The model bench drives the extracted
+stage in each range with the search of the IMD3 benches (eight levels up to
+12 dBm available, each settling as the stepped drive does and read over 16
+cycles) and the model with the same source amplitudes, and compares their
+P1dB in the high range (``model_p1db``) and in the low range
+(``model_p1db_low``). The Idd error is the model's supply current against the
+stage's at -20 dBm available.
 
 .. include:: results.rst
    :start-after: .. results-model

@@ -347,13 +347,12 @@ measured on the new extraction; their figures name the run.
        P1dB from 10.93 to 12.49, 13.01 and 13.60 dBm. No supply above VDD
        exists
      - fatal
-     - Open. A cascode gate boost a segment (a cross-coupled sg13_hv PMOS
-       rectifier on both drains, a switch held by ON, a PMOS tie to the
-       mirror and a clamp to VDD) lifted VCAS to 1.58 V at the P1dB drive at
-       slow_hot and P1dB to 13.64 dBm, drawn and extracted, with every other
-       row met but one: the boosted gate follows the two-tone envelope, and
-       IMD3 in the low range read -23.0 dBc at slow_cold against -25 dBc. It
-       is not in the stage; see the design failures
+     - A cascode gate boost a segment: a cross-coupled sg13_hv PMOS
+       rectifier on both drains and a switch held by ON, first with a PMOS
+       tie to the mirror and a clamp to VDD (1.58 V and 13.64 dBm at
+       slow_hot, taken out once for a low range IMD3 that the bench had
+       misread), then with the clamp replaced by the regulation of the review
+       below
      - ``vcas_boost`` at slow_hot; ``p1db_high``; ``lv_vds_*`` and
        ``hv_gate_*`` at every corner
 

@@ -61,10 +61,12 @@ core's pins) and 12 drain levels (0 to 1.95 times VDD, differential peak),
 with the drain held at the small-signal phase of the load against the input.
 The drain level is the outer loop and only rises, and each drain level is
 held 30 cycles before its first point, because the segment's cascode gate
-boost is pumped by the drains and decays in about 20 ns: swept the other
-way, every point after the first input level saw a gate still pumped by the
-level before. The DC table holds the drains' current and what the boost's
-clamp returns to VDD, since both come from one supply on the board. The file
+boost is pumped by the drains and decays in a few ns where its regulation is
+closed and over about 100 ns at the slow corners: swept the other way, every
+point after the first input level saw a gate still pumped by the level
+before. The DC table holds the drains' current and the current that the
+boost's regulation draws from VDD, since both come from one supply on the
+board. The file
 holds, in this order:
 
 .. list-table::

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
-import model  # noqa: E402
 import stepped  # noqa: E402
 from common import pameas  # noqa: E402
 from results import CORNERS, Run, RunError, netlist_of, run_names, spec_rows, worst  # noqa: E402
@@ -133,16 +132,16 @@ def model_agreement(runs, output):
     sources, shown = [], []
     for corner in CORNERS:
         try:
-            path, run = find(runs, "model", corner, "p1db.txt")
+            path, run = find(runs, "model", corner, "p1db_high.txt")
         except RunError as error:
             if str(error).startswith("no run"):
                 continue
             raise
         sources.append((path, run))
         shown.append(corner)
-        stage = stepped.levels(pameas.read_wrdata(path, stepped.REQUIRED), len(model.STAGE_DBM), model.STAGE_CYCLES,
-                               model.STAGE_MEASURED)
-        columns = read_sweep(path.parent / "model_sweep.txt", len(stage["pin"]))
+        stage = stepped.levels(pameas.read_wrdata(path, stepped.REQUIRED), len(stepped.SEARCH_DBM),
+                               stepped.SEARCH_CYCLES, stepped.SEARCH_MEASURED)
+        columns = read_sweep(path.parent / "model_sweep_high.txt", len(stage["pin"]))
         reach = columns["beyond_table"][1:] == 0
         color = COLORS[corner]
         axis.plot(stage["pin"], stage["pout"], "o", markersize=4, color=color, label=f"{corner}, stage")

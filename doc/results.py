@@ -18,6 +18,9 @@ MODEL_FIGURES = [
     ("model_gain_db", "Model gain (dB)"),
     ("model_iq_ma", "Model Iq (mA)"),
     ("idd_error_pct", "Idd error at -20 dBm (%)"),
+    ("stage_p1db_low_dbm", "Stage low range P1dB (dBm)"),
+    ("model_p1db_low_dbm", "Model low range P1dB (dBm)"),
+    ("p1db_low_error_db", "Low range P1dB error (dB)"),
 ]
 MODEL_REQUIRED = ["stage_p1db_dbm", "model_p1db_dbm", "p1db_error_db"]
 SAFE_BENCHES = {"p1db_high": "High range", "p1db_low": "Low range"}
