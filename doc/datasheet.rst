@@ -138,10 +138,10 @@ sign-off run named in the results, extracted.
      - Now
    * - Output P1dB
      - 10.93 dBm
-     - 10.83 dBm
+     - 12.52 dBm
    * - Fundamental power from the drains
      - 18.0 mW
-     - 16.9 mW
+     - 25.0 mW
    * - Drain chokes (0.874 nH before, 1.10 nH now)
      - 19.1 %
      - 15.8 %
@@ -150,11 +150,12 @@ sign-off run named in the results, extracted.
      - 12.2 %
    * - Load
      - 68.9 %
-     - 71.7 %
+     - 71.8 %
 
-The load's share rises by 2.8 points, about 0.17 dB, and the chokes' falls
-with the smaller drain capacitance they resonate. P1dB at slow_hot is set by
-the cascode knee, not by the network (see the open rows).
+The load's share rises by 2.9 points, about 0.18 dB, and the chokes' falls
+with the smaller drain capacitance they resonate. The rest of the rise in
+P1dB comes from the cascode gate boost, which moves the cascode knee
+(section Cascode gate boost).
 
 Stability and neutralisation
 ----------------------------
@@ -206,7 +207,7 @@ Both are extracted; the rest figures are from ``make envelope`` on commit
      - 1.384 V
    * - fast_hot
      - 1.305 V
-     - |vcas fast_hot|
+     - 1.364 V
    * - fast_cold
      - 1.209 V
      - 1.293 V
@@ -438,8 +439,8 @@ slope of output against input power. The slope is the search's at the
 first correction and the slope between the last two drives after that. An
 error larger than 0.25 dB plus four times the window's drift is corrected
 before the window has settled, because the cascode gate approaches its
-level slowly after the search (100 ns more at slow_cold in the low range). The mean output power over one
-envelope period holds the tones and their products and needs no window
+level slowly after the search. The mean output power over one envelope
+period holds the tones and their products and needs no window
 function, so it serves as the total until the window is settled. The bench
 stops with a message after three corrections or 500 ns of two tones.
 

@@ -454,3 +454,12 @@ unless the entry says extracted.
      - Not kept. A class B at 30 uA with class A 16 % smaller gave 9.04 dB of
        gain and 1.649 V on the lv gates at slow_hot but 2.14 dB of
        expansion, and was not pursued
+   * - CI took 210 min of CPU on a clean clone (29 min 49 s on 8 cores),
+       over the 200 minutes aimed at
+     - The boost's settling costs time in every drive bench: the stepped
+       drive's levels settle up to 40 cycles, the IMD3 benches wait for
+       settled windows and correct their drive, and the model bench searches
+       the stage in both ranges
+     - Not closed. The largest runs and their shares are in the README; the
+       settle counts are the least that read the levels below compression
+       within 25 mV

@@ -120,9 +120,10 @@ kick figure lies between 0.0004 and 0.0012.
 The present stage neutralises the common-source gate-drain capacitance with
 cross-coupled capacitors (26 fF a side in each class A segment, four 26 fF
 units in each class B segment), so the drain dampers are 2 pF a side with
-24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH. The figures below
-come from the ``signoff run signoff/pa.toml`` made by ``.ci/run`` on a clean
-clone at commit ``4bdf92e``, extracted. The least mu is differential at
+24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH, and each segment's
+cascode gate is regulated by its boost. The figures below come from the
+``signoff run signoff/pa.toml`` made by ``.ci/run`` on a clean clone at commit
+``bd3d16d``, extracted. The least mu is differential at
 10 GHz, and the bond inductances halved and doubled do not move it.
 
 .. list-table::
@@ -136,18 +137,18 @@ clone at commit ``4bdf92e``, extracted. The least mu is differential at
      - fast_cold
      - Limit
    * - High, 0.5, 1 and 2
-     - 1.025
-     - 1.022
-     - 1.022
-     - 1.030
-     - 1.030
+     - 1.024
+     - 1.021
+     - 1.021
+     - 1.027
+     - 1.027
      - at least 1
    * - Low, 0.5, 1 and 2
-     - 1.022
-     - 1.019
-     - 1.019
-     - 1.025
-     - 1.026
+     - 1.021
+     - 1.018
+     - 1.018
+     - 1.024
+     - 1.024
      - at least 1
 
 Kicked transient
