@@ -460,6 +460,6 @@ unless the entry says extracted.
        drive's levels settle up to 40 cycles, the IMD3 benches wait for
        settled windows and correct their drive, and the model bench searches
        the stage in both ranges
-     - Not closed. The largest runs and their shares are in the README; the
-       settle counts are the least that read the levels below compression
-       within 25 mV
+     - Not closed. The largest runs and their shares are in the README. The
+       settle counts were not cut, because the levels below compression still
+       drift up to 23 mV with them
