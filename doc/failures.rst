@@ -451,9 +451,12 @@ unless the entry says extracted.
        copy)
      - It removes class B gain only where there is headroom; the expansion
        left comes from the lift that follows the drive
-     - Not kept. A class B at 30 uA with class A 16 % smaller gave 9.04 dB of
-       gain and 1.649 V on the lv gates at slow_hot but 2.14 dB of
-       expansion, and was not pursued
+     - Not kept, because it left the expansion rows unmet and cost gain at
+       slow_hot. The IMD3 figures of this entry were read by the IMD3 bench
+       before it settled its window and corrected its drive, so they weigh
+       nothing in the choice. A class B at 30 uA with class A 16 % smaller
+       gave 9.04 dB of gain and 1.649 V on the lv gates at slow_hot but
+       2.14 dB of expansion, and was not pursued
    * - CI took 210 min of CPU on a clean clone (29 min 49 s on 8 cores),
        over the 200 minutes aimed at
      - The boost's settling costs time in every drive bench: the stepped
