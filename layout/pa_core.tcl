@@ -1,10 +1,10 @@
 # sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
-set cas_finger 5.0
+set cas_finger 10.0
 set cs_fingers(A) 32
 set cs_fingers(B) 128
-set cas_fingers(A) 174
-set cas_fingers(B) 174
+set cas_fingers(A) 87
+set cas_fingers(B) 87
 set dummy_fingers 2
 
 # replicas: finger width and count
@@ -72,7 +72,7 @@ set pitch_extra 0.38
 set gap 2.0
 set track_pitch 1.2
 set cap_space 3.0
-set cap_row_width 760.0
+
 
 drc off
 snap internal
@@ -447,8 +447,7 @@ foreach net $upper {
     incr i
 }
 set feed_top [expr {-0.35 - $i * $track_pitch - 3.0}]
-set feed_rows [expr {($feed_cap_units + 1) / 2}]
-set feed_bottom [expr {$feed_top - [lindex $feed_res 1] - 3.0 - $feed_rows * ($feed_cap + 2.4) - 3.0}]
+set feed_bottom [expr {$feed_top - [lindex $feed_res 1] - 3.0 - $feed_cap_units * ($feed_cap + 2.4) - 6.0}]
 set i 0
 foreach net $lower {
     set tracks($net) [expr {$feed_bottom - 3.0 - $i * $track_pitch}]
@@ -552,18 +551,12 @@ proc feed_row {side x0 x1} {
         pad_riser $gate $cb $btop
         pad_riser $vb $cb $bbottom
 
-        # capacitor block, bottom plates joined in metal5
+        # capacitor column, bottom plates joined in metal5
         set ytop [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
         for {set k 0} {$k < $feed_cap_units} {incr k} {
-            set ux [expr {$x + ($k % 2) * ($size + 1.2)}]
-            set uy [expr {$ytop - ($k / 2) * ($size + 1.2)}]
-            place cap_cmim C$side${seg}_$k $ux $uy w $feed_cap l $feed_cap
-            if {$k % 2} {
-                rect m5 [expr {$ux - 1.6}] [expr {$uy - $size / 2.0 - 4.0}] [expr {$ux + 0.4}] [expr {$uy - $size / 2.0 + 4.0}]
-            }
-            if {$k >= 2} {
-                rect m5 [expr {$ux + $size / 2.0 - 4.0}] [expr {$uy - 0.4}] [expr {$ux + $size / 2.0 + 4.0}] [expr {$uy + 1.6}]
-            }
+            set uy [expr {$ytop - $k * ($size + 1.2)}]
+            place cap_cmim C$side${seg}_$k $x $uy w $feed_cap l $feed_cap
+            if {$k} {rect m5 [expr {$x + $size / 2.0 - 4.0}] [expr {$uy - 0.4}] [expr {$x + $size / 2.0 + 4.0}] [expr {$uy + 1.6}]}
         }
 
         # series resistor to the block's bottom plates
@@ -576,18 +569,22 @@ proc feed_row {side x0 x1} {
         rect m4 [expr {$fx - 0.3}] [expr {$fy - 0.3}] [expr {$fx + 0.3}] [expr {$fy + 0.3}] $feed
         via via4 $fx $fy
         rect m5 [expr {$fx - 0.5}] [expr {$ytop - 0.5}] [expr {$fx + 0.5}] [expr {$fy + 0.5}]
-        set x [expr {$x + 2.0 * $size + 4.0}]
+        set x [expr {$x + $size + 4.0}]
     }
 
-    # input strips over the top plates, joined at the outer end
+    # input strips over the top plates, joined at the inner end and led in
+    # topmetal2 to the bottom edge beside the centre line
     set ytop [expr {$feed_top - [lindex $feed_res 1] - 3.0}]
-    set rows [expr {($feed_cap_units + 1) / 2}]
-    for {set row 0} {$row < $rows} {incr row} {
+    for {set row 0} {$row < $feed_cap_units} {incr row} {
         set cy [expr {$ytop - $row * ($size + 1.2) - $size / 2.0}]
-        rect m6 [expr {$x0 - 4.0}] [expr {$cy - 3.0}] [expr {$x - 4.0}] [expr {$cy + 3.0}]
+        rect m6 [expr {$x0 - 1.0}] [expr {$cy - 3.0}] $x [expr {$cy + 3.0}]
     }
-    rect m6 [expr {$x0 - 4.0}] [expr {$ytop - $rows * ($size + 1.2) + $size / 2.0 - 3.0}] [expr {$x0 - 1.0}] [expr {$ytop - $size / 2.0 + 3.0}]
-    if {$x - 4.0 > $x1} {error "gate feeds of half $side reach past its columns"}
+    set ::input_y [expr {$::feed_bottom + 2.5}]
+    set ::input_x [expr {$::axis - 12.0}]
+    rect m6 [expr {$x - 4.0}] [expr {$::input_y - 2.0}] $x [expr {$ytop - $size / 2.0 + 3.0}]
+    rect m6 [expr {$x - 4.0}] [expr {$::input_y - 2.0}] [expr {$::input_x + 2.0}] [expr {$::input_y + 2.0}]
+    via via6 $::input_x $::input_y 2.4
+    if {$x > $x1} {error "gate feeds of half $side reach past its columns"}
     return $x
 }
 
@@ -675,7 +672,7 @@ proc half {side x0} {
     rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
     # the sheet stops short of the cascodes: over the vcas tracks it put about
     # 130 fF a net to vss and cost common-mode margin
-    rect m4 $x0 -0.5 $x1 [expr {$dp_y(3) + 0.5}] VSS
+    rect m4 $::edge -0.5 $x1 [expr {$dp_y(3) + 0.5}] VSS
     lappend ::sheets [list [mx $x0] [mx $x1]]
     rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
     rect psc $x0 0.85 $x1 1.25
@@ -709,6 +706,7 @@ proc half {side x0} {
 }
 
 set x0 20.0
+set edge -10.0
 set half_end [half P $x0]
 set axis [expr {$half_end + 6.0}]
 set flip 1
@@ -767,6 +765,7 @@ foreach i {0 1} {
     cap CB$i $bias_cap $vgb_cap_units VGB$i VSS
     cap CC$i $damp_cap $damp_cap_units VCAS$i DAMP$i
 }
+set cap_row_width [expr {2.0 * $axis}]
 set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
 
 # cascode gate boost: one row a segment under the centre capacitor row, segment
@@ -804,7 +803,7 @@ set boost_first [llength $shapes]
 set boost_row_top [expr {$boost_top - ($k - 1) * $track_pitch - 2.5}]
 foreach index {0 1} {
     set flip [expr {$index == 0}]
-    device_row $boost_devices [expr {$axis + 8.0}] $boost_row_top $index B
+    device_row $boost_devices [expr {$axis + 9.0}] $boost_row_top $index B
 }
 
 # drains from the last via stack of each drain bus down the centre gap in
@@ -836,13 +835,14 @@ foreach index {0 1} {
 }
 
 # links from the group's tracks down to the lower channel, beside the centre line
-foreach index {1 0} links {{VSS VDD VDDB ON1 OFF1 VMIR1 PV1} {ON0 OFF0 VMIR0 PV0}} {
+foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS} {PV0 VMIR0 OFF0 ON0}} {
     set flip [expr {$index == 0}]
     set x [expr {$axis + 1.0}]
     foreach net $links {
         set y1 $local_tracks($net)
         set y2 $tracks($net)
         set x [free_x $x $y1 $y2]
+        if {$x > $axis + 7.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
         rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
         via via2 $x $y1
         via via2 $x $y2
@@ -934,19 +934,39 @@ proc check_shapes {} {
 }
 check_shapes
 
+# outputs up to the top edge at the inner ends of the drain buses, inputs
+# down to the bottom edge beside the centre line
+set top [expr {$mid_y + 7.0}]
+foreach flip {0 1} {
+    rect m7 [expr {$half_end - 17.0}] [expr {$bus_top - 1.0}] $half_end $top
+    rect m7 [expr {$input_x - 2.0}] $bottom [expr {$input_x + 2.0}] [expr {$input_y + 2.0}]
+}
+set flip 0
+
+# drawn drain and vss paths, for the benches' inductance estimate
+set paths [open [file join $out pa_paths.txt] w]
+puts $paths "# name length_um width_um thickness_um count"
+puts $paths "drain [expr {($half_end - $x0) / 2.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}] 5.0 1"
+puts $paths "vss [expr {($half_end - $x0) / 2.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}] 0.49 2"
+close $paths
+
 # ports, in the schematic's order
 set port_index 0
 foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
     incr port_index
     if {$net in {RFINP RFINN}} {
-        set x [expr {$net eq "RFINP" ? $x0 - 3.0 : 2.0 * $axis - $x0 + 3.0}]
-        set y [expr {$feed_top - [lindex $feed_res 1] - 3.0 - $feed_cap / 2.0}]
-        box [snap [expr {$x - 0.5}]]um [snap [expr {$y - 0.5}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$y + 0.5}]]um
-        label $net c metal6
-    } elseif {$net in {RFOUTP RFOUTN}} {
-        set x [expr {$net eq "RFOUTP" ? $x0 - 8.0 : 2.0 * $axis - $x0 + 8.0}]
-        box [snap [expr {$x - 0.5}]]um [snap [expr {$drain_y + 4.0}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$drain_y + 5.0}]]um
+        set x [expr {$net eq "RFINP" ? $input_x : 2.0 * $axis - $input_x}]
+        box [snap [expr {$x - 0.5}]]um [snap $bottom]um [snap [expr {$x + 0.5}]]um [snap [expr {$bottom + 1.0}]]um
         label $net c metal7
+    } elseif {$net in {RFOUTP RFOUTN}} {
+        set x [expr {$net eq "RFOUTP" ? $half_end - 8.5 : 2.0 * $axis - $half_end + 8.5}]
+        box [snap [expr {$x - 0.5}]]um [snap [expr {$top - 1.0}]]um [snap [expr {$x + 0.5}]]um [snap $top]um
+        label $net c metal7
+    } elseif {$net eq "VSS"} {
+        foreach x [list $edge [expr {2.0 * $axis - $edge - 1.0}]] {
+            box [snap $x]um 5um [snap [expr {$x + 1.0}]]um 6um
+            label VSS c metal4
+        }
     } else {
         set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
         set y $tracks($key)
