@@ -581,7 +581,7 @@ proc feed_row {side x0 x1} {
     }
     set ::input_y [expr {$::feed_bottom + 2.5}]
     set ::input_x [expr {$::axis - 12.0}]
-    rect m6 [expr {$x - 4.0}] [expr {$::input_y - 2.0}] $x [expr {$ytop - $size / 2.0 + 3.0}]
+    rect m6 [expr {$x - 5.0}] [expr {$::input_y - 2.0}] $x [expr {$ytop - 0.6}]
     rect m6 [expr {$x - 4.0}] [expr {$::input_y - 2.0}] [expr {$::input_x + 2.0}] [expr {$::input_y + 2.0}]
     via via6 $::input_x $::input_y 2.4
     if {$x > $x1} {error "gate feeds of half $side reach past its columns"}
