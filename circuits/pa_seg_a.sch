@@ -44,7 +44,7 @@ C {devices/lab_wire.sym} 630 60 0 1 {name=l9 sig_type=std_logic lab=DN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3
 l=0.45u
 w=870u
-ng=87
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 1 {name=M4
 l=0.45u
 w=870u
-ng=87
+ng=174
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

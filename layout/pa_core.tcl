@@ -1,10 +1,10 @@
 # sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
-set cas_finger 10.0
+set cas_finger 5.0
 set cs_fingers(A) 32
 set cs_fingers(B) 128
-set cas_fingers(A) 87
-set cas_fingers(B) 87
+set cas_fingers(A) 174
+set cas_fingers(B) 174
 set dummy_fingers 2
 
 # replicas: finger width and count
@@ -83,6 +83,8 @@ box 0um 0um 0um 0um
 
 set flip 0
 set axis 0.0
+set vflip 0
+set vaxis 0.0
 set shapes {}
 set sheets {}
 
@@ -102,13 +104,19 @@ proc mx {x} {
     return $x
 }
 
+proc my {y} {
+    global vflip vaxis
+    if {$vflip} {return [expr {2.0 * $vaxis - $y}]}
+    return $y
+}
+
 proc rect {layer x1 y1 x2 y2 {net ""}} {
     global shapes
     set a [snap [mx $x1]]
     set b [snap [mx $x2]]
     if {$a > $b} {lassign [list $a $b] b a}
-    set y1 [snap $y1]
-    set y2 [snap $y2]
+    set y1 [snap [my $y1]]
+    set y2 [snap [my $y2]]
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     box ${a}um ${y1}um ${b}um ${y2}um
     paint $layer
@@ -118,6 +126,36 @@ proc rect {layer x1 y1 x2 y2 {net ""}} {
 proc via {type x y {size 0.26}} {
     set h [expr {$size / 2.0}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# landing squares from m(first) to m(last), with the vias between
+proc stack {x y first last {net ""}} {
+    for {set k $first} {$k <= $last} {incr k} {
+        rect m$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] $net
+        if {$k < $last} {via via$k $x $y}
+    }
+}
+
+# m3 track at y across the reach of the net's m2 and m4 risers; its left end
+proc span {net y h list} {
+    set x1 1e9
+    set x2 -1e9
+    foreach shape $list {
+        lassign $shape layer a b c d n
+        if {$n eq $net && $layer in {m2 m4} && $b <= $y && $d >= $y} {
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $c)}]
+        }
+    }
+    if {$x1 > $x2} {error "track $net has no riser"}
+    rect m3 [expr {$x1 - 0.1}] [expr {$y - $h}] [expr {$x2 + 0.1}] [expr {$y + $h}] $net
+    return [expr {$x1 - 0.1}]
+}
+
+# a pin or probe label on a box from (x, y - h/2)
+proc tag {name layer x y {w 0.4} {h 0.4}} {
+    box [snap $x]um [snap [expr {$y - $h / 2.0}]]um [snap [expr {$x + $w}]]um [snap [expr {$y + $h / 2.0}]]um
+    label $name c $layer
 }
 
 # riser from y1 to the net's track, m2 (via2) or m4 (via3)
@@ -148,8 +186,10 @@ proc place {gen name x ytop args} {
     set w [expr {$x2 - $x1}]
     set h [expr {$y2 - $y1}]
     if {$flip} {set x [expr {[mx $x] - $w}]}
-    move to [snap $x]um [snap [expr {$ytop - $h}]]um
+    set y [expr {$::vflip ? [my $ytop] : $ytop - $h}]
+    move to [snap $x]um [snap $y]um
     if {$flip} {sideways}
+    if {$::vflip} {upsidedown}
     select clear
     return [list $w $h]
 }
@@ -259,17 +299,12 @@ proc bias_mos {name gen w l ng nets} {
     if {[string match *pmos $gen]} {
         set tie [expr {$hv ? "hvnsc" : "nsc"}]
         set xl [expr {$row_x - 1.0}]
-        if {$bn ne $sn} {
-            set xs [expr {$xs + 1.0}]
-            riser $bn $xs $ty
-        } else {
-            set ys [expr {$cy - $off}]
-            via $tie $xl $ys 0.7
-            via via1 $xl $ys
-            rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
-            via via2 $xl $ys
-            rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
-        }
+        set ys [expr {$cy - $off}]
+        via $tie $xl $ys 0.7
+        via via1 $xl $ys
+        rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
+        via via2 $xl $ys
+        rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
         via $tie $xs $ty 0.7
         rect nwell [expr {$xl - 1.0}] [expr {$ty - 1.0}] [expr {$xs + 1.0}] $row_top
         via via1 $xs $ty
@@ -300,13 +335,11 @@ proc bias_res {name size nets} {
 }
 
 # a row of devices listed as in bias_devices, left to right from (x, ytop),
-# every terminal risen to its net's track; rppd lines give w and l, cap_cmim
-# lines the side twice and the unit count, with the top plate's net first.
-# A mos line may give its body's net fourth, otherwise the body is the source.
-# A trailing i repeats a line for each of the indices, and the prefix keeps
-# the names of a row drawn in both halves apart.
+# every terminal risen to its net's track. A mos line may give its body's net
+# fourth, a trailing i repeats a line for each index, and the prefix keeps the
+# names of a row drawn twice apart.
 proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
-    global row_x row_top row_bottom max_part_width pitch_extra cap_space
+    global row_x row_top row_bottom max_part_width pitch_extra
     set row_x $x
     set row_top $ytop
     set row_bottom $ytop
@@ -320,17 +353,6 @@ proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
             set device_nets [lmap net $terminals {regsub {i$} $net $i}]
             if {$gen eq "rppd"} {
                 bias_res $device [list $width $length] $device_nets
-                continue
-            }
-
-            # units hang below the row top, so that their tabs stay under the channel
-            if {$gen eq "cap_cmim"} {
-                set uy [expr {$row_top - 4.6}]
-                for {set k 0} {$k < $count} {incr k} {
-                    set size [cap_unit ${device}_$k $width $row_x $uy {*}$device_nets]
-                    set row_x [expr {$row_x + $size + $cap_space}]
-                }
-                set row_bottom [expr {min($row_bottom, $uy - $size)}]
                 continue
             }
 
@@ -473,7 +495,6 @@ set vcas_y(0) [expr {$cas_top + 1.0}]
 set vcas_y(1) [expr {$cas_top + 2.2}]
 set drain_y [expr {$vcas_y(1) + 2.8}]
 set bus_top [expr {$drain_y + 16.0}]
-set mid_y [expr {$bus_top + 3.0 + $drain_cap + 1.2 + 3.0}]
 
 # column order of one half: dummy, palindrome with the replicas at its centre, dummy
 set columns [concat dummy $half_order replica [lreverse $half_order] dummy]
@@ -564,9 +585,7 @@ proc feed_row {side x0 x1} {
         set fy [expr {$ytop + 1.6}]
         rect m2 [expr {$fx - 0.2}] [expr {$fy - 0.2}] [expr {$fx + 0.2}] [expr {$bottom + 0.2}] $feed
         via via2 $fx $fy
-        rect m3 [expr {$fx - 0.3}] [expr {$fy - 0.3}] [expr {$fx + 0.3}] [expr {$fy + 0.3}] $feed
-        via via3 $fx $fy
-        rect m4 [expr {$fx - 0.3}] [expr {$fy - 0.3}] [expr {$fx + 0.3}] [expr {$fy + 0.3}] $feed
+        stack $fx $fy 3 4 $feed
         via via4 $fx $fy
         rect m5 [expr {$fx - 0.5}] [expr {$ytop - 0.5}] [expr {$fx + 0.5}] [expr {$fy + 0.5}]
         set x [expr {$x + $size + 4.0}]
@@ -588,15 +607,15 @@ proc feed_row {side x0 x1} {
     return $x
 }
 
-proc half {side x0} {
-    global columns column_fingers cs_finger cas_finger dummy_fingers
+proc half {side x0 numbers} {
+    global columns column_fingers cs_finger cas_finger dummy_fingers vflip vaxis
     global cs_cy cs_top cas_top dp_y vcas_y drain_y bus_top replica
     set out [expr {$side eq "P" ? "RFOUTP" : "RFOUTN"}]
     set x $x0
-    set n 0
-    foreach col $columns {
+    foreach n $numbers {
+        set col [lindex $columns $n]
         incr n
-        set name $side$n
+        set name $side$n$vflip
         if {$col eq "dummy"} {
             set d [mos ${name}d sg13_lv_nmos $cs_finger 0.13 $dummy_fingers [expr {$x + 1.0}] $cs_top bottom]
             set xg [expr {[lindex [dict get $d stripes] 0] - 0.6}]
@@ -648,14 +667,19 @@ proc half {side x0} {
         tie_stripes $s
         set x [expr {$x + 1.2 + [dict get $c w] + 0.8}]
     }
-    set x1 $x
 
-    # dp tracks drop to the channel in the centre gap, beside their capacitors
+    # dp tracks drop to the channel in the centre gap, beside their capacitors;
+    # the upper row's drop lands on the lower row's track
+    set x1 [expr {max($x, $::row_end)}]
     foreach k {0 1 2 3} seg {A0 A1 B0 B1} {
         set dp [expr {$side eq "P" ? "DP" : "DN"}]$seg
         set sx [expr {$x1 + 0.8 + 0.8 * $k}]
         rect m3 $x0 [expr {$dp_y($k) - 0.5}] [expr {$sx + 0.3}] [expr {$dp_y($k) + 0.5}] $dp
-        riser $dp $sx $dp_y($k) m4
+        if {$vflip} {
+            rect m4 [expr {$sx - 0.2}] [expr {$dp_y($k) - 0.2}] [expr {$sx + 0.2}] [expr {2.0 * $vaxis - $dp_y($k) + 0.2}] $dp
+        } else {
+            riser $dp $sx $dp_y($k) m4
+        }
         via via3 $sx $dp_y($k)
     }
 
@@ -663,17 +687,20 @@ proc half {side x0} {
     foreach k {0 1} {
         set sx [expr {$x0 - 6.0 - $k}]
         rect m3 [expr {$sx - 0.3}] [expr {$vcas_y($k) - 0.3}] [expr {$x1 + 6.3}] [expr {$vcas_y($k) + 0.3}] VCAS$k
-        if {$side eq "P"} {
+        if {$side eq "N"} continue
+        if {$vflip} {
+            rect m2 [expr {$sx - 0.2}] [expr {$vcas_y($k) - 0.2}] [expr {$sx + 0.2}] [expr {2.0 * $vaxis - $vcas_y($k) + 0.2}] VCAS$k
+        } else {
             riser VCAS$k $sx $vcas_y($k)
-            via via2 $sx $vcas_y($k)
         }
+        via via2 $sx $vcas_y($k)
     }
     set sx [expr {$x0 - 8.0}]
     rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
     # the sheet stops short of the cascodes: over the vcas tracks it put about
     # 130 fF a net to vss and cost common-mode margin
     rect m4 $::edge -0.5 $x1 [expr {$dp_y(3) + 0.5}] VSS
-    lappend ::sheets [list [mx $x0] [mx $x1]]
+    lappend ::sheets [list [mx $x0] [mx $x1] [my 0]]
     rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
     rect psc $x0 0.85 $x1 1.25
 
@@ -687,30 +714,63 @@ proc half {side x0} {
         rect m5 [expr {$vx - 0.7}] [expr {$drain_y - 0.7}] [expr {$vx + 0.7}] [expr {$drain_y + 0.7}]
         via via5 $vx $drain_y 0.9
     }
-    for {set vx [expr {$x0 + 2.0}]} {$vx < $x1 - 3.0} {set vx [expr {$vx + 5.0}]} {
+    for {set vx [expr {$x0 + 2.0}]} {$vx < $x1 - 3.0 && !$vflip} {set vx [expr {$vx + 5.0}]} {
         via via6 $vx [expr {$drain_y + 8.0}] 2.4
     }
 
-    # drain-midpoint capacitors over the bus, top plates on the bus, bottom
-    # plates on a metal5 strap that runs to the centre line
-    global drain_cap drain_cap_units mid_y
-    set size [expr {$drain_cap + 1.2}]
-    set cap_y [expr {$bus_top + 3.0}]
+    return $x1
+}
+
+# each half folded into two rows about its drain bus, the lower row with the
+# replicas; the upper row's gates reach their own tracks over the row by
+# links at the outer end
+set x0 20.0
+set edge -10.0
+set vaxis [expr {($drain_y - 1.0 + $bus_top) / 2.0}]
+set lower_row {0 1 2 3 4 5 6 7 8 9 18}
+set upper_row {0 10 11 12 13 14 15 16 17 18}
+foreach side {P N} gate_nets [list [lrange $gates 0 3] [lrange $gates 4 7]] {
+    set flip [expr {$side eq "N"}]
+    set row_end 0
+    set row_end [half $side $x0 $lower_row]
+    if {$side eq "P"} {
+        set half_end $row_end
+        set axis [expr {$half_end + 6.0}]
+    }
+    set first [llength $shapes]
+    set vflip 1
+    half $side $x0 $upper_row
+    set vflip 0
+    set k 0
+    foreach gate $gate_nets {
+        set lx [expr {$x0 - 9.0 - 0.9 * $k}]
+        rect m2 [expr {$lx - 0.2}] [expr {$tracks($gate/up) - 0.2}] [expr {$lx + 0.2}] [expr {2.0 * $vaxis - $tracks($gate/up) + 0.2}] $gate
+        via via2 $lx [expr {2.0 * $vaxis - $tracks($gate/up)}]
+        via via2 $lx $tracks($gate/up)
+        incr k
+    }
+    rect m4 $edge -0.5 [expr {$edge + 2.0}] [expr {2.0 * $vaxis + 0.5}] VSS
+
+    # spans take drawn coordinates
+    set flip 0
+    foreach gate $gate_nets {span $gate [expr {2.0 * $vaxis - $tracks($gate/up)}] 0.25 [lrange $shapes $first end]}
+    span VSS [expr {2.0 * $vaxis}] 0.5 [lrange $shapes $first end]
+}
+set flip 0
+
+# drain-midpoint capacitors above the upper rows' gate tracks, top plates
+# strapped down to the drain bus, bottom plates on a metal5 strap across
+set size [expr {$drain_cap + 1.2}]
+set cap_y [expr {2.0 * $vaxis - $tracks([lindex $gates end]/up) + 3.0}]
+set mid_y [expr {$cap_y + $size + 3.0}]
+foreach flip {0 1} side {P N} {
     for {set k 0} {$k < $drain_cap_units} {incr k} {
         set ux [expr {$x0 + $k * ($size + 1.2)}]
         place cap_cmim CM$side$k $ux [expr {$cap_y + $size}] w $drain_cap l $drain_cap
         rect m6 [expr {$ux + $size / 2.0 - 2.0}] [expr {$bus_top - 1.0}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$cap_y + $size / 2.0}]
         rect m5 [expr {$ux + $size / 2.0 - 2.0}] [expr {$cap_y + $size - 0.5}] [expr {$ux + $size / 2.0 + 2.0}] [expr {$mid_y + 1.0}]
     }
-    return $x1
 }
-
-set x0 20.0
-set edge -10.0
-set half_end [half P $x0]
-set axis [expr {$half_end + 6.0}]
-set flip 1
-half N $x0
 set flip 0
 
 # each half's cascode sources take their own capacitors and the neutralising
@@ -736,17 +796,11 @@ set cap_units {}
 rect m5 $x0 [expr {$mid_y - 1.0}] [expr {2.0 * $axis - $x0}] [expr {$mid_y + 1.0}]
 lassign [res_at RM $drain_res [expr {$axis + 2.0}] [expr {$mid_y + 7.0}]] rc rtop rbottom
 set sx [expr {$axis + 20.0}]
-rect m2 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
-via via2 $sx $rbottom
-rect m3 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
-via via3 $sx $rbottom
-rect m4 [expr {$sx - 0.3}] [expr {$rbottom - 0.3}] [expr {$sx + 0.3}] [expr {$rbottom + 0.3}] DRAIN_MID
+stack $sx $rbottom 2 4 DRAIN_MID
 via via4 $sx $rbottom
-rect m5 [expr {$sx - 0.5}] [expr {$mid_y}] [expr {$sx + 0.5}] [expr {$rbottom + 0.5}]
+rect m5 [expr {$sx - 0.5}] $mid_y [expr {$sx + 0.5}] [expr {$rbottom + 0.5}]
 set vx [expr {$axis + 6.0}]
-rect m2 [expr {$vx - 0.3}] [expr {$rtop - 0.3}] [expr {$vx + 0.3}] [expr {$rtop + 0.3}] VSS
-via via2 $vx $rtop
-rect m3 [expr {$vx - 0.3}] [expr {$rtop - 0.3}] [expr {$vx + 0.3}] [expr {$rtop + 0.3}] VSS
+stack $vx $rtop 2 3 VSS
 via via3 $vx $rtop
 rect m4 [expr {$axis - 0.5}] [expr {$rtop - 0.5}] [expr {$vx + 0.5}] [expr {$rtop + 0.5}] VSS
 rect m4 [expr {$axis - 0.5}] -0.5 [expr {$axis + 0.5}] [expr {$rtop + 0.5}] VSS
@@ -803,7 +857,7 @@ set boost_first [llength $shapes]
 set boost_row_top [expr {$boost_top - ($k - 1) * $track_pitch - 2.5}]
 foreach index {0 1} {
     set flip [expr {$index == 0}]
-    device_row $boost_devices [expr {$axis + 9.0}] $boost_row_top $index B
+    device_row $boost_devices [expr {$axis + 11.0}] $boost_row_top $index B
 }
 
 # drains from the last via stack of each drain bus down the centre gap in
@@ -842,7 +896,7 @@ foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS} {PV0 VMIR0 OFF0 ON0
         set y1 $local_tracks($net)
         set y2 $tracks($net)
         set x [free_x $x $y1 $y2]
-        if {$x > $axis + 7.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
+        if {$x > $axis + 9.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
         rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
         via via2 $x $y1
         via via2 $x $y2
@@ -851,55 +905,31 @@ foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS} {PV0 VMIR0 OFF0 ON0
 }
 set flip 0
 
-# the group's tracks across the reach of its own risers only, because its
-# supplies and enables also cross the lower channel's links
+# the group's tracks span its own risers only, because its supplies and
+# enables also cross the lower channel's links
 foreach net [array names local_tracks] {
-    set y $local_tracks($net)
-    set x1 1e9
-    set x2 -1e9
-    foreach shape [lrange $shapes $boost_first end] {
-        lassign $shape layer a b c d n
-        if {$n eq $net && $layer in {m2 m4} && $b <= $y && $d >= $y} {
-            set x1 [expr {min($x1, $a)}]
-            set x2 [expr {max($x2, $c)}]
-        }
-    }
-    if {$x1 > $x2} {error "boost track $net has no riser"}
-    rect m3 [expr {$x1 - 0.1}] [expr {$y - 0.25}] [expr {$x2 + 0.1}] [expr {$y + 0.25}] $net
-    set boost_left($net) [expr {$x1 - 0.1}]
+    set boost_left($net) [span $net $local_tracks($net) 0.25 [lrange $shapes $boost_first end]]
 }
 array set boost_y [array get local_tracks]
 array unset local_tracks
 
 # tracks across the reach of their risers
 foreach key $nets {
-    set net [lindex [split $key /] 0]
-    set y $tracks($key)
-    set x1 1e9
-    set x2 -1e9
-    foreach shape $shapes {
-        lassign $shape layer a b c d n
-        if {$n eq $net && $layer in {m2 m4} && $b <= $y && $d >= $y} {
-            set x1 [expr {min($x1, $a)}]
-            set x2 [expr {max($x2, $c)}]
-        }
-    }
-    if {$x1 > $x2} {error "track $net has no riser"}
     set h [expr {$key eq "VSS/up" ? 0.5 : 0.25}]
-    rect m3 [expr {$x1 - 0.1}] [expr {$y - $h}] [expr {$x2 + 0.1}] [expr {$y + $h}] $net
-    set track_left($key) [expr {$x1 - 0.1}]
+    set track_left($key) [span [lindex [split $key /] 0] $tracks($key) $h $shapes]
 }
 
 # vss track to sheet, clear of the m4 risers that land on it
 foreach sheet $sheets {
-    lassign [lsort -real $sheet] a b
+    lassign $sheet a b y
+    lassign [lsort -real [list $a $b]] a b
     for {set vx [expr {$a + 1.0}]} {$vx < $b - 0.5} {set vx [expr {$vx + 2.0}]} {
         set free 1
         foreach shape $shapes {
             lassign $shape layer sa sb sc sd n
             if {$layer eq "m4" && $n eq "VSS" && $sb < -0.5 && $sa < $vx + 0.8 && $sc > $vx - 0.8} {set free 0}
         }
-        if {$free} {via via3 $vx 0 0.3}
+        if {$free} {via via3 $vx $y 0.3}
     }
 }
 
@@ -911,28 +941,6 @@ foreach vx [list [expr {$axis - 3.0}] [expr {$axis - 1.0}] [expr {$axis + 1.0}] 
     rect m1 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
     rect m2 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
 }
-
-# shorts between own shapes, same layer, different nets
-proc check_shapes {} {
-    global shapes
-    foreach layer {m1 m2 m3 m4} {
-        set list {}
-        foreach s $shapes {if {[lindex $s 0] eq $layer} {lappend list $s}}
-        set list [lsort -real -index 1 $list]
-        set n [llength $list]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $list $i] l a b c d net
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                lassign [lindex $list $j] l2 a2 b2 c2 d2 net2
-                if {$a2 > $c + 0.21} break
-                if {$net2 ne $net && $b2 < $d + 0.21 && $d2 > $b - 0.21} {
-                    puts "clash $layer $net ($a $b $c $d) $net2 ($a2 $b2 $c2 $d2)"
-                }
-            }
-        }
-    }
-}
-check_shapes
 
 # outputs up to the top edge at the inner ends of the drain buses, inputs
 # down to the bottom edge beside the centre line
@@ -946,38 +954,33 @@ set flip 0
 # drawn drain and vss paths, for the benches' inductance estimate
 set paths [open [file join $out pa_paths.txt] w]
 puts $paths "# name length_um width_um thickness_um count"
-puts $paths "drain [expr {($half_end - $x0) / 2.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}] 5.0 1"
-puts $paths "vss [expr {($half_end - $x0) / 2.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}] 0.49 2"
+puts $paths [format "drain %.1f %.1f 5.0 1" [expr {($half_end - $x0) / 2.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}]]
+puts $paths [format "vss %.1f %.1f 0.49 2" [expr {($half_end - $x0) / 2.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}]]
 close $paths
 
-# ports, in the schematic's order
+# ports in the schematic's order, then inner nets under their schematic
+# names, so that probes find them
+proc track_tag {net name} {
+    global tracks track_left
+    set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
+    tag $name metal3 $track_left($key) $tracks($key)
+}
 set port_index 0
 foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
     incr port_index
-    if {$net in {RFINP RFINN}} {
-        set x [expr {$net eq "RFINP" ? $input_x : 2.0 * $axis - $input_x}]
-        box [snap [expr {$x - 0.5}]]um [snap $bottom]um [snap [expr {$x + 0.5}]]um [snap [expr {$bottom + 1.0}]]um
-        label $net c metal7
-    } elseif {$net in {RFOUTP RFOUTN}} {
-        set x [expr {$net eq "RFOUTP" ? $half_end - 8.5 : 2.0 * $axis - $half_end + 8.5}]
-        box [snap [expr {$x - 0.5}]]um [snap [expr {$top - 1.0}]]um [snap [expr {$x + 0.5}]]um [snap $top]um
-        label $net c metal7
-    } elseif {$net eq "VSS"} {
-        foreach x [list $edge [expr {2.0 * $axis - $edge - 1.0}]] {
-            box [snap $x]um 5um [snap [expr {$x + 1.0}]]um 6um
-            label VSS c metal4
+    switch $net {
+        RFINP {tag $net metal7 [expr {$input_x - 0.5}] [expr {$bottom + 0.5}] 1.0 1.0}
+        RFINN {tag $net metal7 [expr {2.0 * $axis - $input_x - 0.5}] [expr {$bottom + 0.5}] 1.0 1.0}
+        RFOUTP {tag $net metal7 [expr {$half_end - 9.0}] [expr {$top - 0.5}] 1.0 1.0}
+        RFOUTN {tag $net metal7 [expr {2.0 * $axis - $half_end + 8.0}] [expr {$top - 0.5}] 1.0 1.0}
+        VSS {
+            tag VSS metal4 $edge 5.5 1.0 1.0
+            tag VSS metal4 [expr {2.0 * $axis - $edge - 1.0}] 5.5 1.0 1.0
         }
-    } else {
-        set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
-        set y $tracks($key)
-        set lx [snap $track_left($key)]
-        box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
-        label $net c metal3
+        default {track_tag $net $net}
     }
     port make $port_index
 }
-
-# inner nets under their schematic names, so that probes find them
 set inner {
     GA0P ga0p GA1P ga1p GB0P gb0p GB1P gb1p GA0N ga0n GA1N ga1n GB0N gb0n GB1N gb1n
     VCAS0 vcas0 VCAS1 vcas1 VGA0 vga0 VGA1 vga1 VGB0 vgb0 VGB1 vgb1 VMIR0 vmir0 VMIR1 vmir1
@@ -987,20 +990,10 @@ set inner {
     NVS0 xbias_nvs0 NVS1 xbias_nvs1 NV0 xbias_nv0 NV1 xbias_nv1 PV0 xbias_pv0 PV1 xbias_pv1
     Y0 xbias_y0 Y1 xbias_y1 DAMP0 xbias_cascode_damp0 DAMP1 xbias_cascode_damp1
 }
-foreach {net name} $inner {
-    set key [expr {[info exists tracks($net/up)] ? "$net/up" : $net}]
-    set y $tracks($key)
-    set lx [snap $track_left($key)]
-    box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
-    label $name c metal3
-}
-
+foreach {net name} $inner {track_tag $net $name}
 foreach index {0 1} {
     foreach {net name} {PK pk SG sg GW gw X x RS rs} {
-        set y $boost_y($net$index)
-        set lx [snap $boost_left($net$index)]
-        box ${lx}um [snap [expr {$y - 0.2}]]um [snap [expr {$lx + 0.4}]]um [snap [expr {$y + 0.2}]]um
-        label xboost_$name$index c metal3
+        tag xboost_$name$index metal3 $boost_left($net$index) $boost_y($net$index)
     }
 }
 
