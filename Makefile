@@ -50,7 +50,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout
 PYTHON_EXE ?= $(PYTHON)
 
-layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice $(NETLIST)/pa_core_lvs.spice
+layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice $(LAYOUT)/pa_paths.spice $(NETLIST)/pa_core_lvs.spice
 
 $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
@@ -58,6 +58,15 @@ $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@grep -q "^clash" $(LAYOUT)/magic.log && { grep "^clash" $(LAYOUT)/magic.log; rm -f $@; false; } || true
 	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; false; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# drawn drain and vss paths, written by the layout script beside the gds. The file is touched
+# because extblock.py rewrites the gds after it, which would otherwise leave it out of date.
+$(LAYOUT)/pa_paths.txt: $(LAYOUT)/pa_core.gds
+	@test -s $@ || { echo "layout/pa_core.tcl wrote no $@"; false; }
+	@touch $@
+
+$(LAYOUT)/pa_paths.spice: $(LAYOUT)/pa_paths.txt layout/inductance.py
+	$(PYTHON) layout/inductance.py $< $@
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -90,7 +99,7 @@ CROSSING_BENCHES := iq startup function gain_high stability_high stability_low s
 CORES ?= 3
 
 # signoff sim exits 1 on a missed row, and the target fails with it once the log is written
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p $(BUILD)
 	bash -o pipefail -c 'signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
 		--out $(BUILD)/signoff/crossings | tee $(BUILD)/crossings.log'
