@@ -8,10 +8,11 @@
 .subckt pa_harness INP INN OUT VBOARD VBIAS IREFSRC EN RANGE GND
 xpackage VBOARD VBIAS IREFSRC GND VDD VDDB IREF VSS pa_package
 xdut RFINP RFINN RFOUTP RFOUTN IREF EN RANGE VDD VDDB VSS gwalior_duo
+xdrains RFOUTP RFOUTN PADP PADN pa_drain_paths
 
-* ammeters between the output pins and the network
-vpinp RFOUTP NETP 0
-vpinn RFOUTN NETN 0
+* ammeters between the output pads and the network
+vpinp PADP NETP 0
+vpinn PADN NETN 0
 xnet INP INN RFINP RFINN NETP NETN VBOARD OUT GND pa_network
 rload OUT GND 50
 .ends pa_harness

@@ -20,7 +20,8 @@ rsp inp 0 50
 rsn inn 0 50
 xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package
 xdut rfinp rfinn rfoutp rfoutn iref en RANGE vdd vddb vss gwalior_duo
-xnet inp inn rfinp rfinn rfoutp rfoutn vboard out 0 pa_network
+xdrains rfoutp rfoutn padp padn pa_drain_paths
+xnet inp inn rfinp rfinn padp padn vboard out 0 pa_network
 rload out 0 50
 itestp 0 rfoutp dc 0 ac 1
 itestn rfoutn 0 dc 0 ac 1

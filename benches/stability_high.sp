@@ -16,8 +16,9 @@ rrange range_drive range 1k
 * package and chokes as in use, the rest of the network replaced by the ports
 .param package=1
 xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package scale={package}
-xchokes vboard rfoutp rfoutn pa_chokes
+xchokes vboard padp padn pa_chokes
 xdut rfinp rfinn rfoutp rfoutn iref en range vdd vddb vss gwalior_duo
+xdrains rfoutp rfoutn padp padn pa_drain_paths
 
 * measurement bias tees: dc blocks between ports and pins
 v1 port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -26,8 +27,8 @@ v3 port3 0 dc 0 ac 1 portnum 3 z0 50
 v4 port4 0 dc 0 ac 1 portnum 4 z0 50
 cblock1 port1 rfinp 1n
 cblock2 port2 rfinn 1n
-cblock3 port3 rfoutp 1n
-cblock4 port4 rfoutn 1n
+cblock3 port3 padp 1n
+cblock4 port4 padn 1n
 
 .control
 set num_threads=1

@@ -19,7 +19,8 @@ rsp inp 0 50
 rsn inn 0 50
 xpackage vboard vbias irefsrc 0 vdd vddb iref vss pa_package scale={package}
 xdut rfinp rfinn rfoutp rfoutn iref en range vdd vddb vss gwalior_duo
-xnet inp inn rfinp rfinn rfoutp rfoutn vboard out 0 pa_network
+xdrains rfoutp rfoutn padp padn pa_drain_paths
+xnet inp inn rfinp rfinn padp padn vboard out 0 pa_network
 rload out 0 50
 
 * 150 fc into each drain in 30 ps: opposite signs at 2 ns, the same sign at 12 ns

@@ -12,9 +12,11 @@ Package
 -------
 
 Every bench places the package between the board and the pins. Extraction
-gives no inductance, so the benches also add an estimated inductance for the
-on-chip VSS sheet, taken as the partial inductance of a lower-metal strip
-200 um long and 200 um wide from the segments' sources to the ground pads.
+gives no inductance, so the benches also carry the partial self-inductance of
+the drawn on-chip paths. Each output's drain path runs from the devices'
+current centroid along the drain bus to its output pad and is placed in series
+between the core and the pad. The VSS path runs from the segments' sources to
+the ground pads and is placed between the core's VSS and the down bonds.
 
 .. list-table::
    :header-rows: 1
@@ -28,22 +30,59 @@ on-chip VSS sheet, taken as the partial inductance of a lower-metal strip
    * - VSS, four down bonds in parallel
      - 0.25 nH
      - 0.05 ohm
-   * - On-chip VSS sheet (estimate)
-     - 60 pH
+   * - Each drain path
+     - ``l_drain``
+     -
+   * - VSS path
+     - ``l_vss``
      -
 
+The layout script lists each path as one or more equal bars of drawn length
+l, width w and metal thickness t. The partial self-inductance of one bar is
+the rectangular-bar formula of Grover (Inductance Calculations), as Ruehli
+applies it to integrated-circuit wiring::
+
+   L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l]
+
+A path of n bars in parallel takes L / n. The mutual inductance between the
+bars is neglected, so such a path reads low. ``make layout`` writes both values
+as SPICE parameters for the benches. The figures below are placeholders for
+the compact core and must be regenerated from its drawn paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Length
+     - Width
+     - Thickness
+     - Bars
+     - Inductance
+   * - Drain, each output (placeholder)
+     - 180 um
+     - 17 um
+     - 5 um
+     - 1
+     - 120 pH
+   * - VSS (placeholder)
+     - 180 um
+     - 14.5 um
+     - 0.49 um
+     - 2
+     - 67 pH
+
 The stability decks and the kick take a parameter ``package`` that scales
-every bond inductance (not the sheet and not the resistances). The locked rows
-``stability_high`` and ``stability_low`` run at 1, and the rows
+every bond inductance (not the on-chip paths and not the resistances). The
+locked rows ``stability_high`` and ``stability_low`` run at 1, and the rows
 ``stability_package_high`` and ``stability_package_low`` at 0.5 and 2.
 
 Stability factor
 ----------------
 
 Each range is a four-port small-signal run from 0.1 to 10 GHz with 50 ohm
-ports at RFINP, RFINN, RFOUTP and RFOUTN, behind 1 nF blocks. The figure
-``mu_min`` is the lesser of the differential and the common-mode mu over
-frequency.
+ports at RFINP, RFINN and the two output pads beyond the drain paths, behind
+1 nF blocks. The figure ``mu_min`` is the lesser of the differential and the
+common-mode mu over frequency.
 
 The figures below come from ``signoff sim signoff/pa.toml stability_high
 stability_low --at package=0.5,1,2`` at the five corners, schematic, at commit

@@ -142,7 +142,7 @@ everything:
 | `make setup tt` | Installs the Python packages, builds the netlists and the synthesised logic, and runs the whole-circuit bench at tt, printing its figures |
 | `make check` | Runs the tests (pytest), then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | Outside CI: the shortest benches at the corner crossings of `benches/crossings.toml`, logged to `build/crossings.log` |
-| `make layout` | Draws pa_core with Magic into `build/layout/` (GDS and the merged extracted netlist) |
+| `make layout` | Draws pa_core with Magic into `build/layout/` (GDS, the merged extracted netlist and the inductance of the drawn drain and VSS paths) |
 | `make layout_png` | Renders `doc/pa_core_layout.png` from the built GDS |
 | `make logic` | The logic bench through `signoff sim`: the Icarus reset test of pa_ctrl on its RTL and its cells, and its RTL around the model with a table swept at tt, in `build/signoff/pa.sim.logic/` |
 | `make datasheet RUN=build/signoff/pa` | Rewrites the datasheet's tables and plots and the results table above from a finished sign-off run; `EXTRA` may name further run folders for rows and corners that the run lacks |
@@ -164,8 +164,8 @@ which the run prints. While designing, one bench at one corner runs with
 | `circuits/` | xschem leaves (`pa_seg_a`, `pa_seg_b`, `pa_gate_feed`, the bias reference `pa_bias_ref`, one segment's bias `pa_bias_seg`, its cascode gate boost `pa_cas_boost`), the core `pa_core.sch`, the SPICE top level `gwalior_duo.spice` and the off-chip `pa_network.spice` |
 | `rtl/`, `syn/` | `pa_ctrl.sv`, its reset testbench (`rtl/tb/`) and its Yosys synthesis to sg13g2 cells, written as SPICE for ngspice |
 | `flow/` | The OpenROAD flow configuration of pa_ctrl, its constraints, and the post-route timing script |
-| `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction and the finger merge |
-| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and on-chip VSS sheet (`package.spice`); the corner crossings configuration (`crossings.toml`) and the burst and bias-node configuration (`envelope.toml`), both run outside CI |
+| `layout/` | The Magic script that draws pa_core from the kit's device generators, its flat extraction, the finger merge and the inductance of the drawn drain and VSS paths |
+| `benches/` | ngspice benches, one per bench name of the sign-off rows, and their measurement scripts; the package and the on-chip drain and VSS paths (`package.spice`); the corner crossings configuration (`crossings.toml`) and the burst and bias-node configuration (`envelope.toml`), both run outside CI |
 | `model/` | The envelope model `gwalior_duo.sv`, its sweep testbench, and the testbenches and scripts of its records |
 | `pameas/` | Measurement code: tones by FFT over whole cycles, power, gain, PAE, P1dB, IMD3, mixed-mode mu, ring-down of a kick, drain swing and imbalance, and the OFDM envelope with its spectrum, adjacent-channel power and EVM |
 | `signoff/` | `pa.toml` (kind models) with the locked rows `pa.limits.toml`, `core.toml` (kind analog: DRC, LVS and the quiescent current of the drawn pa_core), and `pending` |
