@@ -951,11 +951,12 @@ foreach flip {0 1} {
 }
 set flip 0
 
-# drawn drain and vss paths, for the benches' inductance estimate
+# drawn drain and vss paths for the benches' inductance estimate: a bus or
+# sheet that collects its current evenly counts a third of its length
 set paths [open [file join $out pa_paths.txt] w]
 puts $paths "# name length_um width_um thickness_um count"
-puts $paths [format "drain %.1f %.1f 5.0 1" [expr {($half_end - $x0) / 2.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}]]
-puts $paths [format "vss %.1f %.1f 0.49 2" [expr {($half_end - $x0) / 2.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}]]
+puts $paths [format "drain %.1f %.1f 5.0 1" [expr {($half_end - $x0 + 9.0) / 3.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}]]
+puts $paths [format "vss %.1f %.1f 0.49 4" [expr {($half_end - $x0) / 3.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}]]
 close $paths
 
 # ports in the schematic's order, then inner nets under their schematic
