@@ -31,10 +31,10 @@ xchoken VBOARD RFOUTN pa_ind l=1.10n
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
 
 * shunt capacitor and series inductors match the gates' real part to the 100 ohm source;
-* retuned for the neutralising capacitors and their drawn wiring on the gates of each side
+* retuned for the neutralising capacitors, the gates' drawn wiring and the input leads
 xcin INP INN cap_cmim w=27.5e-6 l=27.5e-6
-xlinp INP RFINP pa_ind l=5.5n
-xlinn INN RFINN pa_ind l=5.5n
+xlinp INP RFINP pa_ind l=5.25n
+xlinn INN RFINN pa_ind l=5.25n
 
 xchokes VBOARD RFOUTP RFOUTN pa_chokes
 

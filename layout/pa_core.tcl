@@ -422,6 +422,7 @@ proc draw_caps {x0 ytop} {
     foreach unit [lsort -real -increasing -index 1 $cap_units] {
         lassign $unit name side top bottom
         set size [expr {$side + 1.2}]
+        if {$x < $::axis + 16.0 && $x + $pitch > $::axis - 16.0} {set x [expr {$::axis + 16.0}]}
         if {$x + $pitch > $x0 + $cap_row_width} {
             set x $x0
             set ytop [expr {$ytop - $row_h - 7.0}]
@@ -600,9 +601,10 @@ proc feed_row {side x0 x1} {
     }
     set ::input_y [expr {$::feed_bottom + 2.5}]
     set ::input_x [expr {$::axis - 12.0}]
-    rect m6 [expr {$x - 5.0}] [expr {$::input_y - 2.0}] $x [expr {$ytop - 0.6}]
-    rect m6 [expr {$x - 4.0}] [expr {$::input_y - 2.0}] [expr {$::input_x + 2.0}] [expr {$::input_y + 2.0}]
-    via via6 $::input_x $::input_y 2.4
+    rect m6 [expr {$x - 5.0}] [expr {$::input_y - 1.7}] $x [expr {$ytop - 0.6}]
+    via via6 [expr {$x - 2.5}] $::input_y 2.4
+    rect m7 [expr {$x - 4.2}] [expr {$::input_y - 1.7}] [expr {$x - 0.8}] [expr {$::input_y + 1.7}]
+    rect m7 [expr {$x - 4.2}] [expr {$::input_y - 1.0}] [expr {$::input_x + 1.0}] [expr {$::input_y + 1.0}]
     if {$x > $x1} {error "gate feeds of half $side reach past its columns"}
     return $x
 }
@@ -942,20 +944,25 @@ foreach vx [list [expr {$axis - 3.0}] [expr {$axis - 1.0}] [expr {$axis + 1.0}] 
     rect m2 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
 }
 
-# outputs up to the top edge at the inner ends of the drain buses, inputs
-# down to the bottom edge beside the centre line
+# outputs up to the top edge a third of the bus from its inner end, so that
+# the bus feeds them from both sides; inputs down to the bottom edge beside
+# the centre line
 set top [expr {$mid_y + 7.0}]
+set bus_length [expr {$half_end - $x0 + 9.0}]
+set out_x [expr {$half_end - $bus_length / 3.0}]
 foreach flip {0 1} {
-    rect m7 [expr {$half_end - 17.0}] [expr {$bus_top - 1.0}] $half_end $top
-    rect m7 [expr {$input_x - 2.0}] $bottom [expr {$input_x + 2.0}] [expr {$input_y + 2.0}]
+    rect m7 [expr {$out_x - 20.0}] [expr {$bus_top - 1.0}] [expr {$out_x + 20.0}] $top
+    rect m7 [expr {$input_x - 1.0}] $bottom [expr {$input_x + 1.0}] [expr {$input_y + 1.0}]
 }
 set flip 0
 
 # drawn drain and vss paths for the benches' inductance estimate: a bus or
-# sheet that collects its current evenly counts a third of its length
+# sheet that collects its current evenly counts a third of its length to a
+# tap at its end, and a ninth to a tap a third along
 set paths [open [file join $out pa_paths.txt] w]
 puts $paths "# name length_um width_um thickness_um count"
-puts $paths [format "drain %.1f %.1f 5.0 1" [expr {($half_end - $x0 + 9.0) / 3.0 + $top - $bus_top}] [expr {$bus_top - $drain_y + 1.0}]]
+puts $paths [format "drain %.1f %.1f 5.0 1" [expr {$bus_length / 9.0}] [expr {$bus_top - $drain_y + 1.0}]]
+puts $paths [format "drain %.1f 40.0 3.0 1" [expr {$top - $bus_top}]]
 puts $paths [format "vss %.1f %.1f 0.49 4" [expr {($half_end - $x0) / 3.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}]]
 close $paths
 
@@ -972,8 +979,8 @@ foreach net {RFINP RFINN RFOUTP RFOUTN IREF ON0 ON1 OFF0 OFF1 VDD VDDB VSS} {
     switch $net {
         RFINP {tag $net metal7 [expr {$input_x - 0.5}] [expr {$bottom + 0.5}] 1.0 1.0}
         RFINN {tag $net metal7 [expr {2.0 * $axis - $input_x - 0.5}] [expr {$bottom + 0.5}] 1.0 1.0}
-        RFOUTP {tag $net metal7 [expr {$half_end - 9.0}] [expr {$top - 0.5}] 1.0 1.0}
-        RFOUTN {tag $net metal7 [expr {2.0 * $axis - $half_end + 8.0}] [expr {$top - 0.5}] 1.0 1.0}
+        RFOUTP {tag $net metal7 [expr {$out_x - 0.5}] [expr {$top - 0.5}] 1.0 1.0}
+        RFOUTN {tag $net metal7 [expr {2.0 * $axis - $out_x - 0.5}] [expr {$top - 0.5}] 1.0 1.0}
         VSS {
             tag VSS metal4 $edge 5.5 1.0 1.0
             tag VSS metal4 [expr {2.0 * $axis - $edge - 1.0}] 5.5 1.0 1.0

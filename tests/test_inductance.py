@@ -64,4 +64,12 @@ def test_bad_paths_fail(cases, tmp_path, case, message):
 
 
 def test_read_paths_keeps_count(cases):
-    assert read_paths(cases / "paths_example.txt") == {"drain": (180.0, 17.0, 5.0, 1), "vss": (180.0, 14.5, 0.49, 2)}
+    assert read_paths(cases / "paths_example.txt") == {"drain": [(180.0, 17.0, 5.0, 1)], "vss": [(180.0, 14.5, 0.49, 2)]}
+
+
+def test_bars_of_a_path_add(cases, tmp_path):
+    result = run(cases / "paths_series.txt", tmp_path / "series.spice")
+    assert result.returncode == 0, result.stderr
+    l_drain, l_vss = written(tmp_path / "series.spice")
+    assert l_drain == pytest.approx(path_inductance(20, 17, 5, 1) + path_inductance(70, 40, 3, 1), rel=1e-3)
+    assert l_drain < path_inductance(90, 17, 5, 1)
