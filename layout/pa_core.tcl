@@ -944,14 +944,14 @@ foreach vx [list [expr {$axis - 3.0}] [expr {$axis - 1.0}] [expr {$axis + 1.0}] 
     rect m2 [expr {$vx - 0.25}] -0.25 [expr {$vx + 0.25}] 0.25 VSS
 }
 
-# outputs up to the top edge a third of the bus from its inner end, so that
-# the bus feeds them from both sides; inputs down to the bottom edge beside
-# the centre line
+# outputs up to the top edge a third along the bus from its inner end, so
+# that the bus feeds them from both sides, on straps just under the slit
+# width; inputs down to the bottom edge beside the centre line
 set top [expr {$mid_y + 7.0}]
 set bus_length [expr {$half_end - $x0 + 9.0}]
 set out_x [expr {$half_end - $bus_length / 3.0}]
 foreach flip {0 1} {
-    rect m7 [expr {$out_x - 20.0}] [expr {$bus_top - 1.0}] [expr {$out_x + 20.0}] $top
+    rect m7 [expr {$out_x - 14.0}] [expr {$bus_top - 1.0}] [expr {$out_x + 14.0}] $top
     rect m7 [expr {$input_x - 1.0}] $bottom [expr {$input_x + 1.0}] [expr {$input_y + 1.0}]
 }
 set flip 0
@@ -962,7 +962,7 @@ set flip 0
 set paths [open [file join $out pa_paths.txt] w]
 puts $paths "# name length_um width_um thickness_um count"
 puts $paths [format "drain %.1f %.1f 5.0 1" [expr {$bus_length / 9.0}] [expr {$bus_top - $drain_y + 1.0}]]
-puts $paths [format "drain %.1f 40.0 3.0 1" [expr {$top - $bus_top}]]
+puts $paths [format "drain %.1f 28.0 3.0 1" [expr {$top - $bus_top}]]
 puts $paths [format "vss %.1f %.1f 0.49 4" [expr {($half_end - $x0) / 3.0 + $x0 - $edge}] [expr {$dp_y(3) + 1.0}]]
 close $paths
 
