@@ -13,10 +13,11 @@ Package
 
 Every bench places the package between the board and the pins. Extraction
 gives no inductance, so the benches also carry the partial self-inductance of
-the drawn on-chip paths. Each output's drain path runs from the devices'
-current centroid along the drain bus to its output pad and is placed in series
-between the core and the pad. The VSS path runs from the segments' sources to
-the ground pads and is placed between the core's VSS and the down bonds.
+the drawn on-chip paths. Each output's drain path runs along the drain bus to
+its output strap and up the strap to the pin, and is placed in series between
+the core and the pad. The VSS path runs along the source sheets to the VSS
+pins at the core's two sides, and is placed between the core's VSS and the
+down bonds.
 
 .. list-table::
    :header-rows: 1
@@ -31,23 +32,26 @@ the ground pads and is placed between the core's VSS and the down bonds.
      - 0.25 nH
      - 0.05 ohm
    * - Each drain path
-     - ``l_drain``
+     - 43 pH (``l_drain``)
      -
    * - VSS path
-     - ``l_vss``
+     - 24 pH (``l_vss``)
      -
 
-The layout script lists each path as one or more equal bars of drawn length
-l, width w and metal thickness t. The partial self-inductance of one bar is
-the rectangular-bar formula of Grover (Inductance Calculations), as Ruehli
-applies it to integrated-circuit wiring::
+The layout script lists each path as bars of drawn length l, width w and metal
+thickness t. The partial self-inductance of one bar is the rectangular-bar
+formula of Grover (Inductance Calculations), as Ruehli applies it to
+integrated-circuit wiring::
 
    L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l]
 
-A path of n bars in parallel takes L / n. The mutual inductance between the
-bars is neglected, so such a path reads low. ``make layout`` writes both values
-as SPICE parameters for the benches. The figures below are placeholders for
-the compact core and must be regenerated from its drawn paths.
+A bus or sheet that collects its current evenly along its length a stores the
+energy of a bar a / 3 long when it is tapped at one end, and a / 9 long when it
+is tapped a third of the way along, as the output straps are. Bars of one path
+add in series, and n equal bars in parallel take L / n. The mutual inductance
+between parallel bars is neglected, so the VSS figure reads low. ``make
+layout`` writes the list and both values for the benches. The figures below
+are from the layout of this revision (drawn, estimated).
 
 .. list-table::
    :header-rows: 1
@@ -58,18 +62,29 @@ the compact core and must be regenerated from its drawn paths.
      - Thickness
      - Bars
      - Inductance
-   * - Drain, each output (placeholder)
-     - 180 um
+   * - Drain bus, a ninth of its 334 um
+     - 37.1 um
      - 17 um
-     - 5 um
+     - 5 um (TopMetal1 and TopMetal2)
      - 1
-     - 120 pH
-   * - VSS (placeholder)
-     - 180 um
-     - 14.5 um
-     - 0.49 um
-     - 2
-     - 67 pH
+     - 14 pH
+   * - Output strap, bus to pin
+     - 69.9 um
+     - 28 um
+     - 3 um (TopMetal2)
+     - 1
+     - 29 pH
+   * - VSS sheet, a third of its 325 um of sources and 30 um to the pin
+     - 138.2 um
+     - 14.6 um
+     - 0.49 um (Metal4)
+     - 4, two rows in each half
+     - 24 pH
+
+The input leads (TopMetal2, about 200 um across and 180 um down to the bottom
+edge) are not in the benches. They sit in series with the 5.25 nH input
+inductors and add about 40 fF to each input, for which those inductors were
+retuned.
 
 The stability decks and the kick take a parameter ``package`` that scales
 every bond inductance (not the on-chip paths and not the resistances). The
