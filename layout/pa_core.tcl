@@ -454,14 +454,13 @@ proc cap_row {x1 ytop} {
 # The gate feeds sit in a band between the two channels, under their own
 # half of the core, so that the gate and input nets stay short.
 set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
-set shared {
-    VSS VCAS0 VCAS1 XA0 XA1 VGA0 VGA1 VGB0 VGB1
-}
-# the short upper vcas tracks keep the gate tracks off vss and the p gates
-# off the n gates, which the neutralising capacitors bring side by side
-set upper [concat VSS VCAS0 [lrange $gates 0 3] VCAS1 [lrange $gates 4 7] DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 3 end]]
+set shared {VSS XA0 XA1 VGA0 VGA1 VGB0 VGB1}
+
+# empty tracks (-) keep the gate tracks off vss and the p gates off the n
+# gates, which the neutralising capacitors bring side by side
+set upper [concat VSS - [lrange $gates 0 3] - [lrange $gates 4 7] DPA0 DPA1 DPB0 DPB1 DNA0 DNA1 DNB0 DNB1 [lrange $shared 1 end]]
 set lower [concat $shared {
-    IREF ON0 ON1 OFF0 OFF1 VDD VDDB VMIR0 VMIR1
+    VCAS0 VCAS1 IREF ON0 ON1 OFF0 OFF1 VDD VDDB VMIR0 VMIR1
     NR NS0 NS1 NE0 NE1 PG0 PG1 NVS0 NVS1 NV0 NV1 PV0 PV1 Y0 Y1 DAMP0 DAMP1
 }]
 set i 0
@@ -476,7 +475,7 @@ foreach net $lower {
     set tracks($net) [expr {$feed_bottom - 3.0 - $i * $track_pitch}]
     incr i
 }
-set nets [concat [lmap net $upper {string cat $net /up}] $lower]
+set nets [concat [lmap net [lsearch -all -inline -not $upper -] {string cat $net /up}] $lower]
 set channel_bottom [expr {$tracks([lindex $lower end]) - 0.5}]
 set k 0
 foreach net $shared {
@@ -685,17 +684,9 @@ proc half {side x0 numbers} {
         via via3 $sx $dp_y($k)
     }
 
-    # both halves' vcas tracks meet at the centre line, only the p half drops to the channel
+    # both halves' vcas tracks meet at the centre line
     foreach k {0 1} {
-        set sx [expr {$x0 - 6.0 - $k}]
-        rect m3 [expr {$sx - 0.3}] [expr {$vcas_y($k) - 0.3}] [expr {$x1 + 6.3}] [expr {$vcas_y($k) + 0.3}] VCAS$k
-        if {$side eq "N"} continue
-        if {$vflip} {
-            rect m2 [expr {$sx - 0.2}] [expr {$vcas_y($k) - 0.2}] [expr {$sx + 0.2}] [expr {2.0 * $vaxis - $vcas_y($k) + 0.2}] VCAS$k
-        } else {
-            riser VCAS$k $sx $vcas_y($k)
-        }
-        via via2 $sx $vcas_y($k)
+        rect m3 [expr {$x0 - 1.0}] [expr {$vcas_y($k) - 0.3}] [expr {$x1 + 6.3}] [expr {$vcas_y($k) + 0.3}] VCAS$k
     }
     set sx [expr {$x0 - 8.0}]
     rect m3 [expr {$sx - 0.3}] [expr {$drain_y - 1.0}] $x1 [expr {$drain_y + 1.0}] $out
@@ -859,7 +850,7 @@ set boost_first [llength $shapes]
 set boost_row_top [expr {$boost_top - ($k - 1) * $track_pitch - 2.5}]
 foreach index {0 1} {
     set flip [expr {$index == 0}]
-    device_row $boost_devices [expr {$axis + 11.0}] $boost_row_top $index B
+    device_row $boost_devices [expr {$axis + 14.0}] $boost_row_top $index B
 }
 
 # drains from the last via stack of each drain bus down the centre gap in
@@ -876,29 +867,30 @@ foreach drain {RFOUTP RFOUTN} {
     via via3 $dx $y
 }
 
-# each vcas track drops from the cascode gates in metal4, outside the drains.
-# The drop is drawn without its net, so that the track loop does not stretch
-# the short upper vcas tracks out to it.
+# each vcas net drops in metal4 from both rows' cascode gate tracks, outside
+# the drains, to the group's track and on to the channel
 foreach index {0 1} {
     set flip $index
     set net VCAS$index
     set y $local_tracks($net)
     set dx [expr {$axis - 2.1}]
-    rect m4 [expr {$dx - 0.2}] [expr {$y - 0.3}] [expr {$dx + 0.2}] [expr {$vcas_y($index) + 0.2}]
+    set y2 [expr {2.0 * $vaxis - $vcas_y($index)}]
+    rect m4 [expr {$dx - 0.2}] [expr {$y - 0.3}] [expr {$dx + 0.2}] [expr {$y2 + 0.2}]
     via via3 $dx $vcas_y($index)
+    via via3 $dx $y2
     rect m4 [expr {$dx - 0.3}] [expr {$y - 0.3}] [expr {$dx + 0.3}] [expr {$y + 0.3}] $net
     via via3 $dx $y
 }
 
 # links from the group's tracks down to the lower channel, beside the centre line
-foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS} {PV0 VMIR0 OFF0 ON0}} {
+foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS VCAS1} {PV0 VMIR0 OFF0 ON0 VCAS0}} {
     set flip [expr {$index == 0}]
     set x [expr {$axis + 1.0}]
     foreach net $links {
         set y1 $local_tracks($net)
         set y2 $tracks($net)
         set x [free_x $x $y1 $y2]
-        if {$x > $axis + 9.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
+        if {$x > $axis + 12.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
         rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
         via via2 $x $y1
         via via2 $x $y2
