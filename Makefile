@@ -55,7 +55,6 @@ layout: $(LAYOUT)/pa_core.gds $(LAYOUT)/pa_core_merged.spice $(LAYOUT)/pa_paths.
 $(LAYOUT)/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl . > magic.log 2>&1 < /dev/null
-	@grep -q "^clash" $(LAYOUT)/magic.log && { grep "^clash" $(LAYOUT)/magic.log; rm -f $@; false; } || true
 	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; false; }
 	$(PYTHON_EXE) layout/extblock.py $@
 

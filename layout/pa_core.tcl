@@ -11,8 +11,7 @@ set dummy_fingers 2
 set replica(A) {2.0 2}
 set replica(B) {2.0 6}
 
-# pa_bias, one line a device: name, generator, w, l, ng, drain gate source
-# (a trailing i is the segment index, 0 and 1)
+# bias devices: name, generator, w, l, ng, drain gate source (i: segment)
 set bias_devices {
     MSi   sg13_lv_nmos   8    4    4   {NSi IREF VSS}
     MCSi  sg13_lv_nmos  32    1   16   {NEi IREF NSi}
@@ -35,8 +34,7 @@ set bias_devices {
     MPUi  sg13_lv_pmos   2    0.13 1   {PGi ONi VDDB}
 }
 
-# devices wider than this are drawn in parts, so that every part has its body
-# ties within the latch-up distance
+# wider devices in parts, for body ties within the latch-up distance
 set max_part_width 30.0
 
 # rppd: w and l
@@ -63,8 +61,7 @@ set neutral_cap(B) 4.15
 set neutral_units(A) 1
 set neutral_units(B) 4
 
-# one half's column order, mirrored into a palindrome about the half's centre;
-# each segment's fingers are shared among its columns
+# one half's column order, mirrored into a palindrome; fingers shared out
 set half_order {B0 A1 B1 A0 B1 A1 B0 A0}
 
 set out [pwd]
@@ -165,8 +162,7 @@ proc riser {net x y1 {layer m2}} {
     if {$layer eq "m2"} {via via2 $x $y2} else {via via3 $x $y2}
 }
 
-# a net with tracks in both channels takes the upper one from above the lower
-# channel; a group with tracks of its own (local_tracks) takes those
+# upper channel track from above the lower channel; local tracks first
 proc track_y {net {from 0}} {
     global tracks feed_bottom local_tracks
     if {[info exists local_tracks($net)]} {return $local_tracks($net)}
@@ -334,10 +330,8 @@ proc bias_res {name size nets} {
     set ::row_bottom [expr {min($::row_bottom, $yb - 0.15)}]
 }
 
-# a row of devices listed as in bias_devices, left to right from (x, ytop),
-# every terminal risen to its net's track. A mos line may give its body's net
-# fourth, a trailing i repeats a line for each index, and the prefix keeps the
-# names of a row drawn twice apart.
+# a device list drawn left to right from (x, ytop), each terminal risen to
+# its track; a fourth net is the body, the prefix keeps repeated rows apart
 proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
     global row_x row_top row_bottom max_part_width pitch_extra
     set row_x $x
@@ -411,8 +405,7 @@ proc cap_unit {name side x ytop top bottom {off 0.0}} {
     return $size
 }
 
-# one pitch for every unit and a 1.4 um step between rows keeps the m4
-# risers of different rows apart
+# one pitch for all units, and 1.4 um between rows' m4 risers
 proc draw_caps {x0 ytop} {
     global cap_units cap_row_width
     set pitch [expr {[lindex [lsort -real -decreasing -index 1 $cap_units] 0 1] + 4.2}]
@@ -448,11 +441,8 @@ proc cap_row {x1 ytop} {
     }
 }
 
-# channel tracks, top to bottom: the upper channel serves the core above it,
-# the lower one the devices below, and links at the left end join the two.
-# VSS doubles as the common-source strap.
-# The gate feeds sit in a band between the two channels, under their own
-# half of the core, so that the gate and input nets stay short.
+# channel tracks: the upper one under the core, the lower one over the bias
+# row, joined by links at the left end, with the gate feeds between them
 set gates {GA0P GA1P GB0P GB1P GA0N GA1N GB0N GB1N}
 set shared {VSS XA0 XA1 VGA0 VGA1 VGB0 VGB1}
 
@@ -511,8 +501,7 @@ foreach col $columns {
     incr n
 }
 
-# segment nets of each half; the n half swaps segments 0 and 1 so that
-# each half's replicas sit among their own segment's fingers
+# segment nets; the n half swaps segments, its replicas among its own fingers
 proc seg_nets {side seg} {
     set class [string index $seg 0]
     set index [string index $seg 1]
@@ -556,8 +545,8 @@ proc pad_riser {net x y} {
     riser $net $rx $y
 }
 
-# one half's gate feeds: per segment a series and a bias resistor over a block
-# of coupling capacitor units, whose top plates share one topmetal1 input strip
+# gate feeds: per segment a series and a bias resistor over a column of
+# coupling capacitors, their top plates on topmetal1 input strips
 proc feed_row {side x0 x1} {
     global feed_top feed_cap feed_cap_units feed_res gate_res
     set input RFIN$side
@@ -766,9 +755,8 @@ foreach flip {0 1} side {P N} {
 }
 set flip 0
 
-# each half's cascode sources take their own capacitors and the neutralising
-# capacitors of the other half's gates in one row at the centre line, the
-# neutralising ones nearest to it, so that only the gate tracks cross over
+# cascode source and neutralising capacitors in one row at the centre line,
+# neutralising ones nearest, so only the gate tracks cross over
 foreach side {P N} other {N P} {
     set flip [expr {$side eq "N"}]
     feed_row $side $x0 $half_end
@@ -784,8 +772,7 @@ foreach side {P N} other {N P} {
 set flip 0
 set cap_units {}
 
-# drain midpoint: the strap joins both halves' capacitors, its resistor
-# returns to vss by a metal4 line up the centre gap
+# drain midpoint resistor, to vss by a metal4 line down the centre gap
 rect m5 $x0 [expr {$mid_y - 1.0}] [expr {2.0 * $axis - $x0}] [expr {$mid_y + 1.0}]
 lassign [res_at RM $drain_res [expr {$axis + 2.0}] [expr {$mid_y + 7.0}]] rc rtop rbottom
 set sx [expr {$axis + 20.0}]
@@ -815,9 +802,8 @@ foreach i {0 1} {
 set cap_row_width [expr {2.0 * $axis}]
 set bottom [draw_caps 0.0 [expr {$row_bottom - 8.0}]]
 
-# cascode gate boost: one row a segment under the centre capacitor row, segment
-# 1 right of the centre line and segment 0 mirrored left of it, each rectifier
-# pair nearest the line; every terminal rises to the group's own tracks
+# cascode gate boost: a row a segment under the centre capacitors, mirrored
+# about the centre line, rectifiers nearest it, on the group's own tracks
 set boost_devices {
     MRPi  sg13_hv_pmos  30    0.45 6   {RFOUTP RFOUTN PKi}
     MRNi  sg13_hv_pmos  30    0.45 6   {RFOUTN RFOUTP PKi}
@@ -834,8 +820,7 @@ set boost_devices {
     RKi   rppd           1.0 17.0  1   {RSi VSS}
 }
 
-# the group's tracks, top to bottom; both segments share a track's height on
-# their own sides, and the drains keep the vcas track between them
+# group tracks, top to bottom, the segments side by side; vcas between the drains
 set boost_track_nets {
     RFOUTP {VCAS0 VCAS1} RFOUTN {} {PK0 PK1} {SG0 SG1} {GW0 GW1} {X0 X1}
     {RS0 RS1} {PV0 PV1} {VMIR0 VMIR1} {ON0 ON1} {OFF0 OFF1} VDD VDDB VSS
@@ -853,8 +838,7 @@ foreach index {0 1} {
     device_row $boost_devices [expr {$axis + 14.0}] $boost_row_top $index B
 }
 
-# drains from the last via stack of each drain bus down the centre gap in
-# metal5, beside the vss line
+# drains down the centre gap in metal5, beside the vss line
 for {set vx [expr {$x0 + 1.0}]} {$vx < $half_end - 1.0} {set vx [expr {$vx + 4.0}]} {set last_bus_via $vx}
 foreach drain {RFOUTP RFOUTN} {
     set flip [expr {$drain eq "RFOUTN"}]
@@ -899,8 +883,7 @@ foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS VCAS1} {PV0 VMIR0 OF
 }
 set flip 0
 
-# the group's tracks span its own risers only, because its supplies and
-# enables also cross the lower channel's links
+# group tracks over its own risers only, clear of the channel links
 foreach net [array names local_tracks] {
     set boost_left($net) [span $net $local_tracks($net) 0.25 [lrange $shapes $boost_first end]]
 }
