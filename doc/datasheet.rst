@@ -591,20 +591,45 @@ Layout
 
    |layout caption|
 
-pa_core is drawn by a Magic script from the kit's device generators. The P
-and N halves mirror about the centre line. In each half the four segments'
-common-source fingers interleave in a common-centroid order with dummies at
-both ends, each sg13_hv cascode sits above its common-source group, the drain
-bus runs in TopMetal1 and TopMetal2 (16 um) to the RFOUT pins, and VSS is a
-Metal4 sheet under the common-source rows. The neutralising capacitors sit in
-one row at the centre line with the cascode-source capacitors, so that only
-the gate tracks cross between the halves. Every capacitor
-is an array of equal cap_cmim units. The core alone passes DRC and LVS in its
-own sign-off configuration, on 1,314 x 362 um. Magic extracts every finger as
-its own device (2,376 devices). The benches run on a netlist in which each
-schematic device's fingers are merged (110 devices) and all 8.5 pF of wiring
-capacitance is kept. Extraction gives no inductance, so the benches add 60 pH
-for the VSS sheet.
+pa_core is drawn by a Magic script from the kit's device generators on
+721 x 455 um. The P and N halves mirror about the centre line, and each half
+is folded into two rows that mirror about its drain bus (TopMetal1 and
+TopMetal2, 17 um). In each row the segments' common-source fingers interleave
+with dummies at both ends, so that every segment's columns are centred on the
+half in both directions, and each sg13_hv cascode sits between its
+common-source group and the bus. The replicas sit in the lower row among
+their own segment's fingers. VSS is a Metal4 sheet over each row's
+common-source devices, brought out to a VSS pin at each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Place
+   * - RFOUTP, RFOUTN
+     - Top
+     - 234 um apart, each on a 28 um TopMetal2 strap a third along its bus
+   * - RFINP, RFINN
+     - Bottom
+     - 24 um apart, beside the centre line, on 2 um TopMetal2 leads
+   * - VSS
+     - Left and right
+     - Metal4, at the source sheets
+   * - IREF, ON0, ON1, OFF0, OFF1, VDD, VDDB
+     - Left
+     - Metal3 channel tracks
+
+The neutralising capacitors sit in one row at the centre line with the
+cascode-source capacitors, so that only the gate tracks cross between the
+halves, and the cascode gate boost sits under them. Every capacitor is an
+array of equal cap_cmim units. The core alone passes DRC and LVS in its own
+sign-off configuration. Magic extracts every finger as its own device (2,496
+devices). The benches run on a netlist in which each schematic device's
+fingers are merged (136 devices) and all 9.1 pF of wiring capacitance is
+kept. Extraction gives no inductance, so the benches add the drawn drain and
+VSS paths' estimated inductance (43 pH a drain, 24 pH on VSS), as the
+stability document gives in its section on the package.
 
 Not characterised
 -----------------

@@ -466,3 +466,35 @@ unless the entry says extracted.
      - Not closed. The largest runs and their shares are in the README. The
        settle counts were not cut, because the levels below compression still
        drift up to 23 mV with them
+   * - Cascode fingers of 10 um (87 a device instead of 174 of 5 um) to halve
+       the core's length cut the high range gain at slow_hot from 8.10 to
+       7.94 dB (``gain_high``, extracted); 7.5 um and 15 um fingers gave
+       7.96 and 7.97 dB
+     - The sg13_hv model's finger-width dependence, not the wiring: the same
+       layout read 8.10 dB with the netlist set back to 5 um fingers
+     - Fingers kept at 5 um; each half folded into two rows about a shared
+       drain bus instead
+   * - Input leads to the bottom edge (TopMetal2, about 200 um across and
+       180 um down) added 40 fF on each input and cut the gain at slow_hot
+       to 7.51 dB, S11 -11.4 dB (``gain_high``, extracted, no path
+       inductance)
+     - The input node sits behind the 5.5 nH series inductors at a few
+       hundred ohms, so a few tens of fF detune the match; the same run with
+       the leads' capacitance removed read 8.12 dB
+     - Leads narrowed to 2 um and kept off the capacitor array, and the
+       series inductors retuned to 5.25 nH: 8.17 dB, S11 -16.5 dB
+   * - P1dB 11.99 dBm at slow_hot (``p1db_high``, extracted) with the output
+       pins at the inner ends of the drain buses: 121 pH a drain (a third
+       of the 334 um bus and a 70 um strap)
+     - The drain path's inductance raises the load the devices see, which
+       adds gain and takes P1dB; on the strip core the same estimate cost
+       0.52 dB
+     - Output straps moved a third along each bus from its inner end and
+       widened to 28 um, so that the bus feeds them from both sides: 43 pH,
+       12.39 dBm
+   * - Magic's ext2spice ran without end on the compact core
+     - A boost link placed by the free-track search ran over the first
+       rectifier's diffusion, and the coupling between them came out of the
+       extractor as NaN
+     - Links ordered by depth and the boost rows set clear of them; the
+       layout script stops when a link would reach a boost row
