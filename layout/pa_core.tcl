@@ -1,15 +1,12 @@
 # sizes: finger widths, and the fingers of one segment on one side
 set cs_finger 2.0
 set cas_finger 5.0
-set cs_fingers(A) 32
-set cs_fingers(B) 128
-set cas_fingers(A) 174
-set cas_fingers(B) 174
+array set cs_fingers {A 32 B 128}
+array set cas_fingers {A 174 B 174}
 set dummy_fingers 2
 
 # replicas: finger width and count
-set replica(A) {2.0 2}
-set replica(B) {2.0 6}
+array set replica {A {2.0 2} B {2.0 6}}
 
 # bias devices: name, generator, w, l, ng, drain gate source (i: segment)
 set bias_devices {
@@ -54,12 +51,9 @@ set damp_cap 27.33
 set damp_cap_units 9
 set drain_cap 18.2
 set drain_cap_units 4
-set seg_cap(A) 9.1
-set seg_cap(B) 18.25
-set neutral_cap(A) 4.15
-set neutral_cap(B) 4.15
-set neutral_units(A) 1
-set neutral_units(B) 4
+array set seg_cap {A 9.1 B 18.25}
+array set neutral_cap {A 4.15 B 4.15}
+array set neutral_units {A 1 B 4}
 
 # one half's column order, mirrored into a palindrome; fingers shared out
 set half_order {B0 A1 B1 A0 B1 A1 B0 A0}
@@ -292,6 +286,7 @@ proc bias_mos {name gen w l ng nets} {
     # body tie under the source riser, or under a riser of its own where the
     # body is not the source
     set hv [string match *hv* $gen]
+    set tie [expr {$hv ? "hvpsc" : "psc"}]
     if {[string match *pmos $gen]} {
         set tie [expr {$hv ? "hvnsc" : "nsc"}]
         set xl [expr {$row_x - 1.0}]
@@ -301,19 +296,15 @@ proc bias_mos {name gen w l ng nets} {
         rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
         via via2 $xl $ys
         rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
-        via $tie $xs $ty 0.7
         rect nwell [expr {$xl - 1.0}] [expr {$ty - 1.0}] [expr {$xs + 1.0}] $row_top
-        via via1 $xs $ty
-        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] $bn
-    } else {
-        if {$sn ne "VSS"} {
-            set xs [expr {$xs + 1.0}]
-            riser VSS $xs $ty
-        }
-        via [expr {$hv ? "hvpsc" : "psc"}] $xs $ty 0.7
-        via via1 $xs $ty
-        rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] VSS
+    } elseif {$sn ne "VSS"} {
+        set xs [expr {$xs + 1.0}]
+        riser VSS $xs $ty
+        set bn VSS
     }
+    via $tie $xs $ty 0.7
+    via via1 $xs $ty
+    rect m1 [expr {$xs - 0.25}] [expr {$ty - 0.25}] [expr {$xs + 0.25}] [expr {$ty + 0.25}] $bn
     set row_x [expr {$xs + 0.4 + $gap + ($hv ? 2.0 : 0.0)}]
     set ::row_bottom [expr {min($::row_bottom, $cy - [dict get $d h] / 2.0, $ty - 1.0)}]
 }
