@@ -11,10 +11,6 @@ so that signoff judges each figure. Slow and cold at the low supply is the
 sign-off corner slow_cold, so the crossing takes slow and cold at the high
 supply.
 
-The figures below were made before the neutralisation and the retuned
-networks, on the core as it was drawn then.
-``make crossings`` has not been rerun on the present design.
-
 .. list-table::
    :header-rows: 1
 
@@ -57,9 +53,10 @@ Results
 -------
 
 The figures below come from one ``make crossings`` run (``signoff sim benches/crossings.toml``) at
-commit ``4807f6b``, on the extracted core with the control logic as synthesised cells. The circuit and
-layout there are those of the final design. The run took 2,727 s of CPU time on three cores. A miss
-is marked with an asterisk.
+commit ``a5629cd``, on the extracted core of the folded layout with the drawn paths' inductance and
+the control logic as synthesised cells. The circuits and layout there are those of this revision
+(the later commits change only the layout script's text, with the same GDS). The run took 36 min of
+CPU time (17 min 18 s on four cores, part of it beside other runs). A miss is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -71,16 +68,16 @@ is marked with an asterisk.
      - fast_cold_wcs
      - Limit
    * - ``iq`` (mA)
-     - 16.00
-     - 16.32
-     - 15.38
-     - 17.16
+     - 15.64
+     - 16.16
+     - 15.42
+     - 16.13
      - 10.8 to 19.8
    * - ``class_a_drain`` (V)
-     - 0.64
-     - 0.53
+     - 0.47
+     - 0.49
      - 0.41
-     - 0.76
+     - 0.45
      - at least 0.2
    * - ``output_pin_p`` (V)
      - 1.64
@@ -89,76 +86,76 @@ is marked with an asterisk.
      - 1.64
      - at least 1.25
    * - ``startup`` (mA)
-     - 16.00
-     - 16.32
-     - 15.38
-     - 17.16
+     - 15.64
+     - 16.16
+     - 15.42
+     - 16.13
      - at least 10.8
    * - ``function`` (dB)
-     - 10.23
-     - 9.11
-     - 8.32
-     - 10.77
+     - 10.31
+     - 9.67
+     - 8.91
+     - 10.43
      - at least 8
    * - ``range_step`` (dB)
-     - 6.40
-     - 6.90
-     - 6.65
-     - 6.35
+     - 6.27
+     - 6.28
+     - 6.32
+     - 6.20
      - at least 3
    * - ``range_low_current`` (mA)
-     - 7.75
-     - 7.28
-     - 7.05
-     - 8.26
+     - 7.96
+     - 8.19
+     - 7.81
+     - 8.20
      - at most 10
    * - ``disabled_current`` (uA)
-     - 7.39
-     - 9.06
-     - 7.71
-     - 1.30
+     - 0.12
+     - 0.35
+     - 0.46
+     - 0.12
      - at most 10
    * - ``gain_high`` (dB)
-     - 9.99
-     - 9.07
-     - 8.43
-     - 10.46
+     - 10.21
+     - 9.73
+     - 9.05
+     - 10.33
      - at least 8
    * - ``s11_high`` (dB)
-     - -17.7
-     - -13.9
-     - -12.5
-     - -20.5
+     - -18.1
+     - -11.7
+     - -10.6
+     - -15.1
      - at most -10, stretch
    * - ``stability_high``
-     - 1.014
-     - 1.018
-     - 1.017
-     - 1.015
+     - 1.019
+     - 1.026
+     - 1.025
+     - 1.020
      - at least 1
    * - ``stability_low``
-     - 1.012
-     - 1.016
-     - 1.016
-     - 1.012
+     - 1.017
+     - 1.023
+     - 1.022
+     - 1.017
      - at least 1
    * - ``kick_diff_high``
-     - 0.0010
-     - 0.0008
-     - 0.0008
-     - 0.0010
+     - 0.0017
+     - 0.0012
+     - 0.0013
+     - 0.0016
      - at most 0.1
    * - ``kick_common_high``
      - 0.0006
-     - 0.0009
      - 0.0008
-     - 0.0008
+     - 0.0006
+     - 0.0007
      - at most 0.1
    * - ``kick_diff_low``
-     - 0.0012
-     - 0.0009
-     - 0.0009
-     - 0.0011
+     - 0.0019
+     - 0.0014
+     - 0.0014
+     - 0.0018
      - at most 0.1
    * - ``kick_common_low``
      - 0.0005
@@ -167,57 +164,56 @@ is marked with an asterisk.
      - 0.0006
      - at most 0.1
    * - ``p1db_high`` (dBm)
-     - 16.58
-     - 12.61
-     - 10.96 *
-     - 16.81
+     - 15.20
+     - 12.17
+     - 12.02
+     - 15.22
      - at least 12
    * - ``pae_backoff_high`` (%)
-     - 14.5
-     - 10.0
-     - 7.6
-     - 14.9
+     - 12.4
+     - 9.6
+     - 9.4
+     - 12.3
      - at least 7
    * - ``pae_p1db_high`` (%)
-     - 25.4
-     - 19.6 *
-     - 16.0 *
-     - 25.3
+     - 23.2
+     - 19.0 *
+     - 18.7 *
+     - 23.1
      - at least 20, stretch
    * - ``drain_balance_high`` (%)
-     - 5.4
-     - 1.2
+     - 2.9
      - 0.9
-     - 3.6
+     - 0.6
+     - 3.3
      - at most 10
    * - ``lv_vgs_high`` (V)
-     - 1.90 *
-     - 1.42
-     - 1.50
-     - 1.68 *
+     - 1.69 *
+     - 1.33
+     - 1.51
+     - 1.54
      - at most 1.65
    * - ``lv_vgd_high`` (V)
-     - 1.76 *
-     - 1.27
-     - 1.38
-     - 1.51
+     - 1.57
+     - 1.17
+     - 1.39
+     - 1.40
      - at most 1.65
    * - ``hv_vdg_high`` (V)
-     - 1.35
-     - 0.93
-     - 0.75
-     - 1.44
+     - 1.27
+     - 0.90
+     - 0.78
+     - 1.41
      - at most 3.3
 
 
 Misses
 ------
 
-The P1dB at slow_hot_bcs (10.96 dBm) follows that of the sign-off corner
-slow_hot (10.94 dBm), which the pending list already carries, and so does the
-PAE at P1dB there, a stretch row. The gain at slow_hot_bcs (8.43 dB) is met,
-while slow_hot with worst-case passives misses it (7.76 dB). The sg13_lv gates exceed
-1.65 V at P1dB at slow_cold_high (1.90 V gate to source, 1.76 V gate to
-drain) and at fast_cold_wcs (1.68 V), as at tt and the fast sign-off corners.
-Every miss of a binding or project row stands in ``signoff/pending`` under a
+The sg13_lv gates reach 1.69 V gate to source at P1dB at slow_cold_high
+(slow devices, cold, high supply), against 1.65 V. Gate to drain stays at
+1.57 V there. The PAE at P1dB, a stretch row, misses at
+fast_hot_low and slow_hot_bcs. The P1dB at slow_hot_bcs (12.02 dBm) is met
+with 0.02 dB to spare, and its S11 (-10.6 dB, a stretch row) with 0.6 dB.
+The miss of a project row stands in ``signoff/pending`` under a
 ``crossing_`` key.

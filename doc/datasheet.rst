@@ -639,10 +639,11 @@ open rows. The items below were not run for this datasheet:
 
 - Noise. ngspice devices are silent in transient, and no noise figure is
   specified.
-- The corner crossings (slow and cold, fast and hot at low supply, passives
-  against transistors), which run outside CI with ``make crossings``. They
-  were last run before the neutralisation and the retuned networks and were
-  not rerun on this design; the corner crossings document gives those runs.
+- The corner crossings (slow and cold at the high supply, fast and hot at
+  the low supply, passives against transistors), which run outside CI with
+  ``make crossings``. They were rerun on this layout, and the corner
+  crossings document gives their figures. There the sg13_lv gates reach
+  1.69 V at P1dB at slow_cold_high.
 - The records too long for CI (back-off PAE sweep, range switching and the
   multi-tone envelope record), which use the model and are in the model
   document.
