@@ -105,7 +105,7 @@ Off-chip network
    * - Part
      - Value
    * - Input series inductors
-     - 5.5 nH a side, Q = 10
+     - 5.25 nH a side, Q = 10, tuned with the drawn input leads
    * - Input shunt capacitor
      - 1.13 pF cap_cmim across the two inputs, ahead of the inductors
    * - Drain chokes
