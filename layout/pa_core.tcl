@@ -857,18 +857,17 @@ foreach index {0 1} {
     via via3 $dx $y
 }
 
-# links from the group's tracks down to the lower channel, beside the centre line
+# links from the group's tracks down to the lower channel in metal4, in the
+# capacitor array's corridor, clear of the bias row's metal2 risers
 foreach index {1 0} links {{PV1 VMIR1 OFF1 ON1 VDDB VDD VSS VCAS1} {PV0 VMIR0 OFF0 ON0 VCAS0}} {
     set flip [expr {$index == 0}]
     set x [expr {$axis + 1.0}]
     foreach net $links {
         set y1 $local_tracks($net)
         set y2 $tracks($net)
-        set x [free_x $x $y1 $y2]
-        if {$x > $axis + 12.5} {error "boost link $net runs into the boost row at [expr {$x - $axis}] from $y1 to $y2"}
-        rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
-        via via2 $x $y1
-        via via2 $x $y2
+        rect m4 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] $net
+        via via3 $x $y1
+        via via3 $x $y2
         set x [expr {$x + 0.9}]
     }
 }
