@@ -496,5 +496,12 @@ unless the entry says extracted.
      - A boost link placed by the free-track search ran over the first
        rectifier's diffusion, and the coupling between them came out of the
        extractor as NaN
-     - Links ordered by depth and the boost rows set clear of them; the
-       layout script stops when a link would reach a boost row
+     - The links moved to metal4 at fixed places (next entry)
+   * - The planted half-width replica fault no longer built: its shorter
+       lower row moved the centre line, and the free-track search then put a
+       boost link (metal2) onto a boost device, which the layout script
+       refuses
+     - Metal2 links had to find room among the bias row's metal2 risers,
+       whose places follow the row's length
+     - Boost links drawn in metal4 at fixed places inside the capacitor
+       array's corridor at the centre line, where no metal4 riser runs
