@@ -53,10 +53,10 @@ Results
 -------
 
 The figures below come from one ``make crossings`` run (``signoff sim benches/crossings.toml``) at
-commit ``a5629cd``, on the extracted core of the folded layout with the drawn paths' inductance and
+commit ``e09f179``, on the extracted core of the folded layout with the drawn paths' inductance and
 the control logic as synthesised cells. The circuits and layout there are those of this revision
-(the later commits change only the layout script's text, with the same GDS). The run took 36 min of
-CPU time (17 min 18 s on four cores, part of it beside other runs). A miss is marked with an asterisk.
+(later commits change documents only). The run took 35 min of CPU time (18 min 5 s on two cores,
+beside the clean-clone CI run). A miss is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ CPU time (17 min 18 s on four cores, part of it beside other runs). A miss is ma
      - at least 10.8
    * - ``function`` (dB)
      - 10.31
-     - 9.67
+     - 9.68
      - 8.91
      - 10.43
      - at least 8
@@ -149,7 +149,7 @@ CPU time (17 min 18 s on four cores, part of it beside other runs). A miss is ma
      - 0.0006
      - 0.0008
      - 0.0006
-     - 0.0007
+     - 0.0006
      - at most 0.1
    * - ``kick_diff_low``
      - 0.0019
@@ -161,7 +161,7 @@ CPU time (17 min 18 s on four cores, part of it beside other runs). A miss is ma
      - 0.0005
      - 0.0006
      - 0.0005
-     - 0.0006
+     - 0.0005
      - at most 0.1
    * - ``p1db_high`` (dBm)
      - 15.20

@@ -205,6 +205,37 @@ cascode gate is regulated by its boost. The figures below come from the
      - 1.024
      - at least 1
 
+The compact core carries its drawn drain and VSS paths' inductance in every
+bench, with the output ports at the pads beyond the drain paths. The figures
+below come from the ``signoff run signoff/pa.toml`` made by ``.ci/run`` on a
+clean clone at commit ``e09f179``, extracted. The least mu is differential
+at 10 GHz, and the bond inductances halved and doubled do not move it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, package
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - Limit
+   * - High, 0.5, 1 and 2
+     - 1.022
+     - 1.019
+     - 1.020
+     - 1.025
+     - 1.025
+     - at least 1
+   * - Low, 0.5, 1 and 2
+     - 1.019
+     - 1.017
+     - 1.017
+     - 1.022
+     - 1.022
+     - at least 1
+
 Kicked transient
 ----------------
 
