@@ -465,8 +465,8 @@ unless the entry says extracted.
        the stage in both ranges
      - The settle counts were not cut, because the levels below compression
        still drift up to 23 mV with them. The clean-clone run of e09f179 took
-       149 min of CPU (25 min 10 s on 8 cores) with the same benches; the
-       earlier figure was taken with other runs on the machine
+       149 min of CPU (25 min 10 s on 8 cores) with the same benches and
+       settle counts; the cause of the drop was not analysed
    * - Cascode fingers of 10 um (87 a device instead of 174 of 5 um) to halve
        the core's length cut the high range gain at slow_hot from 8.10 to
        7.94 dB (``gain_high``, extracted); 7.5 um and 15 um fingers gave
