@@ -677,9 +677,11 @@ proc half {side x0 numbers} {
     rect psd [expr {$x0 - 0.3}] 0.75 [expr {$x1 + 0.3}] 1.35
     rect psc $x0 0.85 $x1 1.25
 
-    # drain bus in topmetal1 and topmetal2
-    rect m6 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
-    rect m7 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
+    # drain bus in topmetal1 and topmetal2, shared by both rows
+    if {!$vflip} {
+        rect m6 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
+        rect m7 [expr {$sx - 1.0}] [expr {$drain_y - 1.0}] $x1 $bus_top
+    }
     for {set vx [expr {$x0 + 1.0}]} {$vx < $x1 - 1.0} {set vx [expr {$vx + 4.0}]} {
         via via3 $vx $drain_y 0.3
         rect m4 [expr {$vx - 0.5}] [expr {$drain_y - 0.5}] [expr {$vx + 0.5}] [expr {$drain_y + 0.5}] $out
