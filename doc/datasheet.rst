@@ -592,7 +592,7 @@ Layout
    |layout caption|
 
 pa_core is drawn by a Magic script from the kit's device generators on
-721 x 455 um. The P and N halves mirror about the centre line, and each half
+721 x 455 um (the GDS that the signoff run pa at e09f179 judged). The P and N halves mirror about the centre line, and each half
 is folded into two rows that mirror about its drain bus (TopMetal1 and
 TopMetal2, 17 um). In each row the segments' common-source fingers interleave
 with dummies at both ends, so that every segment's columns are centred on the
@@ -627,8 +627,9 @@ array of equal cap_cmim units. The core alone passes DRC and LVS in its own
 sign-off configuration. Magic extracts every finger as its own device (2,496
 devices). The benches run on a netlist in which each schematic device's
 fingers are merged (136 devices) and all 9.1 pF of wiring capacitance is
-kept. Extraction gives no inductance, so the benches add the drawn drain and
-VSS paths' estimated inductance (43 pH a drain, 24 pH on VSS), as the
+kept (extracted, run e09f179). Extraction gives no inductance, so the benches add the drawn
+drain and VSS paths' estimated inductance (43 pH a drain, 24 pH on VSS, from the
+drawn layout of e09f179), as the
 stability document gives in its section on the package.
 
 Not characterised

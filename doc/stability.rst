@@ -32,10 +32,10 @@ down bonds.
      - 0.25 nH
      - 0.05 ohm
    * - Each drain path
-     - 43 pH (``l_drain``)
+     - 43 pH (``l_drain``, drawn layout of e09f179)
      -
    * - VSS path
-     - 24 pH (``l_vss``)
+     - 24 pH (``l_vss``, drawn layout of e09f179)
      -
 
 The layout script lists each path as bars of drawn length l, width w and metal
@@ -51,7 +51,8 @@ is tapped a third of the way along, as the output straps are. Bars of one path
 add in series, and n equal bars in parallel take L / n. The mutual inductance
 between parallel bars is neglected, so the VSS figure reads low. ``make
 layout`` writes the list and both values for the benches. The figures below
-are from the layout of this revision (drawn, estimated).
+are from the layout that the signoff run pa at e09f179 judged (drawn,
+estimated).
 
 .. list-table::
    :header-rows: 1

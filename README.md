@@ -23,7 +23,7 @@ is needed only at the slow, hot, low-supply corner.
  source   1.13 pF                    +-- cmim, 15 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 1.10 nH chokes, balun --- 50 ohm
                                      +-- cmim, 15 ohm --+-- B0 (256 um, near Vth) ...                |    2 pF each to a 24 ohm
                                      +-- cmim, 15 ohm --+-- B1 ...                                   |    common-mode damper
-                                     (drawn drain path 43 pH a side, VSS path 24 pH, estimated)
+                                     (drawn paths of e09f179, estimated: drain 43 pH a side, VSS 24 pH)
  IREF 10 uA --> pa_bias_ref --> pa_bias_seg 0/1 (replica mirror) --> VGA0/1, VGB0/1, VMIR0/1
  RFOUTP/N, VMIR --> pa_cas_boost 0/1 (rectifier, cascode replica, bleeder) --> VCAS0/1
  EN, RANGE  --> pa_ctrl (sg13g2 cells) --> ON0/1, OFF0/1 --> pa_bias_seg 0/1, pa_cas_boost 0/1
