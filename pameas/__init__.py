@@ -5,6 +5,7 @@ from .compression import gain_expansion, p1db, pin_at_pout, pin_within, value_at
 from .envelope import Step, StepTooSmall, step_time
 from .errors import MeasurementError, WrdataError
 from .imd import imd3_dbc, two_tone
+from .load import parallel_resistance
 from .ofdm import adjacent_channel, band_power, evm, ofdm_demodulate, ofdm_signal, spectrum
 from .power import (available_power_dbm, dbm_to_watts, dc_power, gain_db, pae_pct,
                     source_peak_for, tone_power_dbm, watts_to_dbm)
@@ -19,7 +20,7 @@ __all__ = [
     "WrdataError",
     "adjacent_channel", "available_power_dbm", "band_power", "common_period", "cycle_window",
     "dbm_to_watts", "dc_power", "envelope_period", "evm", "gain_db", "gain_track", "gain_expansion", "hold_backoff", "imbalance_pct", "imd3_dbc",
-    "mean_power_dbm", "mixed_mode", "mu", "mu_min", "ofdm_demodulate", "ofdm_signal", "p1db", "pae_pct", "peak_swing",
+    "mean_power_dbm", "mixed_mode", "mu", "mu_min", "ofdm_demodulate", "ofdm_signal", "p1db", "pae_pct", "parallel_resistance", "peak_swing",
     "pin_at_pout", "pin_within", "port_power_w", "read_wrdata", "resample", "resistor_loss_w", "ring_decay", "s_matrix", "settled_gain",
     "settling_time", "slope_at", "source_peak_for",
     "spectrum", "step_time", "tone_phasor", "tone_power_dbm", "two_tone", "value_at_backoff", "value_at_pin",
