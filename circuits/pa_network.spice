@@ -23,9 +23,9 @@ r1 m b 0.05
 * chokes, resonating the drain capacitance with the damped drain capacitors;
 * the stability benches place them alone
 .subckt pa_chokes VBOARD RFOUTP RFOUTN
-* about 3.9 pF a drain at 2.44 GHz: 2 pF damped capacitor, cascodes and wiring
-xchokep VBOARD RFOUTP pa_ind l=1.10n
-xchoken VBOARD RFOUTN pa_ind l=1.10n
+* with the balun, about 4 pF a drain at 2.44 GHz: 2 pF damped capacitor, cascodes and wiring
+xchokep VBOARD RFOUTP pa_ind l=1.182n
+xchoken VBOARD RFOUTN pa_ind l=1.182n
 .ends pa_chokes
 
 .subckt pa_network INP INN RFINP RFINN RFOUTP RFOUTN VBOARD OUT GND
@@ -38,14 +38,19 @@ xlinn INN RFINN pa_ind l=5.25n
 
 xchokes VBOARD RFOUTP RFOUTN pa_chokes
 
-* lattice balun for 60 ohm differential into 50 ohm, dc blocks in the inductor arms
-xbalp RFOUTP BALP pa_ind l=4.21n
-xblockp BALP OUT cap_cmim w=81.6e-6 l=81.6e-6
-xbaln RFOUTN BALN pa_ind l=4.21n
-xblockn BALN GND cap_cmim w=81.6e-6 l=81.6e-6
-xbalcn RFOUTN OUT cap_cmim w=27.37e-6 l=27.37e-6
+* lattice balun, 50 ohm load to 55-60 ohm differential with the arms' loss
+xbalp RFOUTP BALP pa_ind l=3.765n
+xbaln RFOUTN BALN pa_ind l=3.765n
+xbalcn RFOUTN OUT cap_cmim w=28.49e-6 l=28.49e-6
 
 * lower on this side to offset the inductor loss, so both drains swing alike
-xbalcp RFOUTP GND cap_cmim w=24.45e-6 l=24.45e-6
+xbalcp RFOUTP GND cap_cmim w=25.62e-6 l=25.62e-6
+
+* dc blocks in the arms, about 10 pF
+xblockp BALP OUT cap_cmim w=81.46e-6 l=81.46e-6
+xblockn BALN GND cap_cmim w=81.46e-6 l=81.46e-6
+
+* output shunt, 0.5 pF: its capacitor corner offsets the balun's
+xcout OUT GND cap_cmim w=18.11e-6 l=18.11e-6
 
 .ends pa_network

@@ -109,10 +109,12 @@ Off-chip network
    * - Input shunt capacitor
      - 1.13 pF cap_cmim across the two inputs, ahead of the inductors
    * - Drain chokes
-     - 1.10 nH a side, Q = 10, from the board supply
+     - 1.182 nH a side, Q = 10, from the board supply
    * - Lattice balun
-     - 4.21 nH arms with 10 pF DC blocks, 1.13 pF (RFOUTN side) and 0.90 pF
-       (RFOUTP side) capacitors, about 60 ohm differential into 50 ohm
+     - 3.765 nH arms with 10 pF DC blocks, 1.22 pF (RFOUTN side) and 0.99 pF
+       (RFOUTP side) capacitors, 0.50 pF cap_cmim from the output to ground;
+       55 to 60 ohm differential across the drains into 50 ohm (row
+       ``output_load``)
    * - Package
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
        down bonds, 0.25 nH and 0.05 ohm
@@ -138,24 +140,26 @@ sign-off run named in the results, extracted.
      - Now
    * - Output P1dB
      - 10.93 dBm
-     - 12.52 dBm
+     - 12.57 dBm
    * - Fundamental power from the drains
      - 18.0 mW
-     - 25.0 mW
-   * - Drain chokes (0.874 nH before, 1.10 nH now)
+     - 26.1 mW
+   * - Drain chokes (0.874 nH before, 1.182 nH now)
      - 19.1 %
-     - 15.8 %
+     - 14.2 %
    * - Balun inductors
      - 11.6 %
-     - 12.2 %
+     - 16.2 %
    * - Load
      - 68.9 %
-     - 71.8 %
+     - 69.4 %
 
-The load's share rises by 2.9 points, about 0.18 dB, and the chokes' falls
-with the smaller drain capacitance they resonate. The rest of the rise in
-P1dB comes from the cascode gate boost, which moves the cascode knee
-(section Cascode gate boost).
+The chokes' share falls with the smaller drain capacitance they resonate,
+and the balun's rises because its arms carry more current into the lower
+load (55 to 60 ohm) and the output shunt. The load's share rises by 0.5
+points, a network loss of 1.59 dB. The rise in P1dB comes from the cascode
+gate boost, which moves the cascode knee (section Cascode gate boost), and
+from the larger drain power.
 
 Stability and neutralisation
 ----------------------------

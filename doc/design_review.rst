@@ -147,7 +147,7 @@ the corner named, schematic unless marked extracted. Rows still open stand in
      - serious
      - A load-line sweep at slow_hot (48, 54 and 60 ohm: 10.87, 10.91 and
        10.91 dBm) showed the stage current-limited, not swing-limited; the
-       balun presents 60 ohm for gain and back-off PAE. The drains now
+       balun presents 55 to 60 ohm for gain and back-off PAE. The drains now
        differ by at most 2.8 %
      - ``p1db_high``, ``drain_balance_high``, ``drain_balance_mismatch``
        (20 samples)
@@ -242,7 +242,7 @@ measured on the new extraction; their figures name the run.
      - fatal
      - Neutralisation (finding 30) first, then the drain dampers cut from 3 to
        2 pF a side, the least that keeps common-mode mu at least 1 with the
-       bonds doubled, chokes retuned to 1.10 nH, gate resistors 22 to 15 ohm,
+       bonds doubled, chokes retuned, gate resistors 22 to 15 ohm,
        input match retuned to 1.13 pF and 5.5 nH. The loss budget at the P1dB
        drive at slow_hot is in the datasheet
      - ``p1db_high`` prints the network's budget at the P1dB drive
@@ -462,3 +462,9 @@ the repair; they were not designs.
        compression, and the drift of each cascode gate inside every measured
        window up to P1dB is printed and held by a project row
      - ``stepped_settled_high``, ``stepped_settled_low``; ``model_p1db_low``
+   * - The off-chip network presented 62 ohm across the drains at tt and
+       68 ohm with bcs capacitors, past 60 ohm
+     - minor
+     - A 0.5 pF output shunt, whose corner offsets the balun's, and the
+       balun retuned: 55 to 60 ohm
+     - ``output_load_min``, ``output_load_max``

@@ -506,3 +506,29 @@ unless the entry says extracted.
        whose places follow the row's length
      - Boost links drawn in metal4 at fixed places inside the capacitor
        array's corridor at the centre line, where no metal4 riser runs
+   * - The output network presented 62.0 to 62.7 ohm across the drains at
+       tt and 67.3 to 67.9 ohm with bcs capacitors, against 45 to 60 ohm
+       (``output_load``, 2.40 to 2.48 GHz)
+     - The balun's reactances transformed the 50 ohm load to about 73 ohm,
+       which the Q = 10 inductors' loss brought to 62 ohm; its cap_cmim
+       capacitors follow the capacitor corner, about 8 % either way
+     - See the next three entries
+   * - Attempt 1: balun retuned toward 50 ohm, same parts (network model of
+       the what-if, within 0.02 dB of ngspice): high range gain 7.92 dB at
+       slow_hot
+     - The wcs capacitors already put slow_hot at 58 ohm; bringing tt under
+       60 ohm took slow_hot near 53 ohm, and the gain falls with the load
+     - Not kept
+   * - Attempt 2: DC blocks cut to 1.21 pF and arms raised to 7.0 nH, so
+       the blocks share the transform (network model): 54.9 to 60.1 ohm,
+       0.6 dB less transimpedance at slow_hot
+     - The longer Q = 10 arms lose more, and 60.1 ohm still missed
+     - Not kept
+   * - Attempt 3, kept: a 0.5 pF cap_cmim shunt at the output and the
+       balun retuned (arms 3.765 nH, 1.22 and 0.99 pF, chokes 1.182 nH):
+       54.90 ohm (slow_hot) to 59.50 ohm (fast_cold) in the sign-off run
+     - The shunt's capacitance follows the same corner and moves the
+       transform the other way, so the spread falls from 10 to 4.6 ohm
+     - Extracted, slow_hot: high range gain 8.25 dB (was 8.19), P1dB
+       12.57 dBm (was 12.38), back-off PAE 9.74 % (was 9.42); the load's
+       share at the P1dB drive 69.4 % (was 71.8 %), a 1.59 dB network loss

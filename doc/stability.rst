@@ -175,7 +175,8 @@ kick figure lies between 0.0004 and 0.0012.
 The present stage neutralises the common-source gate-drain capacitance with
 cross-coupled capacitors (26 fF a side in each class A segment, four 26 fF
 units in each class B segment), so the drain dampers are 2 pF a side with
-24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH, and each segment's
+24 ohm, the gate resistors 15 ohm and the chokes 1.10 nH in this run (1.182 nH
+now), and each segment's
 cascode gate is regulated by its boost. The figures below come from the
 ``signoff run signoff/pa.toml`` made by ``.ci/run`` on a clean clone at commit
 ``bd3d16d``, extracted. The least mu is differential at

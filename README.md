@@ -20,7 +20,7 @@ is needed only at the slow, hot, low-supply corner.
                off-chip (Q = 10)                       pa_core (drawn, on chip)                       off-chip (Q = 10)
  100 ohm  --+-- 5.25 nH -> RFINP/N --+-- cmim, 15 ohm --+-- A0 (lv CS, 64 um) --- hv cascode 870 um --+
  diff.      |                        |                  |    rppd <- VGA0    x neutralising cmim     |
- source   1.13 pF                    +-- cmim, 15 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 1.10 nH chokes, balun --- 50 ohm
+ source   1.13 pF                    +-- cmim, 15 ohm --+-- A1 ...                   <- VCAS1        +--> RFOUTP/N --- 1.182 nH chokes, balun --- 50 ohm
                                      +-- cmim, 15 ohm --+-- B0 (256 um, near Vth) ...                |    2 pF each to a 24 ohm
                                      +-- cmim, 15 ohm --+-- B1 ...                                   |    common-mode damper
                                      (drawn paths of e09f179, estimated: drain 43 pH a side, VSS 24 pH)
