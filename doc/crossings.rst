@@ -53,10 +53,10 @@ Results
 -------
 
 The figures below come from one ``make crossings`` run (``signoff sim benches/crossings.toml``) at
-commit ``e09f179``, on the extracted core of the folded layout with the drawn paths' inductance and
+commit ``5669871``, on the extracted core of the folded layout with the drawn paths' inductance and
 the control logic as synthesised cells. The circuits and layout there are those of this revision
-(later commits change documents only). The run took 35 min of CPU time (18 min 5 s on two cores,
-beside the clean-clone CI run). A miss is marked with an asterisk.
+(later commits change documents only). The run took 88 min of CPU time (60 min 15 s on two cores,
+beside the clean-clone CI run on the same 8-core machine). A miss is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +92,16 @@ beside the clean-clone CI run). A miss is marked with an asterisk.
      - 16.13
      - at least 10.8
    * - ``function`` (dB)
-     - 10.31
-     - 9.68
-     - 8.91
-     - 10.43
+     - 10.32
+     - 9.29
+     - 8.51
+     - 10.47
      - at least 8
    * - ``range_step`` (dB)
-     - 6.27
      - 6.28
+     - 6.29
      - 6.32
-     - 6.20
+     - 6.23
      - at least 3
    * - ``range_low_current`` (mA)
      - 7.96
@@ -116,16 +116,16 @@ beside the clean-clone CI run). A miss is marked with an asterisk.
      - 0.12
      - at most 10
    * - ``gain_high`` (dB)
-     - 10.21
-     - 9.73
-     - 9.05
-     - 10.33
+     - 10.25
+     - 9.31
+     - 8.53
+     - 10.39
      - at least 8
    * - ``s11_high`` (dB)
-     - -18.1
-     - -11.7
-     - -10.6
-     - -15.1
+     - -17.5
+     - -11.9
+     - -10.8
+     - -14.8
      - at most -10, stretch
    * - ``stability_high``
      - 1.019
@@ -141,79 +141,80 @@ beside the clean-clone CI run). A miss is marked with an asterisk.
      - at least 1
    * - ``kick_diff_high``
      - 0.0017
-     - 0.0012
-     - 0.0013
-     - 0.0016
+     - 0.0027
+     - 0.0026
+     - 0.0017
      - at most 0.1
    * - ``kick_common_high``
      - 0.0006
      - 0.0008
-     - 0.0006
-     - 0.0006
+     - 0.0007
+     - 0.0007
      - at most 0.1
    * - ``kick_diff_low``
      - 0.0019
-     - 0.0014
-     - 0.0014
-     - 0.0018
+     - 0.0030
+     - 0.0030
+     - 0.0019
      - at most 0.1
    * - ``kick_common_low``
      - 0.0005
      - 0.0006
      - 0.0005
-     - 0.0005
+     - 0.0006
      - at most 0.1
    * - ``p1db_high`` (dBm)
-     - 15.20
-     - 12.17
-     - 12.02
-     - 15.22
+     - 15.46
+     - 12.70
+     - 12.39
+     - 15.50
      - at least 12
    * - ``pae_backoff_high`` (%)
-     - 12.4
-     - 9.6
-     - 9.4
-     - 12.3
+     - 12.9
+     - 10.1
+     - 9.7
+     - 12.8
      - at least 7
    * - ``pae_p1db_high`` (%)
-     - 23.2
-     - 19.0 *
-     - 18.7 *
-     - 23.1
+     - 24.0
+     - 19.5 *
+     - 18.6 *
+     - 24.0
      - at least 20, stretch
    * - ``drain_balance_high`` (%)
-     - 2.9
-     - 0.9
-     - 0.6
-     - 3.3
+     - 1.9
+     - 2.6
+     - 3.7
+     - 2.3
      - at most 10
    * - ``lv_vgs_high`` (V)
-     - 1.69 *
-     - 1.33
-     - 1.51
-     - 1.54
+     - 1.72 *
+     - 1.41
+     - 1.60
+     - 1.57
      - at most 1.65
    * - ``lv_vgd_high`` (V)
-     - 1.57
-     - 1.17
-     - 1.39
-     - 1.40
+     - 1.60
+     - 1.26
+     - 1.47
+     - 1.43
      - at most 1.65
    * - ``hv_vdg_high`` (V)
-     - 1.27
-     - 0.90
-     - 0.78
-     - 1.41
+     - 1.33
+     - 0.88
+     - 0.76
+     - 1.47
      - at most 3.3
 
 
 Misses
 ------
 
-The sg13_lv gates reach 1.69 V gate to source at P1dB at slow_cold_high
+The sg13_lv gates reach 1.72 V gate to source at P1dB at slow_cold_high
 (slow devices, cold, high supply), against 1.65 V. Gate to drain stays at
-1.57 V there. The PAE at P1dB, a stretch row, misses at
-fast_hot_low and slow_hot_bcs. The P1dB at slow_hot_bcs (12.02 dBm) is met
-with 0.02 dB to spare, and its S11 (-10.6 dB, a stretch row) with 0.6 dB.
+1.60 V there. The PAE at P1dB, a stretch row, misses at
+fast_hot_low and slow_hot_bcs. The P1dB at slow_hot_bcs (12.39 dBm) is met
+with 0.39 dB to spare, its gain (8.53 dB) with 0.53 dB, and its S11
+(-10.8 dB, a stretch row) with 0.8 dB.
 The miss of a project row stands in ``signoff/pending`` under a
 ``crossing_`` key.

@@ -113,8 +113,8 @@ Off-chip network
    * - Lattice balun
      - 3.765 nH arms with 10 pF DC blocks, 1.22 pF (RFOUTN side) and 0.99 pF
        (RFOUTP side) capacitors, 0.50 pF cap_cmim from the output to ground;
-       55 to 60 ohm differential across the drains into 50 ohm (row
-       ``output_load``)
+       55 to 60 ohm differential across the drains into 50 ohm (rows
+       ``output_load_min``, ``output_load_max``)
    * - Package
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
        down bonds, 0.25 nH and 0.05 ohm
@@ -202,25 +202,26 @@ Both are extracted; the rest figures are from ``make envelope`` on commit
      - VCAS at the P1dB drive
    * - tt
      - 1.352 V
-     - 1.397 V
+     - 1.398 V
    * - slow_hot
      - 1.325 V
-     - 1.423 V
+     - 1.424 V
    * - slow_cold
      - 1.329 V
-     - 1.384 V
+     - 1.385 V
    * - fast_hot
      - 1.305 V
      - 1.364 V
    * - fast_cold
      - 1.209 V
-     - 1.293 V
+     - 1.292 V
 
 The bench ``envelope`` drives the stage with a 150 ns burst at the P1dB
 drive and, 120 ns later, one at 6 dB below it in output, and times VCAS0 to
 90 % of each step, after averaging it over one carrier period (extracted,
-``signoff sim benches/envelope.toml envelope`` on commit ``52cae72``, whose
-circuits are those of the results' run):
+``signoff sim benches/envelope.toml envelope`` on commit ``52cae72``, with
+the output network as it was before the retune to 55 to 60 ohm; not rerun
+since):
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +649,7 @@ open rows. The items below were not run for this datasheet:
   the low supply, passives against transistors), which run outside CI with
   ``make crossings``. They were rerun on this layout, and the corner
   crossings document gives their figures. There the sg13_lv gates reach
-  1.69 V at P1dB at slow_cold_high.
+  1.72 V at P1dB at slow_cold_high.
 - The records too long for CI (back-off PAE sweep, range switching and the
   multi-tone envelope record), which use the model and are in the model
   document.

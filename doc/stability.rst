@@ -208,10 +208,11 @@ cascode gate is regulated by its boost. The figures below come from the
      - at least 1
 
 The compact core carries its drawn drain and VSS paths' inductance in every
-bench, with the output ports at the pads beyond the drain paths. The figures
-below come from the ``signoff run signoff/pa.toml`` made by ``.ci/run`` on a
-clean clone at commit ``e09f179``, extracted. The least mu is differential
-at 10 GHz, and the bond inductances halved and doubled do not move it.
+bench, with the output ports at the pads beyond the drain paths, and 1.182 nH
+chokes. The figures below come from the ``signoff run signoff/pa.toml`` made
+by ``.ci/run`` on a clean clone at commit ``5669871``, extracted. The least mu
+is differential at 10 GHz, and the bond inductances halved and doubled do not
+move it.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,7 @@ at 10 GHz, and the bond inductances halved and doubled do not move it.
    * - High, 0.5, 1 and 2
      - 1.022
      - 1.019
-     - 1.020
+     - 1.019
      - 1.025
      - 1.025
      - at least 1
