@@ -117,7 +117,8 @@ Off-chip network
        ``output_load_min``, ``output_load_max``)
    * - Package
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
-       down bonds, 0.25 nH and 0.05 ohm
+       down bonds, 0.25 nH and 0.05 ohm; RFINP, RFINN, RFOUTP and
+       RFOUTN have no bond wire, and the network values hold only so
 
 Output network budget
 ---------------------

@@ -31,6 +31,9 @@ down bonds.
    * - VSS, four down bonds in parallel
      - 0.25 nH
      - 0.05 ohm
+   * - RFINP, RFINN, RFOUTP and RFOUTN
+     - no bond wire; the network values hold only so
+     -
    * - Each drain path
      - 43 pH (``l_drain``, drawn layout of e09f179)
      -
