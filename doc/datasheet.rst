@@ -114,7 +114,8 @@ Off-chip network
      - 3.765 nH arms with 10 pF DC blocks, 1.22 pF (RFOUTN side) and 0.99 pF
        (RFOUTP side) capacitors, 0.50 pF cap_cmim from the output to ground;
        55 to 60 ohm differential across the drains into 50 ohm (rows
-       ``output_load_min``, ``output_load_max``)
+       ``output_load_min``, ``output_load_max``, schematic network, signoff
+       run pa at 5669871)
    * - Package
      - VDD, VDDB and IREF bond wires of 1 nH and 0.2 ohm; VSS through four
        down bonds, 0.25 nH and 0.05 ohm; RFINP, RFINN, RFOUTP and

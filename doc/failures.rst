@@ -526,7 +526,8 @@ unless the entry says extracted.
      - Not kept
    * - Attempt 3, kept: a 0.5 pF cap_cmim shunt at the output and the
        balun retuned (arms 3.765 nH, 1.22 and 0.99 pF, chokes 1.182 nH):
-       54.90 ohm (slow_hot) to 59.50 ohm (fast_cold) in the sign-off run
+       54.90 ohm (slow_hot) to 59.50 ohm (fast_cold), schematic network,
+       signoff run pa at 5669871
      - The shunt's capacitance follows the same corner and moves the
        transform the other way, so the spread falls from 10 to 4.6 ohm
      - Extracted, slow_hot: high range gain 8.25 dB (was 8.19), P1dB
