@@ -533,3 +533,10 @@ unless the entry says extracted.
      - Extracted, slow_hot: high range gain 8.25 dB (was 8.19), P1dB
        12.57 dBm (was 12.38), back-off PAE 9.74 % (was 9.42); the load's
        share at the P1dB drive 69.4 % (was 71.8 %), a 1.59 dB network loss
+   * - The left end of MS0, the bias row's first device, lay 20.47 um from
+       the nearest substrate tie, over the 20 um latch-up distance (LU.b
+       read for each part of the N+ Activ)
+     - Each bias nmos had its tie on its right only, and nothing stood to
+       the left of the row
+     - A tie on the left of a row's first nmos, on its VSS source strap:
+       every part within 20 um

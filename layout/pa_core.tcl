@@ -284,11 +284,12 @@ proc bias_mos {name gen w l ng nets} {
     riser $sn $xs $ty
 
     # body tie under the source riser, or under a riser of its own where the
-    # body is not the source
+    # body is not the source; a pmos, and a row's first nmos, one on the left
+    # too, on the source strap
     set hv [string match *hv* $gen]
-    set tie [expr {$hv ? "hvpsc" : "psc"}]
-    if {[string match *pmos $gen]} {
-        set tie [expr {$hv ? "hvnsc" : "nsc"}]
+    set pmos [string match *pmos $gen]
+    set tie [expr {$pmos ? ($hv ? "hvnsc" : "nsc") : ($hv ? "hvpsc" : "psc")}]
+    if {$pmos || ($::row_first && $sn eq "VSS")} {
         set xl [expr {$row_x - 1.0}]
         set ys [expr {$cy - $off}]
         via $tie $xl $ys 0.7
@@ -296,6 +297,9 @@ proc bias_mos {name gen w l ng nets} {
         rect m2 [expr {$xl - 0.25}] [expr {$ys - 0.25}] [expr {$xl + 0.25}] [expr {$ys + 0.25}] $sn
         via via2 $xl $ys
         rect m3 [expr {$xl - 0.25}] [expr {$ys - 0.2}] [lindex [dict get $d stripes] 0] [expr {$ys + 0.2}] $sn
+    }
+    set ::row_first 0
+    if {$pmos} {
         rect nwell [expr {$xl - 1.0}] [expr {$ty - 1.0}] [expr {$xs + 1.0}] $row_top
     } elseif {$sn ne "VSS"} {
         set xs [expr {$xs + 1.0}]
@@ -328,6 +332,7 @@ proc device_row {devices x ytop {indices {0 1}} {prefix ""}} {
     set row_x $x
     set row_top $ytop
     set row_bottom $ytop
+    set ::row_first 1
     set last ""
     set last_well ""
     foreach {base gen width length count terminals} $devices {
