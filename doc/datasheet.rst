@@ -599,7 +599,7 @@ Layout
    |layout caption|
 
 pa_core is drawn by a Magic script from the kit's device generators on
-721 x 455 um (the GDS that the signoff run pa at e09f179 judged). The P and N halves mirror about the centre line, and each half
+721 x 455 um (the GDS that the signoff run pa at ac66cd1 judged). The P and N halves mirror about the centre line, and each half
 is folded into two rows that mirror about its drain bus (TopMetal1 and
 TopMetal2, 17 um). In each row the segments' common-source fingers interleave
 with dummies at both ends, so that every segment's columns are centred on the
